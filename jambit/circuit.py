@@ -1,0 +1,93 @@
+"""The one object that every view of a cell is written from."""
+
+from dataclasses import dataclass, field
+
+from jambit import kit
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str  # input, output, inout, supply
+    use: str = "signal"  # signal, power, ground
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str  # N1, P1, ...
+    role: str
+    type: str  # nfet or pfet
+    flavour: str  # standard, high, low
+    w: float  # um, one finger
+    l: float  # um
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def model(self):
+        return kit.model_for(self.type, self.flavour)
+
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: "Cell"
+    connections: dict  # port name of the child -> net of the parent
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def port(self, name):
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise KeyError(name)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+    def nets(self):
+        names = [p.name for p in self.ports]
+        for device in self.devices:
+            for net in device.terminals:
+                if net not in names:
+                    names.append(net)
+        for instance in self.instances:
+            for net in instance.connections.values():
+                if net not in names:
+                    names.append(net)
+        return names
+
+    def check(self):
+        """Every size in the kit's bins and every instance fully connected."""
+        for device in self.devices:
+            kit.check_size(device.model, device.w, device.l, f"{self.name}.{device.name}")
+        for instance in self.instances:
+            wanted = {p.name for p in instance.cell.ports}
+            if set(instance.connections) != wanted:
+                raise ValueError(f"{self.name}.{instance.name}: ports {sorted(wanted)} "
+                                 f"connected as {sorted(instance.connections)}")
+        return self
+
+    def children(self):
+        """Distinct child cells, deepest first."""
+        order = []
+        for instance in self.instances:
+            for child in instance.cell.children() + [instance.cell]:
+                if child.name not in [c.name for c in order]:
+                    order.append(child)
+        return order

@@ -1,0 +1,104 @@
+"""SKY130 device flavours, model bins and file locations."""
+
+import functools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from jambit.errors import DescriptionError
+
+KITS = ("sky130",)
+
+# FLAVOUR TABLE
+# SKY130 has no high-threshold nfet, so nfet_01v8 serves as the high flavour.
+FLAVOURS = {
+    ("nfet", "standard"): "sky130_fd_pr__nfet_01v8",
+    ("nfet", "high"): "sky130_fd_pr__nfet_01v8",
+    ("nfet", "low"): "sky130_fd_pr__nfet_01v8_lvt",
+    ("pfet", "standard"): "sky130_fd_pr__pfet_01v8",
+    ("pfet", "high"): "sky130_fd_pr__pfet_01v8_hvt",
+    ("pfet", "low"): "sky130_fd_pr__pfet_01v8_lvt",
+}
+
+# The lvt pfet is only characterised for long channels.
+MIN_LENGTH_UM = {"sky130_fd_pr__pfet_01v8_lvt": 0.35}
+
+
+@dataclass(frozen=True)
+class Bin:
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def holds(self, w_um, l_um):
+        # ngspice accepts both bin edges (L = 20.2 um runs, 20.21 um does not)
+        eps = 1e-9
+        return (self.lmin - eps <= l_um <= self.lmax + eps
+                and self.wmin - eps <= w_um <= self.wmax + eps)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root) / "sky130A"
+
+
+def model_library():
+    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def model_for(device_type, flavour):
+    try:
+        return FLAVOURS[(device_type, flavour)]
+    except KeyError:
+        raise DescriptionError(f"no SKY130 device for type {device_type!r} and flavour {flavour!r}")
+
+
+@functools.lru_cache(maxsize=None)
+def bins(model):
+    """Model bins of one device, read from the kit's continuous models (um)."""
+    path = pdk_root() / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    if not path.is_file():
+        raise DescriptionError(f"kit model file {path} is missing")
+    found = []
+    inside = False
+    card = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == model
+            continue
+        if words[0] == ".ends":
+            if inside:
+                break
+            continue
+        if not inside:
+            continue
+        if words[0] == ".model":
+            if card:
+                found.append(card)
+            card = {}
+            continue
+        if card is not None and words[0] == "+":
+            for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line):
+                if key in ("lmin", "lmax", "wmin", "wmax"):
+                    card[key] = float(value) * 1e6
+    if card:
+        found.append(card)
+    result = tuple(Bin(c["lmin"], c["lmax"], c["wmin"], c["wmax"]) for c in found
+                   if len(c) == 4)
+    if not result:
+        raise DescriptionError(f"kit has no model bins for {model}")
+    return result
+
+
+def check_size(model, w_um, l_um, where):
+    """Raise DescriptionError unless W and L fall in one of the model's bins."""
+    least = MIN_LENGTH_UM.get(model)
+    if least is not None and l_um < least - 1e-9:
+        raise DescriptionError(f"{where}: {model} needs L of at least {least} um, got {l_um}")
+    if not any(b.holds(w_um, l_um) for b in bins(model)):
+        raise DescriptionError(f"{where}: W={w_um} um, L={l_um} um lies in no model bin of {model}")

@@ -1,0 +1,169 @@
+"""Batch ngspice runs in their own folders, with checked results."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from jambit import kit
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "runs"
+WORKERS = 4
+
+# ngspice reports most failures on stdout and still exits with 0. A failed gmin step is
+# not listed: ngspice falls back to other stepping on its own, and a point it cannot
+# solve still ends in one of these.
+FAILURES = (
+    "error",
+    "aborted",
+    "timestep too small",
+    "singular matrix",
+    "no convergence",
+    "unknown subckt",
+    "unknown model",
+    "could not find",
+    "cannot open",
+)
+
+# the kit's recommended settings for its models
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed no usable figure."""
+
+
+@dataclass
+class Job:
+    title: str
+    netlist: str  # devices and sources, without models or control
+    commands: str  # control block body
+    names: tuple = ()  # scalars printed as name = value
+    vectors: dict = field(default_factory=dict)  # wrdata file -> expected column names
+    corner: str = "tt"
+    temp: float = 25.0
+
+
+@dataclass
+class Result:
+    values: dict
+    vectors: dict  # wrdata file -> {column: array}
+    folder: Path
+    log: str
+
+
+def deck(job):
+    lines = [
+        f"* {job.title}",
+        f".lib {kit.model_library()} {job.corner}",
+        f".temp {job.temp:g}",
+        job.netlist.rstrip(),
+        ".control",
+        "set num_threads=1",
+        "set numdgt=9",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        job.commands.rstrip(),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_values(log, names):
+    """Pick each name's `name = value` line; raise when missing, repeated or garbled."""
+    values = {}
+    for name in names:
+        pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
+        found = pattern.findall(log)
+        if not found:
+            raise SimulationError(f"{name}: no value printed")
+        if len(set(found)) > 1:
+            raise SimulationError(f"{name}: printed more than once ({', '.join(found)})")
+        text = found[0]
+        if not NUMBER.fullmatch(text):
+            raise SimulationError(f"{name}: garbled value {text!r}")
+        value = float(text)
+        if not math.isfinite(value):
+            raise SimulationError(f"{name}: value {text!r} is not finite")
+        values[name] = value
+    return values
+
+
+def parse_table(path, columns):
+    """Read a wrdata file with a header line; raise unless every column is there and finite."""
+    if not path.is_file():
+        raise SimulationError(f"{path.name}: not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path.name}: no data rows")
+    header = [h.lower() for h in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header) or not all(NUMBER.fullmatch(w) for w in words):
+            raise SimulationError(f"{path.name}:{number}: garbled row {line.strip()!r}")
+        rows.append([float(w) for w in words])
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path.name}: values that are not finite")
+    table = {}
+    for column in columns:
+        if column.lower() not in header:
+            raise SimulationError(f"{path.name}: column {column} missing (have {', '.join(header)})")
+        table[column] = data[:, header.index(column.lower())]
+    return table
+
+
+def check_log(log, returncode):
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        for word in FAILURES:
+            if word in lowered:
+                raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def run(job, folder=None, keep=False):
+    """Run one job in a folder of its own; the folder is kept when the run fails."""
+    if folder is None:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        slug = re.sub(r"[^A-Za-z0-9]+", "-", job.title).strip("-")[:40] or "run"
+        folder = Path(tempfile.mkdtemp(prefix=f"{slug}-", dir=RUNS))
+    else:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text(deck(job))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
+                             capture_output=True, text=True)
+    log = process.stdout + process.stderr
+    (folder / "ngspice.log").write_text(log)
+    try:
+        check_log(log, process.returncode)
+        values = parse_values(log, job.names)
+        vectors = {name: parse_table(folder / name, columns)
+                   for name, columns in job.vectors.items()}
+    except SimulationError as error:
+        raise SimulationError(f"{job.title} ({folder}): {error}") from None
+    if not keep:
+        shutil.rmtree(folder)
+    return Result(values, vectors, folder, log)
+
+
+def run_many(jobs, workers=WORKERS):
+    """Run jobs in parallel, each in its own folder, results in job order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, jobs))

@@ -1,0 +1,70 @@
+from pathlib import Path
+
+import pytest
+
+from jambit import cli, description, kit
+from jambit.errors import DescriptionError
+
+CASES = Path(__file__).parent / "cases" / "description"
+
+
+def test_good_description_loads():
+    spec = description.load(CASES / "good.toml")
+    assert [d.name for d in spec.devices] == ["N1", "P1", "N2", "P2", "N3"]
+    assert spec.device("N3").model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert spec.device("P1").model == "sky130_fd_pr__pfet_01v8_lvt"
+    assert spec.device("P2").model == "sky130_fd_pr__pfet_01v8_hvt"
+    assert spec.device("N1").l_range == (0.15, 0.5)
+
+
+def test_project_description_loads():
+    spec = description.load("designs/sram5t.toml")
+    assert spec.name == "sram5t_cell"
+    assert spec.kit == "sky130"
+
+
+@pytest.mark.parametrize("case, field", [
+    ("unknown_kit", "cell.kit"),
+    ("narrow_width", "device.N1.w"),
+    ("long_length", "device.N3.l"),
+    ("short_lvt_pfet", "device.P1.l"),
+    ("unknown_flavour", "device.P2.flavour"),
+    ("missing_device", "device.N2"),
+    ("garbled", "garbled.toml"),
+])
+def test_bad_description_names_field_and_writes_nothing(case, field, tmp_path, capsys):
+    with pytest.raises(DescriptionError, match=field.replace(".", r"\.")):
+        description.load(CASES / f"{case}.toml")
+    out = tmp_path / "out"
+    assert cli.main(["build", str(CASES / f"{case}.toml"), "--out", str(out)]) == 2
+    assert field in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_file():
+    with pytest.raises(DescriptionError, match="no such description"):
+        description.load(CASES / "absent.toml")
+
+
+def test_flavour_table():
+    assert kit.model_for("nfet", "high") == "sky130_fd_pr__nfet_01v8"
+    assert kit.model_for("nfet", "standard") == "sky130_fd_pr__nfet_01v8"
+    assert kit.model_for("pfet", "standard") == "sky130_fd_pr__pfet_01v8"
+    with pytest.raises(DescriptionError):
+        kit.model_for("pfet", "ultra")
+
+
+@pytest.mark.parametrize("model, w, l, good", [
+    ("sky130_fd_pr__nfet_01v8", 0.42, 0.15, True),
+    ("sky130_fd_pr__nfet_01v8", 0.41, 0.15, False),
+    ("sky130_fd_pr__nfet_01v8", 0.42, 20.2, True),
+    ("sky130_fd_pr__nfet_01v8", 0.42, 20.21, False),
+    ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35, True),
+    ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.34, False),
+])
+def test_bin_edges(model, w, l, good):
+    if good:
+        kit.check_size(model, w, l, "case")
+    else:
+        with pytest.raises(DescriptionError):
+            kit.check_size(model, w, l, "case")

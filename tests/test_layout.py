@@ -1,0 +1,90 @@
+import dataclasses
+import re
+
+import klayout.db as db
+import pytest
+
+from jambit import cells, description, layout, lef
+from jambit.circuit import Cell
+
+SIZES = {
+    "first": {"N1": (0.42, 0.3), "P1": (1.2, 0.5), "N2": (1.26, 0.3), "P2": (0.6, 1.2), "N3": (1.68, 0.3)},
+    "least": {"N1": (0.42, 0.15), "P1": (0.42, 0.35), "N2": (0.42, 0.15), "P2": (0.42, 0.15),
+              "N3": (0.42, 0.15)},
+    "most": {"N1": (1.5, 0.5), "P1": (2.0, 0.8), "N2": (2.0, 0.5), "P2": (1.0, 1.5), "N3": (2.0, 0.5)},
+}
+
+
+def _cell(sizes):
+    return cells.bit_cell(description.load("designs/sram5t.toml"), sizes)
+
+
+def _region(drawn, name):
+    top = drawn.top_cell()
+    return db.Region(top.begin_shapes_rec(drawn.layer(*layout.LAYERS[name])))
+
+
+def _gates(drawn):
+    """(model, W, L) of every poly-over-diffusion region, named from its implants."""
+    implants = {name: _region(drawn, name) for name in ("nsdm", "psdm", "lvtn", "hvtp")}
+    found = []
+    for gate in (_region(drawn, "poly") & _region(drawn, "diff")).merged().each():
+        one = db.Region(gate)
+        kind = "nfet" if not (one & implants["nsdm"]).is_empty() else "pfet"
+        assert (one & implants["psdm"]).is_empty() == (kind == "nfet")
+        model = f"sky130_fd_pr__{kind}_01v8"
+        if not (one & implants["lvtn"]).is_empty():
+            model += "_lvt"
+        if not (one & implants["hvtp"]).is_empty():
+            model += "_hvt"
+        box = gate.bbox()
+        found.append((model, round(box.height() * drawn.dbu, 3), round(box.width() * drawn.dbu, 3)))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_gates_match_object(name):
+    cell = _cell(SIZES[name])
+    drawn = layout.draw(cell)
+    assert drawn.top_cell().name == cell.name
+    wanted = sorted((d.model, round(d.w, 3), round(d.l, 3)) for d in cell.devices)
+    assert _gates(drawn) == wanted
+
+
+def test_ports_labelled_on_metal():
+    drawn = layout.draw(_cell(SIZES["first"]))
+    labels = {}
+    for number in (68, 69):
+        for shape in drawn.top_cell().shapes(drawn.layer(number, layout.LABEL)).each():
+            labels[shape.text_string] = number
+    assert labels == {"BL": 69, "WL": 68, "VDD": 68, "VSS": 68}
+
+
+def test_lef_pins_and_size(tmp_path):
+    cell = _cell(SIZES["least"])
+    drawn = layout.draw(cell)
+    path = lef.write(cell, drawn, tmp_path)
+    text = path.read_text()
+    box = drawn.top_cell().bbox()
+    assert f"SIZE {box.width() / 1000:g} BY {box.height() / 1000:g} ;" in text
+    for port in cell.ports:
+        assert re.search(rf"PIN {port.name}\n.*\n    USE {port.use.upper()} ;", text)
+    assert re.search(r"PIN BL\n(?:.*\n){3}      LAYER met2 ;", text)
+    assert "  OBS\n    LAYER li1 ;" in text
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"flavour": "ultra"}, "no SKY130 device"),
+    ({"type": "bjt"}, "no SKY130 device"),
+])
+def test_unknown_model_raises(change, reason):
+    cell = _cell(SIZES["first"])
+    devices = [dataclasses.replace(d, **change) if d.name == "N3" else d for d in cell.devices]
+    with pytest.raises(layout.LayoutError, match=f"N3: {reason}"):
+        layout.draw(Cell(cell.name, cell.ports, devices))
+
+
+def test_other_topology_raises():
+    cell = _cell(SIZES["first"])
+    with pytest.raises(layout.LayoutError, match="5T bit cell only"):
+        layout.draw(Cell(cell.name, cell.ports, cell.devices[:4]))

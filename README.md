@@ -1,0 +1,39 @@
+# Jambit
+
+Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product will be a trimmed 16x16 array tile of 5T cells with its precharge neighbour. Today the 5T bit cell `sram5t_cell` is built: its sizes come from equations on a device model fitted to the kit, and it is drawn and signed off on its own.
+
+## Commands
+
+```
+make          # creates the Python environment in build/venv and writes every view under build/
+make test     # pytest, then signoff run signoff/sram5t_tile.toml, then prints signoff/pending
+```
+
+`.ci/run` calls both with an empty HOME and fails when either fails.
+
+## Tools
+
+The build needs Python 3.11 or newer, ngspice, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` installs the Python packages numpy, klayout and pytest from PyPI into build/venv.
+
+Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (KLayout and Magic), Magic extraction, Netgen LVS and the specification's benches. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and no release is cut while that list holds a row.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| jambit/ | the tool: description, kit, devices, equations, sizing, circuit, cells, netlist, layout, lef, ngspice, cli |
+| designs/ | typed cell descriptions (TOML) |
+| signoff/ | sign-off configuration, the specification copied from the lock, pending list |
+| lef/ | committed LEF views, compared with the rebuilt ones by signoff |
+| doc/ | sizing note, design review table |
+| runs/ | records of ngspice runs that documents cite |
+| tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
+
+## Threshold flavours
+
+Each device of a description names a type and a flavour, which map to SKY130 devices as follows. SKY130 has no high-threshold nfet, so nfet_01v8 serves as the high nfet. The pfet_01v8_lvt is only accepted at L of 0.35 um or more, and every W and L must lie in the kit's model bins.
+
+| type | standard | high | low |
+|---|---|---|---|
+| nfet | nfet_01v8 | nfet_01v8 | nfet_01v8_lvt |
+| pfet | pfet_01v8 | pfet_01v8_hvt | pfet_01v8_lvt |
