@@ -15,8 +15,8 @@ The design review of the plan raised twelve findings against the specification. 
    * - 1
      - Write 1 slows sharply at low temperature and at fs. The plan's starting cell took 9.2 ns at fs and 25 C and stalled at fs and -40 C, so a 3 ns word line lost the 1.
      - serious
-     - The sizing holds a stated overdrive of Q above the N2-P2 trip point with BL at VDD. The first cut applies it at tt, 1.80 V and 25 C only. The hard constraint at 1.62 V, -40 C and every corner comes with the sizing study.
-     - Now: the sizing test in ``tests/test_equations.py`` (tt only). Later: the sizing study's test at fs and -40 C, and the write0 and write1 rows on the slice.
+     - The sizing holds a stated overdrive of Q above the N2-P2 trip point with BL driven to VDD through 1 kOhm, and a bound on the time until the new value holds. The first cut applies both at tt, 1.80 V and 25 C only, and its cell still loses write 1 at tt, ss and fs at -40 C and 1.62 V (``runs/second_review.md``). The hard constraint at 1.62 V, -40 C and every corner comes with the sizing study.
+     - Now: the sizing and write-time tests in ``tests/test_equations.py`` (tt only). Later: the sizing study's test at fs and -40 C, and the write0 and write1 rows on the slice.
    * - 2
      - Centring is lost to the tap step and to the supply slope of the window centre, which a fixed ratio ladder can't follow (17 mV at tt, 60 mV at fs before quantisation).
      - serious
@@ -72,3 +72,43 @@ The design review of the plan raised twelve findings against the specification. 
      - minor
      - None. It is a stretch row and is printed as measured.
      - Now: the bit cell's drawn area from signoff's lvs figure. Later: the area bench against the 6T cell.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised five cases. Each was checked with the shortest simulation that the built parts allow, recorded in ``runs/second_review.md`` (written by ``runs/second_review.py``). Where the part is not built yet, the rule that it must follow stands in the reason of its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 22 22
+
+   * - #
+     - Case
+     - What the simulation showed
+     - Fix or rule
+     - Status
+   * - 1
+     - The write figure stops at Q past 90 %, before the cell has latched, so a write that is lost when the word line falls can still pass.
+     - Held for a cell sized on static write levels alone: at 125 C its write 0 put Q past 90 % between 2.73 and 3.00 ns of a 3 ns word line, and at every corner the cell then returned to 1. The plan's starting cell kept its 0 at ss, 1.62 V and -40 C (QB at 1.18 V when the word line fell).
+     - The sizing now bounds the time until QB crosses the N1-P1 trip point, after which the new value holds, and checks it against an ngspice transient. The write bench must end the word line at 3 ns and require both nodes to hold.
+     - Sizing fixed. Write bench not built yet, rule on the write0 and write1 rows.
+   * - 2
+     - The slice carries one column of bitline leakage where the tile carries sixteen, so a data-dependent drop of VPC is hidden.
+     - Each cell storing 0 draws 0.2 nA from BL at 0.62 V at ff, 125 C and 1.98 V, not 10 nA. A tile of zeros draws about 52 nA and drops VPC by 0.7 mV through 13 kOhm.
+     - Calibration and the disturb bench load VPC with the leakage of 16 columns for all zeros and all ones and keep the worse. The drop grows with the ladder's resistance, which the trim neighbour has not fixed yet.
+     - Not built yet, rule on the read_margin and vpc_centring rows.
+   * - 3
+     - Write 1 has no mismatch budget and no mismatch run.
+     - Not simulated. The sizing study that carries the budget is not built.
+     - The study adds 3.2 sigma of write-1 overdrive and runs mismatch samples of the write bench at 1.62 V and -40 C for ss and fs.
+     - Not built yet, rule on the sizing study's row.
+   * - 4
+     - No view bounds the precharge time or the time that a bitline floats before the word line rises.
+     - Held: 15 cells storing 0 move a floating 30 fF bitline by about 100 mV in 1 us at ff, 125 C and 1.98 V.
+     - State a minimum PRE high time and a maximum float time from the worst leakage, checked by Liberty and by the Verilog model.
+     - Not built yet, rule on the Verilog and Liberty rows.
+   * - 5
+     - The trim code is chosen per corner, but a die can't report its corner.
+     - Not simulated. The tile, the trim neighbour and the calibration are not built.
+     - The sign-off codes come from a production trim procedure that uses the tile's pins only, simulated at every corner.
+     - Not built yet, rule on the calibration row.

@@ -55,6 +55,8 @@ class Targets:
     write1_overdrive_mv: float
     write0_overdrive_mv: float
     half_window_mv: float
+    driver_ohm: float
+    write_ns: float
     grid_um: float
 
 
@@ -184,6 +186,8 @@ def load(path):
         write1_overdrive_mv=_get(table, "write1_overdrive_mv", float, "targets"),
         write0_overdrive_mv=_get(table, "write0_overdrive_mv", float, "targets"),
         half_window_mv=_get(table, "half_window_mv", float, "targets"),
+        driver_ohm=_get(table, "driver_ohm", float, "targets"),
+        write_ns=_get(table, "write_ns", float, "targets"),
         grid_um=_get(table, "grid_um", float, "targets"),
     )
     if targets.process not in corners.process:

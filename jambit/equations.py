@@ -13,6 +13,9 @@ import numpy
 from jambit import devices
 
 BISECTIONS = 22  # halves the bracket to below 1 uV
+DRIVER_BISECTIONS = 9  # BL behind the driver, to 4 mV, which moves the driver current 4 uA
+WRITE_BISECTIONS = 16  # static write level of Q, to 30 uV
+TRANSIT_BISECTIONS = 12  # Q along a write, to 0.5 mV
 Q_STEPS = 60  # Q grid of the read-window curve, 30 mV at 1.8 V
 OUT = 100.0  # V, far outside the rails
 
@@ -50,6 +53,7 @@ class Cell:
     p2: Transistor
     n3: Transistor
     vdd: float
+    driver_ohm: float = 0.0  # write driver between the forced level and BL
 
 
 def cell(description, sizes, models=None):
@@ -61,14 +65,14 @@ def cell(description, sizes, models=None):
             raise KeyError(f"no fitted model for {spec.model}")
         w, l = sizes[spec.name]
         parts[spec.name.lower()] = Transistor(spec.type, models[spec.model], w, l)
-    return Cell(vdd=description.targets.vdd, **parts)
+    return Cell(vdd=description.targets.vdd, driver_ohm=description.targets.driver_ohm, **parts)
 
 
-def bisect(function, low, high, shape):
+def bisect(function, low, high, shape, iterations=BISECTIONS):
     """Root of a function that falls from low to high, for every element at once."""
     low = numpy.broadcast_to(numpy.asarray(low, dtype=float), shape).copy()
     high = numpy.broadcast_to(numpy.asarray(high, dtype=float), shape).copy()
-    for _ in range(BISECTIONS):
+    for _ in range(iterations):
         middle = 0.5 * (low + high)
         above = function(middle) > 0
         low = numpy.where(above, middle, low)
@@ -112,26 +116,148 @@ def qb_of_q(c, q):
 
 # WRITE
 
-def write1_q(c):
-    """Q under N3 with BL and WL at VDD while QB still holds VDD (N1 on, P1 off)."""
+def _driven_bitline(c, q, level):
+    """BL behind the write driver, with N3 carrying the driver's whole current to Q."""
+    r = c.driver_ohm
+    shape = numpy.broadcast_shapes(_shape(c), numpy.shape(q))
+    if r <= 0:
+        return numpy.broadcast_to(numpy.asarray(level, dtype=float), shape)
+    if level > 0:
+        def surplus(bl):
+            return (level - bl) / r - c.n3.flow(c.vdd, bl, q, 0.0)
+
+        return bisect(surplus, q, level, shape, DRIVER_BISECTIONS)
+
+    def surplus(bl):
+        return c.n3.flow(c.vdd, q, bl, 0.0) - bl / r
+
+    return bisect(surplus, 0.0, q, shape, DRIVER_BISECTIONS)
+
+
+def write1_q(c, qb=None, iterations=WRITE_BISECTIONS):
+    """Q under N3 with BL driven to VDD and WL at VDD; QB still holds VDD unless given."""
+    vdd = c.vdd
+    qb = vdd if qb is None else qb
+
+    def surplus(q):
+        bl = _driven_bitline(c, q, vdd)
+        return (c.n3.flow(vdd, bl, q, 0.0) + c.p1.flow(qb, vdd, q, vdd)
+                - c.n1.flow(qb, q, 0.0, 0.0))
+
+    return bisect(surplus, 0.0, vdd, _shape(c, numpy.shape(qb)), iterations)
+
+
+def write0_q(c, qb=0.0, iterations=WRITE_BISECTIONS):
+    """Q under N3 with BL driven to VSS and WL at VDD; QB still holds VSS unless given."""
     vdd = c.vdd
 
     def surplus(q):
-        return (c.n3.flow(vdd, vdd, q, 0.0) + c.p1.flow(vdd, vdd, q, vdd)
+        bl = _driven_bitline(c, q, 0.0)
+        return (c.p1.flow(qb, vdd, q, vdd) - c.n1.flow(qb, q, 0.0, 0.0)
+                - c.n3.flow(vdd, q, bl, 0.0))
+
+    return bisect(surplus, 0.0, vdd, _shape(c, numpy.shape(qb)), iterations)
+
+
+# WRITE TIME
+# Gate capacitance only, as in the schematic netlist, which carries no junction areas.
+COX_FF_PER_UM2 = 8.3  # 4.15 nm gate oxide of the kit's 1.8 V devices
+OVERLAP_FF_PER_UM = {"nfet": 0.24, "pfet": 0.05}  # cgdo of the kit's models
+STEPS = 12  # midpoint rule over each node's swing
+
+
+def gate_ff(t):
+    return COX_FF_PER_UM2 * t.w * t.l + 2 * OVERLAP_FF_PER_UM[t.type] * t.w
+
+
+def drain_ff(t):
+    return OVERLAP_FF_PER_UM[t.type] * t.w
+
+
+def node_q_ff(c):
+    return gate_ff(c.n2) + gate_ff(c.p2) + drain_ff(c.n1) + drain_ff(c.p1) + drain_ff(c.n3)
+
+
+def node_qb_ff(c):
+    return gate_ff(c.n1) + gate_ff(c.p1) + drain_ff(c.n2) + drain_ff(c.p2)
+
+
+def channel_ff(t):
+    """Share of the gate capacitance that a device on at zero V_DS couples to its drain."""
+    return 0.5 * COX_FF_PER_UM2 * t.w * t.l
+
+
+def kicked(c, on, swing, level):
+    """QB after Q's first swing, coupled through the half channel of the QB device still on.
+
+    Returns QB's start, pushed past its rail, and its capacitance with the coupling added.
+    """
+    coupling = channel_ff(on)
+    total = node_qb_ff(c) + coupling
+    return level + swing * coupling / total, total
+
+
+def slew_ns(cap_ff, start, stop, current):
+    """Time for a node to move from start to stop; current(v) is the net current towards stop.
+
+    A node whose net current vanishes or reverses on the way never arrives (inf). Candidate
+    arrays end in an axis of length 1, along which the node voltages are laid.
+    """
+    shape = numpy.broadcast_shapes(numpy.shape(cap_ff), numpy.shape(start), numpy.shape(stop))
+    fractions = (numpy.arange(STEPS) + 0.5) / STEPS
+    start = numpy.asarray(start, dtype=float)
+    stop = numpy.asarray(stop, dtype=float)
+    v = start + (stop - start) * fractions
+    i = current(v)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        step = numpy.where(i > 0, numpy.abs(stop - start) / STEPS / i, numpy.inf)
+    total = 1e-15 * numpy.asarray(cap_ff, dtype=float) * step
+    return 1e9 * total.sum(axis=-1, keepdims=True).reshape(shape)
+
+
+def write1_ns(c):
+    """Word line on until QB falls past the N1-P1 trip point, after which the 1 holds.
+
+    Q first rises to the N2-P2 trip point with QB still at VDD, and the rise kicks QB above
+    VDD through P2, which is on. QB then falls through N2, and Q follows it at its static
+    level, because N3 moves Q much faster than N2 moves QB.
+    """
+    vdd = c.vdd
+    trip1, trip2 = trip_n1p1(c), trip_n2p2(c)
+
+    def into_q(q):
+        bl = _driven_bitline(c, q, vdd)
+        return (c.n3.flow(vdd, bl, q, 0.0) + c.p1.flow(vdd, vdd, q, vdd)
                 - c.n1.flow(vdd, q, 0.0, 0.0))
 
-    return bisect(surplus, 0.0, vdd, _shape(c))
+    def out_of_qb(qb):
+        q = write1_q(c, qb, TRANSIT_BISECTIONS)
+        return c.n2.flow(q, qb, 0.0, 0.0) - c.p2.flow(q, vdd, qb, vdd)
+
+    start, cap = kicked(c, c.p2, trip2, vdd)
+    return slew_ns(node_q_ff(c), 0.0, trip2, into_q) + slew_ns(cap, start, trip1, out_of_qb)
 
 
-def write0_q(c):
-    """Q under N3 with BL at VSS and WL at VDD while QB still holds VSS (P1 on, N1 off)."""
+def write0_ns(c):
+    """Word line on until QB rises past the N1-P1 trip point, after which the 0 holds.
+
+    Q first falls to the N2-P2 trip point with QB still at VSS, which kicks QB below VSS
+    through N2. QB then rises through P2, and Q follows it at its static level.
+    """
     vdd = c.vdd
+    trip1, trip2 = trip_n1p1(c), trip_n2p2(c)
 
-    def surplus(q):
-        return (c.p1.flow(0.0, vdd, q, vdd) - c.n1.flow(0.0, q, 0.0, 0.0)
-                - c.n3.flow(vdd, q, 0.0, 0.0))
+    def out_of_q(q):
+        bl = _driven_bitline(c, q, 0.0)
+        return (c.n3.flow(vdd, q, bl, 0.0) + c.n1.flow(0.0, q, 0.0, 0.0)
+                - c.p1.flow(0.0, vdd, q, vdd))
 
-    return bisect(surplus, 0.0, vdd, _shape(c))
+    def into_qb(qb):
+        q = write0_q(c, qb, TRANSIT_BISECTIONS)
+        return c.p2.flow(q, vdd, qb, vdd) - c.n2.flow(q, qb, 0.0, 0.0)
+
+    start, cap = kicked(c, c.n2, trip2 - vdd, 0.0)
+    return slew_ns(node_q_ff(c), vdd, trip2, out_of_q) + slew_ns(cap, start, trip1, into_qb)
 
 
 # READ WINDOW
@@ -203,7 +329,7 @@ def read_window(c):
 # FIGURES
 
 def figures(c):
-    """Every figure of the first sizing, in mV; arrays when the cell holds arrays."""
+    """Every figure of the first sizing, in mV or ns; arrays when the cell holds arrays."""
     trip1 = trip_n1p1(c)
     trip2 = trip_n2p2(c)
     q1 = write1_q(c)
@@ -220,4 +346,6 @@ def figures(c):
         "v_hi_mv": 1e3 * v_hi,
         "window_centre_mv": 1e3 * centre,
         "half_window_mv": 1e3 * half,
+        "write1_ns": write1_ns(c),
+        "write0_ns": write0_ns(c),
     }

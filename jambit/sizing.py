@@ -20,7 +20,12 @@ MOVES = (1, 2, 4, 8, 16, 32, 64)  # grid steps tried each way along a coordinate
 SOFTNESS_MV = 5.0  # soft minimum of the slacks during the descent
 TIE_MV = 1.0  # candidates this close to the best smallest slack compete on area
 OPEN_EDGE_MV = -1000.0  # slack given to a window edge with no fold between the rails
+NS_WEIGHT_MV = 100.0  # search weight of 1 ns of write time
+NEVER_NS = 20.0  # a write that never latches counts as this slow in the search
 CHECK_STEP_V = 0.001  # clamp step of the ngspice window sweep
+WL_DELAY_NS = 0.1  # word line step of the ngspice write check
+WL_RISE_NS = 0.02
+TRAN_NS = 30.0  # a write that has not latched by then counts as never
 
 OBJECTIVE = ("largest smallest slack over the three targets, then least gate area "
              f"among candidates within {TIE_MV:g} mV of it")
@@ -29,8 +34,8 @@ OBJECTIVE = ("largest smallest slack over the three targets, then least gate are
 @dataclass
 class Result:
     sizes: dict  # name -> (w, l), um
-    figures: dict  # name -> mV
-    targets: dict  # figure name -> least value, mV
+    figures: dict  # name -> mV or ns
+    targets: dict  # figure name -> bound, see targets_of
     misses: list = field(default_factory=list)
     area_um2: float = 0.0
     evaluations: int = 0
@@ -43,11 +48,14 @@ class Result:
 
 
 def targets_of(description):
+    """Figure name -> bound: the least value of an mV figure, the greatest of an ns figure."""
     t = description.targets
     return {
         "write1_overdrive_mv": t.write1_overdrive_mv,
         "write0_margin_mv": t.write0_overdrive_mv,
         "half_window_mv": t.half_window_mv,
+        "write1_ns": t.write_ns,
+        "write0_ns": t.write_ns,
     }
 
 
@@ -120,14 +128,22 @@ def strategy_start(box):
 # SCORING
 
 def slacks(figures, targets):
-    """Figure minus target for each target, with an open window edge counted as a miss."""
+    """Room to each bound in mV, with an open window edge or a write that never latches a miss.
+
+    A time's room counts NS_WEIGHT_MV per ns, which only weighs it against the levels in the
+    search; every bound is still met or missed in its own unit.
+    """
     columns = []
-    for name, least in targets.items():
+    for name, bound in targets.items():
         value = numpy.asarray(figures[name], dtype=float)
-        if name == "half_window_mv":
-            edges = numpy.isfinite(figures["v_lo_mv"]) & numpy.isfinite(figures["v_hi_mv"])
-            value = numpy.where(edges, value, OPEN_EDGE_MV)
-        columns.append(value - least)
+        if name.endswith("_ns"):
+            room = NS_WEIGHT_MV * (bound - numpy.minimum(value, NEVER_NS))
+        else:
+            if name == "half_window_mv":
+                edges = numpy.isfinite(figures["v_lo_mv"]) & numpy.isfinite(figures["v_hi_mv"])
+                value = numpy.where(edges, value, OPEN_EDGE_MV)
+            room = value - bound
+        columns.append(room)
     return numpy.stack(columns, axis=-1)
 
 
@@ -254,10 +270,12 @@ def check_job(description, sizes):
         _device_line(p1, "tp1", "t1", "t1", "vdd", "vdd"),
         _device_line(n2, "tn2", "t2", "t2", "0", "0"),
         _device_line(p2, "tp2", "t2", "t2", "vdd", "vdd"),
-        # write 1 and write 0 with QB still holding the old value
-        f"xw1 vdd vdd vdd 0 {cell.name}",
+        # write 1 and write 0 through the driver, with QB still holding the old value
+        f"rw1 vdd bw1 {description.targets.driver_ohm:g}",
+        f"xw1 bw1 vdd vdd 0 {cell.name}",
         f"vw1 xw1.QB 0 {vdd:g}",
-        f"xw0 0 vdd vdd 0 {cell.name}",
+        f"rw0 bw0 0 {description.targets.driver_ohm:g}",
+        f"xw0 bw0 vdd vdd 0 {cell.name}",
         "vw0 xw0.QB 0 0",
         # clamp sweep: a stored 0 with BL rising, a stored 1 with BL falling from VDD
         f"xr0 bl0 vdd vdd 0 {cell.name}",
@@ -282,6 +300,58 @@ def check_job(description, sizes):
                        corner=description.targets.process, temp=description.targets.temp)
 
 
+def write_job(description, sizes):
+    """Both writes through the driver with the word line held on; each time runs from the
+    word line's 50 % point to QB crossing the N1-P1 trip point, after which the cell holds."""
+    cell = cells.bit_cell(description, sizes)
+    vdd = description.targets.vdd
+    r = description.targets.driver_ohm
+    n1, p1 = cell.device("N1"), cell.device("P1")
+    lines = [
+        netlist.subcircuit(cell).rstrip(),
+        f"vdd vdd 0 {vdd:g}",
+        _device_line(n1, "tn1", "trip1", "trip1", "0", "0"),
+        _device_line(p1, "tp1", "trip1", "trip1", "vdd", "vdd"),
+        f"vwl wl 0 pwl(0 0 {WL_DELAY_NS:g}n 0 {WL_DELAY_NS + WL_RISE_NS:g}n {vdd:g})",
+        f"rw1 vdd bw1 {r:g}",
+        f"xw1 bw1 wl vdd 0 {cell.name}",
+        f"rw0 bw0 0 {r:g}",
+        f"xw0 bw0 wl vdd 0 {cell.name}",
+        f".ic v(xw1.q)=0 v(xw1.qb)={vdd:g} v(xw0.q)={vdd:g} v(xw0.qb)=0",
+    ]
+    commands = [
+        f"tran 2p {TRAN_NS:g}n",
+        "wrdata writes.txt v(wl) v(trip1) v(xw1.qb) v(xw0.qb)",
+    ]
+    columns = ("time", "v(wl)", "v(trip1)", "v(xw1.qb)", "v(xw0.qb)")
+    return ngspice.Job(f"{cell.name} write check", "\n".join(lines), "\n".join(commands),
+                       vectors={"writes.txt": columns},
+                       corner=description.targets.process, temp=description.targets.temp)
+
+
+def first_crossing(time, wave, level, rising):
+    """Time at which wave first crosses level in the given sense, interpolated, or inf."""
+    above = wave > level if rising else wave < level
+    index = numpy.flatnonzero(above[1:] & ~above[:-1])
+    if not index.size:
+        return math.inf
+    k = index[0]
+    share = (level[k] - wave[k]) / (wave[k + 1] - wave[k] - level[k + 1] + level[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
+def write_times(description, table):
+    """ns from the word line's 50 % point to each write's latch; inf for a write that never holds."""
+    vdd = description.targets.vdd
+    time = table["time"]
+    start = first_crossing(time, table["v(wl)"], numpy.full_like(time, vdd / 2), True)
+    if not math.isfinite(start):
+        raise ngspice.SimulationError("write check: the word line never rose")
+    trip = table["v(trip1)"]
+    return (1e9 * (first_crossing(time, table["v(xw1.qb)"], trip, False) - start),
+            1e9 * (first_crossing(time, table["v(xw0.qb)"], trip, True) - start))
+
+
 def first_flip(levels, qb, flipped):
     """First clamp level of the sweep at which the stored value is lost, or None."""
     lost = numpy.flatnonzero(flipped(qb))
@@ -289,8 +359,8 @@ def first_flip(levels, qb, flipped):
 
 
 def check(description, sizes):
-    """ngspice figures of the sizes, in mV, named as the equation figures are."""
-    result = ngspice.run(check_job(description, sizes))
+    """ngspice figures of the sizes, in mV and ns, named as the equation figures are."""
+    result, writes = ngspice.run_many([check_job(description, sizes), write_job(description, sizes)])
     vdd = description.targets.vdd
     v = result.values
     table = result.vectors["window.txt"]
@@ -313,6 +383,7 @@ def check(description, sizes):
     }
     figures["window_centre_mv"] = 0.5 * (figures["v_hi_mv"] + figures["v_lo_mv"])
     figures["half_window_mv"] = 0.5 * (figures["v_hi_mv"] - figures["v_lo_mv"])
+    figures["write1_ns"], figures["write0_ns"] = write_times(description, writes.vectors["writes.txt"])
     return figures
 
 
@@ -329,11 +400,23 @@ LABELS = {
     "v_hi_mv": "V_hi",
     "window_centre_mv": "window centre",
     "half_window_mv": "half-window",
+    "write1_ns": "write 1, time to latch",
+    "write0_ns": "write 0, time to latch",
 }
 
 
-def _mv(value):
-    return f"{value:.1f}" if math.isfinite(value) else "no fold"
+def unit(name):
+    return "ns" if name.endswith("_ns") else "mV"
+
+
+def _mv(value, name="_mv"):
+    if math.isfinite(value):
+        return f"{value:.3f}" if unit(name) == "ns" else f"{value:.1f}"
+    return "never" if unit(name) == "ns" else "no fold"
+
+
+def bound_text(name, bound):
+    return f"at most {bound:g} ns" if unit(name) == "ns" else f"at least {bound:g} mV"
 
 
 def summary(description, result):
@@ -345,9 +428,10 @@ def summary(description, result):
     lines.append(f"  gate area {result.area_um2:.3f} um2")
     lines.append("")
     for name, value in result.figures.items():
-        least = result.targets.get(name)
-        mark = "" if least is None else (f"  (target {least:g})" + ("  MISSED" if name in result.misses else ""))
-        lines.append(f"  {LABELS[name]:30s} {_mv(value):>8s} mV{mark}")
+        bound = result.targets.get(name)
+        mark = "" if bound is None else (f"  (target {bound_text(name, bound)})"
+                                         + ("  MISSED" if name in result.misses else ""))
+        lines.append(f"  {LABELS[name]:30s} {_mv(value, name):>8s} {unit(name)}{mark}")
     lines.append("")
     lines.append("meets every target" if result.meets
                  else "misses: " + ", ".join(result.misses))
@@ -366,7 +450,7 @@ def write_cell(description, result, path):
              f"area_um2 = {result.area_um2:.4f}", "", "[sizes]  # w, l in um"]
     for name, (w, l) in result.sizes.items():
         lines.append(f"{name} = [{w:.2f}, {l:.2f}]")
-    lines += ["", "[figures]  # mV, from jambit.equations"]
+    lines += ["", "[figures]  # mV or ns as the name ends, from jambit.equations"]
     for name, value in result.figures.items():
         lines.append(f"{name} = {value:.2f}" if math.isfinite(value) else f"{name} = {'inf' if value > 0 else '-inf'}")
     path = Path(path)
@@ -382,17 +466,23 @@ def write_record(description, result, simulated, seconds, path):
              f"Equations from `jambit.equations` on the fit `{devices.DEFAULT_FIT.relative_to(ROOT)}`, "
              f"ngspice 45 on the kit's {t.process} models at {t.vdd:.2f} V and {t.temp:g} C, "
              f"schematic level. The window edges come from a DC sweep of the bitline clamp in "
-             f"{CHECK_STEP_V * 1e3:g} mV steps on the whole cell from `jambit.netlist`.", "",
+             f"{CHECK_STEP_V * 1e3:g} mV steps on the whole cell from `jambit.netlist`. "
+             f"The write times come from a transient of both writes through the "
+             f"{t.driver_ohm:g} Ohm driver with the word line held on, from its 50 % point to QB "
+             f"crossing the N1-P1 trip point.", "",
              "| device | model | W (um) | L (um) |", "|---|---|---|---|"]
     for spec in description.devices:
         w, l = result.sizes[spec.name]
         lines.append(f"| {spec.name} | {spec.model} | {w:.2f} | {l:.2f} |")
-    lines += ["", "| figure | equations (mV) | ngspice (mV) | difference (mV) |", "|---|---|---|---|"]
+    lines += ["", "| figure | unit | equations | ngspice | difference or ratio |", "|---|---|---|---|---|"]
     for name, value in result.figures.items():
         other = simulated[name]
-        difference = f"{value - other:+.1f}" if math.isfinite(value) and math.isfinite(other) else "-"
-        lines.append(f"| {LABELS[name]} | {_mv(value)} | {_mv(other)} | {difference} |")
-    lines += ["", f"Targets: " + ", ".join(f"{LABELS[n]} at least {v:g} mV" for n, v in result.targets.items())
+        if unit(name) == "ns":
+            compared = f"{value / other:.2f}" if math.isfinite(value) and math.isfinite(other) else "-"
+        else:
+            compared = f"{value - other:+.1f} mV" if math.isfinite(value) and math.isfinite(other) else "-"
+        lines.append(f"| {LABELS[name]} | {unit(name)} | {_mv(value, name)} | {_mv(other, name)} | {compared} |")
+    lines += ["", f"Targets: " + ", ".join(f"{LABELS[n]} {bound_text(n, v)}" for n, v in result.targets.items())
               + ". " + ("The equations meet every target." if result.meets
                         else "The equations miss: " + ", ".join(LABELS[m] for m in result.misses) + "."),
               "", f"size() took {result.seconds:.2f} s over {result.evaluations} candidates; "
@@ -423,7 +513,7 @@ def main(argv=None):
         print()
         print(f"{'figure':32s} {'equations':>10s} {'ngspice':>10s}")
         for name, value in result.figures.items():
-            print(f"  {LABELS[name]:30s} {_mv(value):>10s} {_mv(simulated[name]):>10s}")
+            print(f"  {LABELS[name]:30s} {_mv(value, name):>10s} {_mv(simulated[name], name):>10s} {unit(name)}")
         print(f"ngspice check {seconds:.1f} s, wrote {record.relative_to(ROOT)}")
 
 

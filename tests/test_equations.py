@@ -13,16 +13,7 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 
 TRIP_TOLERANCE_MV = 40.0
 EDGE_TOLERANCE_MV = 60.0
-
-
-@pytest.fixture(scope="module")
-def cell_description():
-    return description.load(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def sized(cell_description):
-    return sizing.size(cell_description)
+WRITE_TIME_FACTOR = 1.5
 
 
 def plan_candidate():
@@ -58,6 +49,43 @@ def test_window_edge_within_60_mv_of_ngspice(compared, label, figure):
     assert abs(estimate[figure] - simulated[figure]) <= EDGE_TOLERANCE_MV
 
 
+@pytest.mark.parametrize("label", ["sized", "plan candidate"])
+@pytest.mark.parametrize("figure", ["write1_ns", "write0_ns"])
+def test_write_time_within_a_factor_1_5_of_ngspice(compared, label, figure):
+    estimate, simulated = compared[label]
+    assert math.isfinite(simulated[figure])
+    ratio = estimate[figure] / simulated[figure]
+    assert 1 / WRITE_TIME_FACTOR <= ratio <= WRITE_TIME_FACTOR
+
+
+def test_slew_against_a_hand_calculation():
+    # 1 uA into 10 fF moves a node by 1 V in 10 ns
+    assert float(equations.slew_ns(10.0, 0.0, 1.0, lambda v: numpy.full_like(v, 1e-6))) == pytest.approx(10.0)
+    assert float(equations.slew_ns(10.0, 1.0, 0.0, lambda v: numpy.full_like(v, 1e-6))) == pytest.approx(10.0)
+    # twice the current, half the time
+    assert float(equations.slew_ns(10.0, 0.0, 1.0, lambda v: numpy.full_like(v, 2e-6))) == pytest.approx(5.0)
+
+
+def test_slew_never_arrives_when_the_current_reverses():
+    assert float(equations.slew_ns(10.0, 0.0, 1.0, lambda v: 1e-6 * (0.5 - v))) == math.inf
+
+
+def test_first_crossing_in_either_sense():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    level = numpy.full(4, 0.5)
+    assert sizing.first_crossing(time, numpy.array([0.0, 0.0, 1.0, 1.0]), level, True) == pytest.approx(1.5)
+    assert sizing.first_crossing(time, numpy.array([1.0, 1.0, 0.0, 0.0]), level, False) == pytest.approx(1.5)
+    assert sizing.first_crossing(time, numpy.array([1.0, 1.0, 0.0, 0.0]), level, True) == math.inf
+
+
+def test_write_times_refuse_a_word_line_that_never_rose(cell_description):
+    time = numpy.linspace(0.0, 1e-9, 5)
+    flat = numpy.zeros(5)
+    table = {"time": time, "v(wl)": flat, "v(trip1)": flat + 1.0, "v(xw1.qb)": flat, "v(xw0.qb)": flat}
+    with pytest.raises(ngspice.SimulationError, match="word line"):
+        sizing.write_times(cell_description, table)
+
+
 def test_batch_matches_single_candidates(cell_description):
     first = plan_candidate()
     second = {name: (w + 0.1, l) for name, (w, l) in first.items()}
@@ -73,9 +101,18 @@ def test_batch_matches_single_candidates(cell_description):
 # SIZING
 
 def test_sizing_meets_targets_or_lists_the_miss(cell_description, sized):
-    for name, least in sized.targets.items():
-        assert (sized.figures[name] < least) == (name in sized.misses)
+    for name, bound in sized.targets.items():
+        value = sized.figures[name]
+        missed = value > bound if name.endswith("_ns") else value < bound
+        assert missed == (name in sized.misses)
     assert sized.meets == (not sized.misses)
+
+
+def test_write_time_bound_is_a_greatest_value():
+    targets = {"write1_ns": 1.0}
+    assert sizing.slacks({"write1_ns": numpy.array(0.9)}, targets).min() > 0
+    assert sizing.slacks({"write1_ns": numpy.array(1.1)}, targets).min() < 0
+    assert sizing.slacks({"write1_ns": numpy.array(numpy.inf)}, targets).min() < 0
 
 
 def test_sizes_on_grid_in_range_and_in_bins(cell_description, sized):

@@ -1,6 +1,6 @@
 import re
 
-from jambit import cells, description, netlist, sizing
+from jambit import cells, description, netlist
 
 SIZES = {"N1": (0.42, 0.3), "P1": (1.2, 0.5), "N2": (1.26, 0.3), "P2": (0.6, 1.2), "N3": (1.68, 0.3)}
 
@@ -31,10 +31,8 @@ def test_topology_of_5t():
     assert cell.device("P2").terminals == ("QB", "Q", "VDD", "VDD")
 
 
-def test_sized_cell_netlist_matches_sizing(tmp_path):
-    spec = description.load("designs/sram5t.toml")
-    result = sizing.size(spec)
-    path = netlist.write(cells.bit_cell(spec, result.sizes), tmp_path)
+def test_sized_cell_netlist_matches_sizing(cell_description, sized, tmp_path):
+    path = netlist.write(cells.bit_cell(cell_description, sized.sizes), tmp_path)
     text = path.read_text()
-    for name, (w, l) in result.sizes.items():
+    for name, (w, l) in sized.sizes.items():
         assert re.search(rf"^X{name} .* w={w:.4g} l={l:.4g}$", text, re.M)

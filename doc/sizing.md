@@ -4,36 +4,40 @@ This note covers the first sizing of `sram5t_cell` at tt, 1.80 V and 25 C. The s
 
 ## Chosen cell
 
-We follow the strategy of the reference (Kushwaha and Chaudhry, Section 2.1). The N2-P2 trip point is lowered so that the degraded 1 under N3 still flips QB, the N1-P1 trip point is raised, and N3 is sized for both write and read.
+We follow the sizing strategy of "A Comparative Study of Single- and Dual-Threshold Voltage SRAM Cells", Section 2.1. The N2-P2 trip point is lowered so that the degraded 1 under N3 still flips QB, the N1-P1 trip point is raised, and N3 is sized for both write and read.
 
 | device | role | model | W (um) | L (um) |
 |---|---|---|---|---|
-| N1 | pull-down of Q | sky130_fd_pr__nfet_01v8 | 0.42 | 0.50 |
-| P1 | pull-up of Q | sky130_fd_pr__pfet_01v8_lvt | 2.00 | 0.35 |
-| N2 | pull-down of QB | sky130_fd_pr__nfet_01v8 | 1.91 | 0.42 |
-| P2 | pull-up of QB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.50 |
-| N3 | access | sky130_fd_pr__nfet_01v8_lvt | 2.00 | 0.38 |
+| N1 | pull-down of Q | sky130_fd_pr__nfet_01v8 | 0.42 | 0.43 |
+| P1 | pull-up of Q | sky130_fd_pr__pfet_01v8_lvt | 1.71 | 0.44 |
+| N2 | pull-down of QB | sky130_fd_pr__nfet_01v8 | 0.79 | 0.35 |
+| P2 | pull-up of QB | sky130_fd_pr__pfet_01v8_hvt | 0.99 | 0.53 |
+| N3 | access | sky130_fd_pr__nfet_01v8_lvt | 1.80 | 0.24 |
 
-The gate area (sum of W L) is 3.10 um2. Four of the five devices sit on an edge of their range. N1 is as weak as the range allows, P1 and N2 are close to as strong as it allows, P2 is as weak as it allows and N3 is as wide as it allows. A wider range would buy more margin at tt, but at the cost of area and leakage, so we leave the ranges alone until the corner study shows what the margin must cover.
+The gate area (sum of W L) is 2.17 um2. N1 is as narrow as the kit allows, and P1 is a wide lvt pfet, which raises the N1-P1 trip point to about 1.04 V. N2 is short and P2 long, which lowers the N2-P2 trip point to about 0.68 V, and N3 is wide and short so that it serves both writes.
+
+An earlier cut held only the static write levels with an ideal bitline. It chose a stronger and longer P1 (2.00/0.59) and a weaker P2 (0.66/1.50). Through the 1 kOhm write driver its write 0 put Q well below the N2-P2 trip point, but P2 could not lift QB past the raised N1-P1 trip point in 3 ns, so the cell returned to 1 when the word line fell (``runs/second_review.md``). The sizing therefore now includes the driver in both write levels and bounds the time until the written value holds.
 
 ## Equations beside ngspice
 
-Every figure below comes from the record `runs/sram5t_cell_sizing_tt_1.80V_25C.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`. The ngspice figures are schematic level, from one deck on the netlist of `jambit.netlist`.
+Every figure below comes from the record `runs/sram5t_cell_sizing_tt_1.80V_25C.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`. The ngspice figures are schematic level, from two decks on the netlist of `jambit.netlist`.
 
-| figure | target (mV) | equations (mV) | ngspice (mV) |
+| figure | target | equations | ngspice |
 |---|---|---|---|
-| trip point N1-P1 | | 1126.4 | 1115.0 |
-| trip point N2-P2 | | 597.1 | 594.7 |
-| write 1, static Q | | 799.9 | 807.5 |
-| write 1, Q above the N2-P2 trip point | 100 | 202.8 | 212.8 |
-| write 0, static Q | | 323.5 | 281.2 |
-| write 0, Q below the N2-P2 trip point | 100 | 273.6 | 313.6 |
-| V_lo | | 259.4 | 304.0 |
-| V_hi | | 665.5 | 672.0 |
-| window centre | | 462.5 | 488.0 |
-| half-window | 100 | 203.0 | 184.0 |
+| trip point N1-P1 (mV) | | 1038.7 | 1028.3 |
+| trip point N2-P2 (mV) | | 677.3 | 674.8 |
+| write 1, static Q (mV) | | 806.5 | 816.3 |
+| write 1, Q above the N2-P2 trip point (mV) | at least 100 | 129.2 | 141.5 |
+| write 0, static Q (mV) | | 405.7 | 382.3 |
+| write 0, Q below the N2-P2 trip point (mV) | at least 100 | 271.7 | 292.4 |
+| V_lo (mV) | | 491.4 | 478.0 |
+| V_hi (mV) | | 747.7 | 768.0 |
+| window centre (mV) | | 619.6 | 623.0 |
+| half-window (mV) | at least 100 | 128.1 | 145.0 |
+| write 1, time to latch (ns) | at most 1.0 | 0.618 | 0.439 |
+| write 0, time to latch (ns) | at most 1.0 | 0.685 | 0.644 |
 
-Both simulations meet every target. The trip points, write 1 and V_hi agree within 12 mV. Write 0 and V_lo are the weakest agreement, at 42 and 45 mV. Both balance the lvt P1 fully on against N3 in its linear region, and there the model overestimates P1 by about 7 % and underestimates N3 by about 5 %, so the errors add. The equations therefore put the window about 19 mV wider on each side than ngspice does. That error must be allowed for until the pfet_01v8_lvt fit improves.
+Both simulations meet every target. The levels agree within 24 mV, and the equations put the window 17 mV narrower on each side than ngspice does. The write-1 time is the loosest figure, 1.41 times the simulated one, because the equation lets Q hold its static level while QB falls, where in the simulation Q is still rising.
 
 ## Compact device model
 
@@ -56,30 +60,31 @@ The fit is `jambit/fits/sky130_tt_25C.toml`, generated by `python -m jambit.devi
 `jambit.equations` solves every balance by vectorised bisection, so a batch of candidates is solved at once (about 4 ms per candidate).
 
 - The trip point of an inverter is the level, with input tied to output, at which the pull-up and pull-down currents are equal.
-- For write 1, BL and WL are at VDD and QB still holds VDD. Q settles where N3 and the off P1 supply what N1 sinks, and the overdrive is this Q less the N2-P2 trip point.
-- For write 0, BL is at VSS and QB still holds VSS. Q settles where P1 and the off N1 balance N3, and the margin is the N2-P2 trip point less this Q.
+- For write 1, BL is driven to VDD through the 1 kOhm driver of the write bench, WL is at VDD and QB still holds VDD. Q settles where N3 and the off P1 supply what N1 sinks, with BL itself solved behind the driver, and the overdrive is this Q less the N2-P2 trip point.
+- For write 0, BL is driven to VSS through the driver and QB still holds VSS. Q settles where P1 and the off N1 balance N3, and the margin is the N2-P2 trip point less this Q.
+- The time to latch runs from the word line to QB crossing the N1-P1 trip point, after which the new value holds when the word line falls. It has two phases. Q first moves from its rail to the N2-P2 trip point with QB held. QB then moves through N2 (write 1) or P2 (write 0) while Q follows at its static level for that QB. Each phase integrates C dV / I over the node's swing. The node capacitances are the gate capacitances of the devices that the node drives, from the kit's oxide thickness and overlap figures, because the schematic netlist carries no junction areas. When Q swings, the N2-P2 device that is on couples half of its channel to QB, which starts QB beyond its rail by that share of Q's swing.
 - For the read window, WL is on and BL is clamped at V. For each Q on a 30 mV grid, QB is the N2-P2 inverter's output, and V is the clamp level at which N3 supplies exactly what N1 and P1 leave over. The whole cell's DC solutions form the curve V(Q). V_hi is its first local maximum met from Q = 0 (the fold at which a stored 0 stops existing) and V_lo its first local minimum met from Q = VDD. Each fold is refined on a finer grid. A curve without a fold between the rails is reported as an open edge, which means that a write fails.
 
-The ngspice check finds the same edges by DC sweep of the clamp in 1 mV steps, from a stored 0 with BL rising and from a stored 1 with BL falling. Each edge is the first level at which QB crosses VDD/2.
+The ngspice check finds the same edges by DC sweep of the clamp in 1 mV steps, from a stored 0 with BL rising and from a stored 1 with BL falling. Each edge is the first level at which QB crosses VDD/2. A second deck writes both values through the driver with the word line held on, and takes each time from the word line's 50 % point to QB crossing the N1-P1 trip point of a tied inverter in the same deck.
 
 ## Search
 
 `jambit.sizing.size()` searches the description's 0.01 um grid. It starts from the reference's strategy (N1 and P2 at their weakest, P1 and N2 at their strongest, N3 in the middle of its range) and from the best of 128 candidates drawn with a fixed seed, and runs a coordinate descent from each. The descent maximises a soft minimum (5 mV) of the three slacks, each being the figure less its target.
 
-Among every candidate evaluated, the objective then picks the largest smallest slack, and the least gate area among those within 1 mV of it. If no candidate meets every target, the best one is returned with the missed targets listed, and the command prints them. The run took 2.9 s over 695 candidates, and the ngspice check took 5.4 s.
+Among every candidate evaluated, the objective then picks the largest smallest slack, and the least gate area among those within 1 mV of it. The write times enter the slacks at 100 mV per ns of room, which only weighs them against the levels in the search, and a write that never latches counts as 20 ns. Each target is still met or missed in its own unit. If no candidate meets every target, the best one is returned with the missed targets listed, and the command prints them. The run in the record took 19.3 s over 2,584 candidates, and the ngspice check took 8.0 s.
 
 `python -m jambit.sizing designs/sram5t.toml` prints the sizes and figures and writes `build/sizing/sram5t_cell.toml`, and `--check` adds the ngspice run and its record in runs/.
 
 ## Tests
 
-`tests/test_equations.py` compares the equations with ngspice at the chosen sizes and at the candidate of the plan's earlier search (`tests/cases/sizing/plan_candidate.toml`). Trip points must agree within 40 mV and window edges within 60 mV. The tests also check that the sizing meets its targets or lists the miss, that sizes are on the grid and in the kit's bins, that every pick of a largest, least or first value holds when the values come in either order, and that the ngspice runner raises on a failed run and on a missing, repeated or garbled value.
+`tests/test_equations.py` compares the equations with ngspice at the chosen sizes and at the candidate of the plan's earlier search (`tests/cases/sizing/plan_candidate.toml`). Trip points must agree within 40 mV, window edges within 60 mV and write times within a factor of 1.5. The time integral is also held to a hand calculation (1 uA into 10 fF over 1 V takes 10 ns). The tests also check that the sizing meets its targets or lists the miss, that sizes are on the grid and in the kit's bins, that every pick of a largest, least or first value holds when the values come in either order, and that the ngspice runner raises on a failed run and on a missing, repeated or garbled value.
 
 ## What this cut covers
 
-This first cut was run only at tt, 1.80 V and 25 C, at schematic level, for the static write 1, static write 0 and static read window. It leaves out these checks, which the sizing study must add:
+This first cut was run only at tt, 1.80 V and 25 C, at schematic level, for the static write levels and read window and the time to latch of both writes. It leaves out these checks, which the sizing study must add:
 
-- the other process corners, the supplies 1.62 and 1.98 V, and -40 and 125 C, including write 1 at cold and at fs, which the plan names as the hard case
+- the other process corners, the supplies 1.62 and 1.98 V, and -40 and 125 C, including write 1 at cold and at fs, which the plan names as the hard case. A transient of the chosen cell at 1.62 V with a 3 ns word line (``runs/second_review.md``) keeps write 0 at all ten corner and temperature points, but loses write 1 at tt, ss and fs at -40 C
 - mismatch and its share of the window budget, quantisation and tracking allowances
-- write time, read current and swing, hold margin and leakage
+- write time through the bench's bitline capacitance, read current and swing, hold margin and leakage
 - extraction, and the flavour assignment itself (the description's flavours were kept)
 - a fit per corner and temperature
