@@ -32,7 +32,12 @@ def _read(layout_or_gds):
     if not path.is_file():
         raise LefError(f"{path}: no such layout")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: unreadable layout ({error})") from None
+    if layout.top_cell() is None:
+        raise LefError(f"{path}: no top cell")
     return layout
 
 

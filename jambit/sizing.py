@@ -257,6 +257,12 @@ def _device_line(device, name, drain, gate, source, body):
     return f"x{name} {drain} {gate} {source} {body} {device.model} w={device.w:g} l={device.l:g}"
 
 
+def _tied_inverter(pull_down, pull_up, node):
+    """An inverter with input tied to output, which settles at its trip point."""
+    return [_device_line(pull_down, f"n{node}", node, node, "0", "0"),
+            _device_line(pull_up, f"p{node}", node, node, "vdd", "vdd")]
+
+
 def check_job(description, sizes):
     """One deck: both trip points, write 1 and write 0 levels, and the clamp sweep of the cell."""
     cell = cells.bit_cell(description, sizes)
@@ -265,11 +271,8 @@ def check_job(description, sizes):
     lines = [
         netlist.subcircuit(cell).rstrip(),
         f"vdd vdd 0 {vdd:g}",
-        # inverters with input tied to output
-        _device_line(n1, "tn1", "t1", "t1", "0", "0"),
-        _device_line(p1, "tp1", "t1", "t1", "vdd", "vdd"),
-        _device_line(n2, "tn2", "t2", "t2", "0", "0"),
-        _device_line(p2, "tp2", "t2", "t2", "vdd", "vdd"),
+        *_tied_inverter(n1, p1, "t1"),
+        *_tied_inverter(n2, p2, "t2"),
         # write 1 and write 0 through the driver, with QB still holding the old value
         f"rw1 vdd bw1 {description.targets.driver_ohm:g}",
         f"xw1 bw1 vdd vdd 0 {cell.name}",
@@ -310,8 +313,7 @@ def write_job(description, sizes):
     lines = [
         netlist.subcircuit(cell).rstrip(),
         f"vdd vdd 0 {vdd:g}",
-        _device_line(n1, "tn1", "trip1", "trip1", "0", "0"),
-        _device_line(p1, "tp1", "trip1", "trip1", "vdd", "vdd"),
+        *_tied_inverter(n1, p1, "trip1"),
         f"vwl wl 0 pwl(0 0 {WL_DELAY_NS:g}n 0 {WL_DELAY_NS + WL_RISE_NS:g}n {vdd:g})",
         f"rw1 vdd bw1 {r:g}",
         f"xw1 bw1 wl vdd 0 {cell.name}",

@@ -88,3 +88,21 @@ def test_other_topology_raises():
     cell = _cell(SIZES["first"])
     with pytest.raises(layout.LayoutError, match="5T bit cell only"):
         layout.draw(Cell(cell.name, cell.ports, cell.devices[:4]))
+
+
+def test_sized_cell_gates_match_object(cell_description, sized):
+    cell = cells.bit_cell(cell_description, sized.sizes)
+    wanted = sorted((d.model, round(d.w, 3), round(d.l, 3)) for d in cell.devices)
+    assert _gates(layout.draw(cell)) == wanted
+
+
+def test_lef_refuses_a_missing_gds(tmp_path):
+    with pytest.raises(lef.LefError):
+        lef.write(_cell(SIZES["first"]), tmp_path / "absent.gds", tmp_path)
+
+
+def test_lef_refuses_a_garbled_gds(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream")
+    with pytest.raises(lef.LefError):
+        lef.write(_cell(SIZES["first"]), garbled, tmp_path)

@@ -11,6 +11,14 @@ make test     # pytest, then signoff run signoff/sram5t_tile.toml, then prints s
 
 `.ci/run` calls both with an empty HOME and fails when either fails.
 
+Three commands write the committed records and are not part of `make`. Each names its output in its first lines.
+
+| command | writes |
+|---|---|
+| `python -m jambit.devices fit designs/sram5t.toml` | the device fit `jambit/fits/sky130_tt_25C.toml`, from ngspice sweeps |
+| `python -m jambit.sizing designs/sram5t.toml --check` | the sizing record in runs/, equations beside ngspice |
+| `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan |
+
 ## Tools
 
 The build needs Python 3.11 or newer, ngspice, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` installs the Python packages numpy, klayout and pytest from PyPI into build/venv.
