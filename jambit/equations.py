@@ -134,29 +134,30 @@ def _driven_bitline(c, q, level):
     return bisect(surplus, 0.0, q, shape, DRIVER_BISECTIONS)
 
 
+def into_q_writing_1(c, q, qb):
+    """Net current into Q with BL driven to VDD and WL at VDD."""
+    vdd = c.vdd
+    bl = _driven_bitline(c, q, vdd)
+    return c.n3.flow(vdd, bl, q, 0.0) + c.p1.flow(qb, vdd, q, vdd) - c.n1.flow(qb, q, 0.0, 0.0)
+
+
+def out_of_q_writing_0(c, q, qb):
+    """Net current out of Q with BL driven to VSS and WL at VDD."""
+    bl = _driven_bitline(c, q, 0.0)
+    return c.n3.flow(c.vdd, q, bl, 0.0) + c.n1.flow(qb, q, 0.0, 0.0) - c.p1.flow(qb, c.vdd, q, c.vdd)
+
+
 def write1_q(c, qb=None, iterations=WRITE_BISECTIONS):
     """Q under N3 with BL driven to VDD and WL at VDD; QB still holds VDD unless given."""
-    vdd = c.vdd
-    qb = vdd if qb is None else qb
-
-    def surplus(q):
-        bl = _driven_bitline(c, q, vdd)
-        return (c.n3.flow(vdd, bl, q, 0.0) + c.p1.flow(qb, vdd, q, vdd)
-                - c.n1.flow(qb, q, 0.0, 0.0))
-
-    return bisect(surplus, 0.0, vdd, _shape(c, numpy.shape(qb)), iterations)
+    qb = c.vdd if qb is None else qb
+    return bisect(lambda q: into_q_writing_1(c, q, qb), 0.0, c.vdd,
+                  _shape(c, numpy.shape(qb)), iterations)
 
 
 def write0_q(c, qb=0.0, iterations=WRITE_BISECTIONS):
     """Q under N3 with BL driven to VSS and WL at VDD; QB still holds VSS unless given."""
-    vdd = c.vdd
-
-    def surplus(q):
-        bl = _driven_bitline(c, q, 0.0)
-        return (c.p1.flow(qb, vdd, q, vdd) - c.n1.flow(qb, q, 0.0, 0.0)
-                - c.n3.flow(vdd, q, bl, 0.0))
-
-    return bisect(surplus, 0.0, vdd, _shape(c, numpy.shape(qb)), iterations)
+    return bisect(lambda q: -out_of_q_writing_0(c, q, qb), 0.0, c.vdd,
+                  _shape(c, numpy.shape(qb)), iterations)
 
 
 # WRITE TIME
@@ -226,9 +227,7 @@ def write1_ns(c):
     trip1, trip2 = trip_n1p1(c), trip_n2p2(c)
 
     def into_q(q):
-        bl = _driven_bitline(c, q, vdd)
-        return (c.n3.flow(vdd, bl, q, 0.0) + c.p1.flow(vdd, vdd, q, vdd)
-                - c.n1.flow(vdd, q, 0.0, 0.0))
+        return into_q_writing_1(c, q, vdd)
 
     def out_of_qb(qb):
         q = write1_q(c, qb, TRANSIT_BISECTIONS)
@@ -248,9 +247,7 @@ def write0_ns(c):
     trip1, trip2 = trip_n1p1(c), trip_n2p2(c)
 
     def out_of_q(q):
-        bl = _driven_bitline(c, q, 0.0)
-        return (c.n3.flow(vdd, q, bl, 0.0) + c.n1.flow(0.0, q, 0.0, 0.0)
-                - c.p1.flow(0.0, vdd, q, vdd))
+        return out_of_q_writing_0(c, q, 0.0)
 
     def into_qb(qb):
         q = write0_q(c, qb, TRANSIT_BISECTIONS)

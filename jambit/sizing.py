@@ -27,7 +27,7 @@ WL_DELAY_NS = 0.1  # word line step of the ngspice write check
 WL_RISE_NS = 0.02
 TRAN_NS = 30.0  # a write that has not latched by then counts as never
 
-OBJECTIVE = ("largest smallest slack over the three targets, then least gate area "
+OBJECTIVE = ("largest smallest slack over the targets, then least gate area "
              f"among candidates within {TIE_MV:g} mV of it")
 
 
@@ -411,7 +411,7 @@ def unit(name):
     return "ns" if name.endswith("_ns") else "mV"
 
 
-def _mv(value, name="_mv"):
+def _text(value, name):
     if math.isfinite(value):
         return f"{value:.3f}" if unit(name) == "ns" else f"{value:.1f}"
     return "never" if unit(name) == "ns" else "no fold"
@@ -433,7 +433,7 @@ def summary(description, result):
         bound = result.targets.get(name)
         mark = "" if bound is None else (f"  (target {bound_text(name, bound)})"
                                          + ("  MISSED" if name in result.misses else ""))
-        lines.append(f"  {LABELS[name]:30s} {_mv(value, name):>8s} {unit(name)}{mark}")
+        lines.append(f"  {LABELS[name]:30s} {_text(value, name):>8s} {unit(name)}{mark}")
     lines.append("")
     lines.append("meets every target" if result.meets
                  else "misses: " + ", ".join(result.misses))
@@ -483,7 +483,7 @@ def write_record(description, result, simulated, seconds, path):
             compared = f"{value / other:.2f}" if math.isfinite(value) and math.isfinite(other) else "-"
         else:
             compared = f"{value - other:+.1f} mV" if math.isfinite(value) and math.isfinite(other) else "-"
-        lines.append(f"| {LABELS[name]} | {unit(name)} | {_mv(value, name)} | {_mv(other, name)} | {compared} |")
+        lines.append(f"| {LABELS[name]} | {unit(name)} | {_text(value, name)} | {_text(other, name)} | {compared} |")
     lines += ["", f"Targets: " + ", ".join(f"{LABELS[n]} {bound_text(n, v)}" for n, v in result.targets.items())
               + ". " + ("The equations meet every target." if result.meets
                         else "The equations miss: " + ", ".join(LABELS[m] for m in result.misses) + "."),
@@ -515,7 +515,7 @@ def main(argv=None):
         print()
         print(f"{'figure':32s} {'equations':>10s} {'ngspice':>10s}")
         for name, value in result.figures.items():
-            print(f"  {LABELS[name]:30s} {_mv(value, name):>10s} {_mv(simulated[name], name):>10s} {unit(name)}")
+            print(f"  {LABELS[name]:30s} {_text(value, name):>10s} {_text(simulated[name], name):>10s} {unit(name)}")
         print(f"ngspice check {seconds:.1f} s, wrote {record.relative_to(ROOT)}")
 
 

@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import description, devices, equations, kit, ngspice, sizing
+from jambit import devices, equations, kit, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "sram5t.toml"
 CASES = ROOT / "tests" / "cases" / "sizing"
 
 TRIP_TOLERANCE_MV = 40.0
