@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The design review of the plan raised twelve findings against the specification. The table gives each failing case in short, its severity, what we changed or why nothing was changed, and the test or run that covers it. Most of the covering tests belong to parts that are not built yet (the sizing study, the trim neighbour, the slice, the tile and its views). Those rows name the part, and the matching rows stay in ``signoff/pending`` until it exists.
+The design review of the plan raised twelve findings against the specification. The table gives each failing case in short, its severity, what we changed or why nothing was changed, and the test or run that covers it. Many covering tests belong to parts that are not built yet (the trim neighbour, the slice, the tile and its views). Those rows name the part, and the matching rows stay in ``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The design review of the plan raised twelve findings against the specification. 
    * - 1
      - Write 1 slows sharply at low temperature and at fs. The plan's starting cell took 9.2 ns at fs and 25 C and stalled at fs and -40 C, so a 3 ns word line lost the 1.
      - serious
-     - The sizing holds a stated overdrive of Q above the N2-P2 trip point with BL driven to VDD through 1 kOhm, and a bound on the time until the new value holds. The first cut applies both at tt, 1.80 V and 25 C only, and its cell still loses write 1 at tt, ss and fs at -40 C and 1.62 V (``runs/second_review.md``). The hard constraint at 1.62 V, -40 C and every corner comes with the sizing study.
-     - Now: the sizing and write-time tests in ``tests/test_equations.py`` (tt only). Later: the sizing study's test at fs and -40 C, and the write0 and write1 rows on the slice.
+     - The sizing study holds both writes at 1.62 V, at -40 and 125 C and at every corner as hard constraints of its search: the time to 90 % of the swing through 1 kOhm within 2 ns by the equations, and the static overdrive of Q past the N2-P2 trip point of 60 mV plus 3.2 sigma of its mismatch. ``doc/sizing.md`` gives the figures beside ngspice.
+     - ``tests/test_sizing.py`` (``test_every_write_slack_is_met_at_every_point``, ``test_write_1_at_fs_and_cold_meets_its_bound``), ``tests/test_equations.py`` at fs, 1.62 V and -40 C, ``tests/test_study_equations.py`` (write times against ngspice), and the runs ``runs/sram5t_cell_study_check.md`` and ``runs/sram5t_cell_write_mismatch.md``. Later: the write0 and write1 rows on the slice.
    * - 2
      - Centring is lost to the tap step and to the supply slope of the window centre, which a fixed ratio ladder can't follow (17 mV at tt, 60 mV at fs before quantisation).
      - serious
-     - Tap step of at most 0.5 % of VDD, a VPC source that follows the cell, chosen by the sizing study, and the code with the least worst-case offset among those with 100 mV margin.
-     - Later: the vpc_centring row over three supplies and two temperatures, and a unit test of the code choice in the calibration.
+     - Tap step of at most 0.5 % of VDD. The sizing study evaluated the plan's three VPC sources on the chosen cell, with one code per corner over three supplies and both temperatures, and chose one by its worst residual (``doc/sizing.md``). The code with the least worst-case offset among those with 100 mV margin comes with the calibration.
+     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the option choice, ladders against ngspice) and ``runs/sram5t_vpc_source.md``. Later: the vpc_centring row over three supplies and two temperatures, and a unit test of the calibration's code choice.
    * - 3
      - The read window had no allowance for mismatch, so a schematic margin 14 mV over the limit can't survive 640 cells of mismatch samples.
      - serious
-     - The sizing search will hold 100 mV plus quantisation, tracking, 3.2 sigma of mismatch and an extraction allowance on each side. The first cut holds the bare 100 mV half-window at tt only and says so in ``doc/sizing.md``.
-     - Later: the read_margin_mismatch row and a sizing test of the budget terms.
+     - The sizing search holds at every point 100 mV plus quantisation, tracking, extraction and 3.2 sigma of the worse window edge on each side. The sigmas come from the kit's matching constants and the device areas through the equations' sensitivities, and 40 fixed-seed ngspice samples at tt check them.
+     - ``tests/test_sizing.py`` (``test_window_budget_holds_every_term`` and the slack tests either side of the budget), ``tests/test_study_equations.py`` (sigmas by hand and against ngspice), and ``runs/sram5t_cell_mismatch.md``. Later: the read_margin_mismatch row on the slice.
    * - 4
      - Disturb runs on the whole tile cost about 100 CPU minutes, outside the CI budget.
      - serious
@@ -45,8 +45,8 @@ The design review of the plan raised twelve findings against the specification. 
    * - 7
      - A trim code chosen at one temperature loses margin at the other extreme (73 to 88 mV left).
      - serious
-     - Calibration picks each code over three supplies and both temperature extremes.
-     - Later: read_margin and vpc_centring at -40 and 125 C, and a calibration test.
+     - The sizing study evaluates every figure at -40 and 125 C, and the VPC source study chooses each corner's code over three supplies and both temperature extremes. The calibration will do the same on the extracted column.
+     - ``tests/test_sizing.py`` (``test_study_points_cover_every_corner_supply_and_temperature_extreme``), ``tests/test_vpc.py`` (``test_study_holds_every_option_and_corner``), ``runs/sram5t_cell_study.md`` and ``runs/sram5t_vpc_source.md``. Later: read_margin and vpc_centring at -40 and 125 C, and a calibration test.
    * - 8
      - The ladder-open fault could not turn a passing row into a failing one, and a generator that re-chains the ladder hides the open.
      - serious
@@ -99,9 +99,9 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - Not built yet, rule on the read_margin and vpc_centring rows.
    * - 3
      - Write 1 has no mismatch budget and no mismatch run.
-     - Not simulated. The sizing study that carries the budget is not built.
-     - The study adds 3.2 sigma of write-1 overdrive and runs mismatch samples of the write bench at 1.62 V and -40 C for ss and fs.
-     - Not built yet, rule on the sizing study's row.
+     - 40 fixed-seed samples of both writes at ss and fs, 1.62 V, -40 C on the studied cell: every write completed within the 3 ns word line and held, the slowest (write 1 at fs) in 2.30 ns (``runs/sram5t_cell_write_mismatch.md``).
+     - The sizing study holds the write-1 overdrive at 60 mV plus 3.2 sigma of its mismatch at every corner and both temperatures, and the write-0 margin likewise.
+     - Done at schematic level. ``tests/test_sizing.py`` (``test_write_overdrive_covers_its_mismatch_term``), ``tests/test_study_equations.py`` (write-level sigmas against ngspice). The write0 and write1 rows on the slice remain.
    * - 4
      - No view bounds the precharge time or the time that a bitline floats before the word line rises.
      - Held: 15 cells storing 0 move a floating 30 fF bitline by about 100 mV in 1 us at ff, 125 C and 1.98 V.

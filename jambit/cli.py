@@ -9,16 +9,18 @@ from jambit.errors import DescriptionError
 
 
 def build(design, out):
-    """Size the cell and write its netlist, layout and LEF under out/."""
+    """Write the netlist, layout and LEF of the sized cell under out/."""
     # everything is checked before the first file is written
     spec = description.load(design)
-    result = sizing.size(spec)
-    cell = cells.bit_cell(spec, result.sizes)
+    try:
+        sizes, flavours = sizing.read_sized(sizing.sized_path(spec), spec)
+    except ValueError as error:
+        raise DescriptionError(str(error))
+    cell = cells.bit_cell(spec, sizes, flavours)
     drawn = layout.draw(cell)
 
     out = Path(out)
     return [
-        sizing.write_cell(spec, result, out / "sizing" / f"{spec.name}.toml"),
         netlist.write(cell, out / "spice"),
         layout.write(cell, out / "gds", drawn),
         lef.write(cell, drawn, out / "lef"),
@@ -28,7 +30,7 @@ def build(design, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jambit")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="size a cell and write its views")
+    command = commands.add_parser("build", help="write the views of the sized cell")
     command.add_argument("design")
     command.add_argument("--out", default="build")
     command = commands.add_parser("check", help="read a description and report its errors")

@@ -27,7 +27,7 @@ class DeviceSpec:
     name: str
     role: str
     type: str
-    flavour: str
+    flavours: tuple  # the first is the reference's choice, the rest are open to the search
     w_range: tuple  # um
     l_range: tuple  # um
     drain: str
@@ -36,8 +36,22 @@ class DeviceSpec:
     body: str
 
     @property
+    def flavour(self):
+        return self.flavours[0]
+
+    @property
     def model(self):
         return kit.model_for(self.type, self.flavour)
+
+    @property
+    def models(self):
+        """Distinct kit models of the allowed flavours, in order."""
+        return tuple(dict.fromkeys(kit.model_for(self.type, f) for f in self.flavours))
+
+    def l_range_of(self, flavour):
+        """L range usable with one flavour: a long-channel-only model starts higher."""
+        least = kit.MIN_LENGTH_UM.get(kit.model_for(self.type, flavour), 0.0)
+        return max(self.l_range[0], least), self.l_range[1]
 
 
 @dataclass(frozen=True)
@@ -61,6 +75,24 @@ class Targets:
 
 
 @dataclass(frozen=True)
+class Study:
+    write_vdd: float
+    write_ns: float
+    write1_overdrive_mv: float
+    write0_overdrive_mv: float
+    hold_snm_mv: float
+    read_margin_mv: float
+    quantisation_mv: float
+    tracking_mv: float
+    extraction_mv: float
+    mismatch_sigmas: float
+    bitline_ff: float
+    rows: int
+    read_ns: float
+    swing_mv: float
+
+
+@dataclass(frozen=True)
 class Description:
     name: str
     kind: str
@@ -69,6 +101,7 @@ class Description:
     targets: Targets
     devices: tuple
     source: Path
+    study: Study = None  # the corner study's bounds, where the description gives them
 
     def device(self, name):
         for device in self.devices:
@@ -120,16 +153,36 @@ def _device(table, topology, index):
     kind = _get(table, "type", str, where)
     if kind != wanted:
         raise DescriptionError(f"{where}.type: {name} is an {wanted}, got {kind!r}")
-    flavour = _get(table, "flavour", str, where)
-    try:
-        model = kit.model_for(kind, flavour)
-    except DescriptionError:
-        raise DescriptionError(f"{where}.flavour: unknown flavour {flavour!r} "
-                               f"(expected standard, high or low)")
+    flavours = table.get("flavour")
+    if isinstance(flavours, str):
+        flavours = [flavours]
+    if (not isinstance(flavours, list) or not flavours
+            or not all(isinstance(f, str) for f in flavours) or len(set(flavours)) < len(flavours)):
+        raise DescriptionError(f"{where}.flavour: expected a flavour or a list of distinct "
+                               f"flavours, got {table.get('flavour')!r}")
     w_range = _range(table, "w", where)
     l_range = _range(table, "l", where)
+    for flavour in flavours:
+        try:
+            model = kit.model_for(kind, flavour)
+        except DescriptionError:
+            raise DescriptionError(f"{where}.flavour: unknown flavour {flavour!r} "
+                                   f"(expected standard, high or low)")
+        _check_ranges(model, w_range, l_range, alone=len(flavours) == 1, where=where)
+    return DeviceSpec(name, _get(table, "role", str, where), kind, tuple(flavours),
+                      w_range, l_range, drain, gate, source, body)
+
+
+def _check_ranges(model, w_range, l_range, alone, where):
+    """Both ends of each range in the model's bins. A long-channel-only model that shares the
+    device with other flavours takes only the part of the L range that it allows."""
     bins = kit.bins(model)
     least = kit.MIN_LENGTH_UM.get(model, 0.0)
+    if not alone:
+        l_range = (max(l_range[0], least), l_range[1])
+        if l_range[0] > l_range[1]:
+            raise DescriptionError(f"{where}.l: no length of the range suits {model} "
+                                   f"(at least {least} um)")
     for l in l_range:
         if l < least - 1e-9 or not any(b.lmin - 1e-9 <= l <= b.lmax + 1e-9 for b in bins):
             raise DescriptionError(f"{where}.l: L={l} um is outside the model bins of {model}"
@@ -143,8 +196,6 @@ def _device(table, topology, index):
                 kit.check_size(model, w, l, where)
             except DescriptionError as error:
                 raise DescriptionError(f"{where}.w: {error}".replace(f"{where}: ", ""))
-    return DeviceSpec(name, _get(table, "role", str, where), kind, flavour,
-                      w_range, l_range, drain, gate, source, body)
 
 
 def load(path):
@@ -193,6 +244,18 @@ def load(path):
     if targets.process not in corners.process:
         raise DescriptionError(f"targets.process: {targets.process!r} is not in corners.process")
 
+    study = None
+    table = data.get("study")
+    if table is not None:
+        if not isinstance(table, dict):
+            raise DescriptionError("study: expected a table")
+        known = Study.__dataclass_fields__
+        for key in table:
+            if key not in known:
+                raise DescriptionError(f"study.{key}: unknown key")
+        study = Study(**{key: _get(table, key, int if key == "rows" else float, "study")
+                         for key in known})
+
     entries = data.get("device")
     if not isinstance(entries, list):
         raise DescriptionError("device: missing")
@@ -204,4 +267,4 @@ def load(path):
     for duplicate in {n for n in names if names.count(n) > 1}:
         raise DescriptionError(f"device.{duplicate}: given twice")
     devices.sort(key=lambda d: list(topology).index(d.name))
-    return Description(name, kind, kit_name, corners, targets, tuple(devices), path)
+    return Description(name, kind, kit_name, corners, targets, tuple(devices), path, study)

@@ -1,6 +1,7 @@
 """SKY130 device flavours, model bins and file locations."""
 
 import functools
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -102,3 +103,32 @@ def check_size(model, w_um, l_um, where):
         raise DescriptionError(f"{where}: {model} needs L of at least {least} um, got {l_um}")
     if not any(b.holds(w_um, l_um) for b in bins(model)):
         raise DescriptionError(f"{where}: W={w_um} um, L={l_um} um lies in no model bin of {model}")
+
+
+# MISMATCH
+
+def global_models():
+    return pdk_root() / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+
+
+@functools.lru_cache(maxsize=None)
+def mismatch_constant(model, path=None):
+    """Threshold matching constant sw_mm_vth0_<model> of the kit, in V um."""
+    path = Path(path) if path is not None else global_models()
+    if not path.is_file():
+        raise DescriptionError(f"kit model file {path} is missing")
+    pattern = re.compile(rf"^\+\s*sw_mm_vth0_{re.escape(model)}\s*=\s*(\S*)", re.MULTILINE)
+    found = pattern.findall(path.read_text())
+    if not found:
+        raise DescriptionError(f"{path}: no matching constant sw_mm_vth0_{model}")
+    if len(set(found)) > 1:
+        raise DescriptionError(f"{path}: sw_mm_vth0_{model} is given more than once "
+                               f"({', '.join(found)})")
+    text = found[0].rstrip(";")
+    try:
+        value = float(text)
+    except ValueError:
+        raise DescriptionError(f"{path}: sw_mm_vth0_{model} = {text!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise DescriptionError(f"{path}: sw_mm_vth0_{model} = {text!r} is not a positive number")
+    return value

@@ -1,5 +1,6 @@
 """Batch ngspice runs in their own folders, with checked results."""
 
+import functools
 import math
 import os
 import re
@@ -35,6 +36,11 @@ FAILURES = (
 
 # the kit's recommended settings for its models
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# Under ngbehavior=hsa every point of a DC sweep starts from the nodesets, not from the point
+# before, and a bistable cell near a shallow fold can land in its other state early (V_lo
+# 90 mV high at ss, 1.62 V, -40 C against a transient at fixed clamp levels). A sweep that
+# must follow one branch therefore runs without it; the device figures are the same.
+CONTINUATION_SPICEINIT = "set ng_nomodcheck\n"
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -52,6 +58,9 @@ class Job:
     vectors: dict = field(default_factory=dict)  # wrdata file -> expected column names
     corner: str = "tt"
     temp: float = 25.0
+    section: str = None  # kit library section, the corner's own when None
+    seed: int = None  # seed of the kit's random draws (a mismatch section)
+    continuation: bool = False  # DC sweeps follow one branch, see CONTINUATION_SPICEINIT
 
 
 @dataclass
@@ -62,11 +71,28 @@ class Result:
     log: str
 
 
+@functools.lru_cache(maxsize=None)
+def sections(library):
+    """Section names of a kit library file."""
+    path = Path(library)
+    if not path.is_file():
+        raise SimulationError(f"kit library {path} is missing")
+    found = re.findall(r"^\.lib\s+(\S+)\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    return tuple(name.lower() for name in found)
+
+
 def deck(job):
+    library = kit.model_library()
+    section = job.section or job.corner
+    if section.lower() not in sections(library):
+        raise SimulationError(f"{job.title}: the kit library has no section {section!r}")
     lines = [
         f"* {job.title}",
-        f".lib {kit.model_library()} {job.corner}",
+        f".lib {library} {section}",
         f".temp {job.temp:g}",
+        # ngspice-45 takes the seed of parse-time draws (agauss in the kit's .param lines)
+        # from this option; set rndseed in .spiceinit leaves them unrepeatable
+        *([f".options seed={job.seed:d}"] if job.seed is not None else []),
         job.netlist.rstrip(),
         ".control",
         "set num_threads=1",
@@ -145,7 +171,7 @@ def run(job, folder=None, keep=False):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.cir").write_text(deck(job))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(CONTINUATION_SPICEINIT if job.continuation else SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     process = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
                              capture_output=True, text=True)

@@ -1,70 +1,76 @@
-"""First sizing of the 5T cell from the current-balance equations, with an ngspice check."""
+"""Sizing study of the 5T cell: sizes and flavours from the current-balance equations over
+every corner, supply and temperature, with the read-window budget written out."""
 
 import argparse
+import itertools
 import math
+import multiprocessing
 import time
-from dataclasses import dataclass, field
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from jambit import cells, devices, equations, kit, netlist, ngspice
+from jambit import devices, equations, kit
 from jambit import description as descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
 SEED = 5  # fixed seed of the opening sample
-SAMPLE = 128  # candidates in the opening sample
+SAMPLE = 96  # candidates in the screen of each flavour assignment
 BATCH = 128
 SWEEPS = 12  # coordinate descent passes at most
 MOVES = (1, 2, 4, 8, 16, 32, 64)  # grid steps tried each way along a coordinate
+COARSE_MOVES = (1, 3, 9, 27, 81)
+COARSE_SWEEPS = 16
+FINE_MOVES = (1, 2, 4, 8)
+FINE_SWEEPS = 8
+DESCENDED = 16  # flavour assignments carried from the screen to the coarse descent
+FINALISTS = 4  # and from the coarse descent to the full one
+WORKERS = 6
 SOFTNESS_MV = 5.0  # soft minimum of the slacks during the descent
-TIE_MV = 1.0  # candidates this close to the best smallest slack compete on area
+TIE_MV = 1.0  # candidates this close to the best score compete on area
 OPEN_EDGE_MV = -1000.0  # slack given to a window edge with no fold between the rails
 NS_WEIGHT_MV = 100.0  # search weight of 1 ns of write time
-NEVER_NS = 20.0  # a write that never latches counts as this slow in the search
-CHECK_STEP_V = 0.001  # clamp step of the ngspice window sweep
-WL_DELAY_NS = 0.1  # word line step of the ngspice write check
-WL_RISE_NS = 0.02
-TRAN_NS = 30.0  # a write that has not latched by then counts as never
+NEVER_NS = 20.0  # a write that never completes counts as this slow in the search
 
-OBJECTIVE = ("largest smallest slack over the targets, then least gate area "
-             f"among candidates within {TIE_MV:g} mV of it")
+OBJECTIVE = ("every write slack met first, then the largest soft minimum of all slacks over "
+             f"every point, then least gate area among candidates within {TIE_MV:g} mV of it")
 
 
-@dataclass
-class Result:
-    sizes: dict  # name -> (w, l), um
-    figures: dict  # name -> mV or ns
-    targets: dict  # figure name -> bound, see targets_of
-    misses: list = field(default_factory=list)
-    area_um2: float = 0.0
-    evaluations: int = 0
-    seconds: float = 0.0
-    objective: str = OBJECTIVE
+# POINTS
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    vdd: float
+    temp: float
 
     @property
-    def meets(self):
-        return not self.misses
+    def label(self):
+        return f"{self.corner} {self.vdd:.2f} V {self.temp:g} C"
 
 
-def targets_of(description):
-    """Figure name -> bound: the least value of an mV figure, the greatest of an ns figure."""
-    t = description.targets
-    return {
-        "write1_overdrive_mv": t.write1_overdrive_mv,
-        "write0_margin_mv": t.write0_overdrive_mv,
-        "half_window_mv": t.half_window_mv,
-        "write1_ns": t.write_ns,
-        "write0_ns": t.write_ns,
-    }
+def study_points(description):
+    """Every corner and supply at both temperature extremes."""
+    temps = (min(description.corners.temp), max(description.corners.temp))
+    return [Point(corner, vdd, temp) for corner in description.corners.process
+            for vdd in description.corners.vdd for temp in temps]
 
 
-def check_point(description, models):
-    t = description.targets
-    for model in models.values():
-        if model.corner != t.process or abs(model.temp - t.temp) > 1e-9:
-            raise ValueError(f"fit is for {model.corner} at {model.temp:g} C, targets ask for "
-                             f"{t.process} at {t.temp:g} C")
+def write_points(description):
+    return [p for p in study_points(description) if abs(p.vdd - description.study.write_vdd) < 1e-9]
+
+
+def combinations(description):
+    """Every assignment of allowed flavours, by device name."""
+    names = [spec.name for spec in description.devices]
+    choices = [spec.flavours for spec in description.devices]
+    return [dict(zip(names, chosen)) for chosen in itertools.product(*choices)]
+
+
+def combination_label(flavours):
+    return " ".join(f"{name}:{flavour}" for name, flavour in flavours.items())
 
 
 # SEARCH SPACE
@@ -90,18 +96,28 @@ class Space:
         return {name: (float(self.axes[2 * k][2][row[2 * k]]), float(self.axes[2 * k + 1][2][row[2 * k + 1]]))
                 for k, name in enumerate(self.names)}
 
+    def row_of(self, sizes):
+        """Grid indices nearest to the given sizes."""
+        row = []
+        for name, which, values in self.axes:
+            value = sizes[name][0 if which == "w" else 1]
+            row.append(int(numpy.argmin(numpy.abs(values - value))))
+        return numpy.array(row)
 
-def space(description):
+
+def space(description, flavours=None):
+    """The size grid of one flavour assignment; a long-channel-only model starts its L higher."""
+    flavours = flavours or {}
     step = description.targets.grid_um
     axes = []
     for spec in description.devices:
-        lengths = grid_values(*spec.l_range, step)
+        flavour = flavours.get(spec.name, spec.flavour)
+        model = kit.model_for(spec.type, flavour)
+        lengths = grid_values(*spec.l_range_of(flavour), step)
         widths = grid_values(*spec.w_range, step)
-        least = kit.MIN_LENGTH_UM.get(spec.model, 0.0)
-        lengths = lengths[lengths >= least - 1e-9]
         for w in (widths[0], widths[-1]):
             for l in (lengths[0], lengths[-1]):
-                kit.check_size(spec.model, w, l, f"{description.name}.{spec.name}")
+                kit.check_size(model, w, l, f"{description.name}.{spec.name}")
         axes.append((spec.name, "w", widths))
         axes.append((spec.name, "l", lengths))
     return Space(tuple(s.name for s in description.devices), tuple(axes))
@@ -125,26 +141,105 @@ def strategy_start(box):
     return numpy.array(start)
 
 
-# SCORING
+# FIGURES AT ONE POINT
 
-def slacks(figures, targets):
-    """Room to each bound in mV, with an open window edge or a write that never latches a miss.
+def sigma_vth(description, sizes, flavours):
+    """Threshold sigma of each device from the kit's mismatch constants, by lower-case name."""
+    sigmas = {}
+    for spec in description.devices:
+        w, l = sizes[spec.name]
+        model = kit.model_for(spec.type, flavours.get(spec.name, spec.flavour))
+        sigmas[spec.name.lower()] = equations.mismatch_sigma_vth(model, w, l)
+    return sigmas
 
-    A time's room counts NS_WEIGHT_MV per ns, which only weighs it against the levels in the
-    search; every bound is still met or missed in its own unit.
+
+def point_figures(description, sizes, flavours, point, writes=True, sigmas=True, extras=True):
+    """Equation figures at one point in mV or ns; arrays when the sizes are arrays.
+
+    writes adds the write figures, sigmas the mismatch sigma of each window edge and write
+    level, extras the hold margin and the read swing at the window centre.
     """
-    columns = []
-    for name, bound in targets.items():
-        value = numpy.asarray(figures[name], dtype=float)
-        if name.endswith("_ns"):
-            room = NS_WEIGHT_MV * (bound - numpy.minimum(value, NEVER_NS))
-        else:
-            if name == "half_window_mv":
-                edges = numpy.isfinite(figures["v_lo_mv"]) & numpy.isfinite(figures["v_hi_mv"])
-                value = numpy.where(edges, value, OPEN_EDGE_MV)
-            room = value - bound
-        columns.append(room)
-    return numpy.stack(columns, axis=-1)
+    study = description.study
+    models = devices.load_point(point.corner, point.temp)
+    c = equations.cell(description, sizes, models, flavours, vdd=point.vdd)
+    v_lo, v_hi, centre, half = equations.read_window(c)
+    found = {"v_lo_mv": 1e3 * v_lo, "v_hi_mv": 1e3 * v_hi, "window_centre_mv": 1e3 * centre,
+             "half_window_mv": 1e3 * half}
+    if writes:
+        trip2 = equations.trip_n2p2(c)
+        found["write1_overdrive_mv"] = 1e3 * (equations.write1_q(c) - trip2)
+        found["write0_margin_mv"] = 1e3 * (trip2 - equations.write0_q(c))
+        found["write1_ns"] = equations.write1_90_ns(c, study.bitline_ff)
+        found["write0_ns"] = equations.write0_90_ns(c, study.bitline_ff)
+    if sigmas:
+        spread = equations.edge_sigmas(c, sigma_vth(description, sizes, flavours))
+        found["sigma_v_lo_mv"] = 1e3 * spread["v_lo"]
+        found["sigma_v_hi_mv"] = 1e3 * spread["v_hi"]
+        found["sigma_write1_overdrive_mv"] = 1e3 * spread["write1_overdrive"]
+        found["sigma_write0_margin_mv"] = 1e3 * spread["write0_margin"]
+    if extras:
+        # an open window has no centre; the N2-P2 trip point stands in for VPC there
+        level = numpy.where(numpy.isfinite(centre), centre, equations.trip_n2p2(c))
+        found["hold_snm_mv"] = 1e3 * equations.hold_snm(c, level)
+        swing0, swing1 = equations.read_swing(c, level, study.rows, study.bitline_ff, study.read_ns)
+        found["swing_mv"] = 1e3 * numpy.minimum(swing0, swing1)
+    return found
+
+
+# BUDGET
+
+def fixed_budget_mv(study):
+    """Terms of the read-window budget on each side that do not depend on the cell."""
+    return {"read margin": study.read_margin_mv, "quantisation": study.quantisation_mv,
+            "tracking": study.tracking_mv, "extraction": study.extraction_mv}
+
+
+def window_budget_mv(study, sigma_lo, sigma_hi):
+    """Every term that one side of the window must cover, the mismatch term from the worse edge."""
+    terms = fixed_budget_mv(study)
+    terms["mismatch"] = study.mismatch_sigmas * numpy.maximum(sigma_lo, sigma_hi)
+    return terms
+
+
+# SCORING
+# Slacks are in mV; a time's room counts NS_WEIGHT_MV per ns, which only weighs it against the
+# levels in the search. Write slacks are hard: a candidate that misses one ranks below every
+# candidate that meets them all, whatever its window.
+
+HARD = ("write1_ns", "write0_ns", "write1_overdrive", "write0_margin")
+HARD_PENALTY_MV = -1e4
+
+
+def point_slacks(study, found, reference_sigma=None, write=True):
+    """(label, slack) pairs at one point; reference_sigma stands in for sigmas not computed."""
+    sigmas = reference_sigma if reference_sigma is not None else found
+    half = numpy.asarray(found["half_window_mv"], dtype=float)
+    edges = numpy.isfinite(found["v_lo_mv"]) & numpy.isfinite(found["v_hi_mv"])
+    budget = sum(window_budget_mv(study, sigmas["sigma_v_lo_mv"], sigmas["sigma_v_hi_mv"]).values())
+    with numpy.errstate(invalid="ignore"):
+        pairs = [("window", numpy.where(edges, half - budget, OPEN_EDGE_MV))]
+    if "hold_snm_mv" in found:
+        pairs.append(("hold_snm", found["hold_snm_mv"] - study.hold_snm_mv))
+        pairs.append(("swing", found["swing_mv"] - study.swing_mv))
+    if write:
+        k = study.mismatch_sigmas
+        pairs.append(("write1_overdrive", found["write1_overdrive_mv"] - study.write1_overdrive_mv
+                      - k * sigmas["sigma_write1_overdrive_mv"]))
+        pairs.append(("write0_margin", found["write0_margin_mv"] - study.write0_overdrive_mv
+                      - k * sigmas["sigma_write0_margin_mv"]))
+        for name in ("write1_ns", "write0_ns"):
+            value = numpy.minimum(numpy.asarray(found[name], dtype=float), NEVER_NS)
+            pairs.append((name, NS_WEIGHT_MV * (study.write_ns - value)))
+    return pairs
+
+
+def score(slack_rows, hard_mask):
+    """Soft minimum of the slacks when every hard slack is met, else the penalty plus the sum of
+    the missed hard slacks, which still ranks a write that never completes by its overdrive.
+    slack_rows: (candidates, slacks)."""
+    soft = soft_minimum(slack_rows, SOFTNESS_MV)
+    hard = numpy.where(hard_mask, numpy.minimum(slack_rows, 0.0), 0.0).sum(axis=-1)
+    return numpy.where(hard >= 0, soft, HARD_PENALTY_MV + hard)
 
 
 def soft_minimum(values, softness):
@@ -153,370 +248,495 @@ def soft_minimum(values, softness):
 
 
 class Evaluator:
-    """Equation figures of candidates, computed in batches and remembered."""
+    """Slacks of candidates of one flavour assignment over a set of points, remembered.
 
-    def __init__(self, description, models, box):
+    coarse: the window and write figures at the write supply alone, with the sigmas of one
+    reference point standing in for every point and no hold margin or read swing, which makes a
+    candidate about ten times cheaper than the full set.
+    """
+
+    def __init__(self, description, flavours, box, coarse):
         self.description = description
-        self.models = models
+        self.flavours = flavours
         self.space = box
-        self.targets = targets_of(description)
+        self.coarse = coarse
+        self.writes = set(write_points(description))
+        self.points = write_points(description) if coarse else study_points(description)
+        self.reference = Point("tt", description.study.write_vdd, min(description.corners.temp))
         self.seen = {}  # index tuple -> (slacks, area)
+        self.labels = None
+
+    def _slacks(self, sizes, count):
+        study = self.description.study
+        reference = None
+        if self.coarse:
+            reference = point_figures(self.description, sizes, self.flavours, self.reference,
+                                      writes=True, sigmas=True, extras=False)
+        labels, columns = [], []
+        for point in self.points:
+            write = point in self.writes
+            found = point_figures(self.description, sizes, self.flavours, point, writes=write,
+                                  sigmas=not self.coarse, extras=not self.coarse)
+            for name, value in point_slacks(study, found, reference, write):
+                labels.append((point, name))
+                value = numpy.broadcast_to(numpy.asarray(value, dtype=float), (count, 1))[:, 0]
+                # an undefined figure (an open window, a write that never ends) is a miss
+                columns.append(numpy.nan_to_num(value, nan=OPEN_EDGE_MV, neginf=OPEN_EDGE_MV,
+                                                posinf=-OPEN_EDGE_MV))
+        return labels, numpy.stack(columns, axis=-1)
 
     def evaluate(self, rows):
         fresh = [r for r in dict.fromkeys(map(tuple, rows)) if r not in self.seen]
         for start in range(0, len(fresh), BATCH):
             chunk = numpy.array(fresh[start:start + BATCH])
             sizes = self.space.sizes(chunk)
-            c = equations.cell(self.description, sizes, self.models)
-            found = slacks(equations.figures(c), self.targets)[:, 0, :]
+            labels, found = self._slacks(sizes, len(chunk))
+            self.labels = labels
             area = sum(w * l for w, l in sizes.values())[:, 0]
             for row, s, a in zip(map(tuple, chunk), found, area):
                 self.seen[row] = (s, float(a))
         return [self.seen[tuple(r)] for r in rows]
 
+    def hard_mask(self):
+        return numpy.array([name in HARD for _, name in self.labels])
+
     def score(self, rows):
-        return [float(soft_minimum(s, SOFTNESS_MV)) for s, _ in self.evaluate(rows)]
+        found = self.evaluate(rows)
+        return list(score(numpy.array([s for s, _ in found]), self.hard_mask()))
 
 
-def descend(evaluator, start):
-    """Coordinate descent on the soft minimum of the slacks, on the description's grid."""
+def descend(evaluator, start, moves=MOVES, sweeps=SWEEPS):
+    """Descent on the score, on the description's grid, one batch of candidates a sweep.
+
+    Each sweep tries every single-axis move at once, then the best moves of the improving axes
+    added up one after another in the order of their gain, and keeps the best of all of them.
+    """
     box = evaluator.space
     current = numpy.array(start)
     best = evaluator.score([current])[0]
-    for _ in range(SWEEPS):
-        improved = False
+    for _ in range(sweeps):
+        trials, axes = [], []
         for k, (_, _, values) in enumerate(box.axes):
-            trials = []
-            for move in MOVES:
+            for move in moves:
                 for sign in (-1, 1):
                     position = current[k] + sign * move
                     if 0 <= position < len(values):
                         trial = current.copy()
                         trial[k] = position
                         trials.append(trial)
-            if not trials:
-                continue
-            scores = evaluator.score(trials)
-            pick = int(numpy.argmax(scores))
-            if scores[pick] > best + 1e-9:
-                best = scores[pick]
-                current = trials[pick]
-                improved = True
-        if not improved:
+                        axes.append(k)
+        if not trials:
             break
-    return current
+        scores = numpy.array(evaluator.score(trials))
+        gains = {}
+        for k, trial, value in zip(axes, trials, scores):
+            if value > best + 1e-9 and (k not in gains or value > gains[k][0]):
+                gains[k] = (value, trial[k])
+        if not gains:
+            break
+        combined, stacked = current.copy(), []
+        for k, (_, position) in sorted(gains.items(), key=lambda item: -item[1][0]):
+            combined[k] = position
+            stacked.append(combined.copy())
+        candidates = trials + stacked
+        scores = numpy.concatenate([scores, evaluator.score(stacked)])
+        pick = int(numpy.argmax(scores))
+        best = float(scores[pick])
+        current = numpy.array(candidates[pick])
+    return current, best
 
 
-def choose(seen):
-    """The stated objective over every candidate evaluated."""
+def choose(seen, hard_mask=None):
+    """The best score over every candidate evaluated, and the least gate area among those within
+    TIE_MV of it."""
     rows = list(seen)
-    smallest = numpy.array([seen[r][0].min() for r in rows])
+    slack_rows = numpy.array([seen[r][0] for r in rows])
+    mask = numpy.zeros(slack_rows.shape[-1], bool) if hard_mask is None else hard_mask
+    scores = score(slack_rows, mask)
     area = numpy.array([seen[r][1] for r in rows])
-    best = smallest.max()
-    close = numpy.flatnonzero(smallest >= best - TIE_MV)
-    # least area, then the larger smallest slack, then the lower index for a stable pick
-    order = sorted(close, key=lambda i: (round(area[i], 6), -smallest[i], rows[i]))
+    best = scores.max()
+    close = numpy.flatnonzero(scores >= best - TIE_MV)
+    # least area, then the larger score, then the lower index for a stable pick
+    order = sorted(close, key=lambda i: (round(area[i], 6), -scores[i], rows[i]))
     return rows[order[0]]
 
 
-def size(description, models=None):
-    """Sizes on the description's grid that meet the targets, or the best and what it misses."""
-    started = time.perf_counter()
-    if isinstance(description, (str, Path)):
-        description = descriptions.load(description)
-    models = models or devices.load()
-    check_point(description, models)
-    box = space(description)
-    evaluator = Evaluator(description, models, box)
+# STUDY
 
+@dataclass
+class Outcome:
+    """One flavour assignment after a stage of the search."""
+    flavours: dict
+    sizes: dict
+    score: float
+    evaluations: int
+    limit: str  # the point and slack that bound the score
+
+
+def _outcome(evaluator, flavours):
+    row = choose(evaluator.seen, evaluator.hard_mask())
+    slacks_of_row = evaluator.seen[row][0]
+    best = float(score(slacks_of_row[None, :], evaluator.hard_mask())[0])
+    point, name = evaluator.labels[int(numpy.argmin(slacks_of_row))]
+    return Outcome(dict(flavours), evaluator.space.one(row), best, len(evaluator.seen),
+                   f"{name} at {point.label}")
+
+
+def screen(description, flavours, sample=SAMPLE):
+    """Best of the strategy start and a fixed-seed sample, on the coarse figures."""
+    box = space(description, flavours)
+    evaluator = Evaluator(description, flavours, box, coarse=True)
     generator = numpy.random.default_rng(SEED)
-    sample = numpy.stack([generator.integers(0, len(values), SAMPLE) for _, _, values in box.axes],
-                         axis=-1)
-    scores = evaluator.score(sample)
-    for start in (strategy_start(box), sample[int(numpy.argmax(scores))]):
-        descend(evaluator, start)
-
-    row = choose(evaluator.seen)
-    sizes = box.one(row)
-    for spec in description.devices:
-        w, l = sizes[spec.name]
-        kit.check_size(spec.model, w, l, f"{description.name}.{spec.name}")
-    figures = {name: float(value) for name, value in
-               equations.figures(equations.cell(description, sizes, models)).items()}
-    targets = targets_of(description)
-    found = slacks(figures, targets)
-    misses = [name for name, s in zip(targets, found) if s < 0]
-    area = sum(w * l for w, l in sizes.values())
-    return Result(sizes, figures, targets, misses, area, len(evaluator.seen),
-                  time.perf_counter() - started)
+    rows = numpy.stack([generator.integers(0, len(values), sample) for _, _, values in box.axes],
+                       axis=-1)
+    evaluator.score(numpy.vstack([strategy_start(box)[None, :], rows]))
+    return _outcome(evaluator, flavours)
 
 
-# NGSPICE CHECK
-
-def _device_line(device, name, drain, gate, source, body):
-    return f"x{name} {drain} {gate} {source} {body} {device.model} w={device.w:g} l={device.l:g}"
-
-
-def _tied_inverter(pull_down, pull_up, node):
-    """An inverter with input tied to output, which settles at its trip point."""
-    return [_device_line(pull_down, f"n{node}", node, node, "0", "0"),
-            _device_line(pull_up, f"p{node}", node, node, "vdd", "vdd")]
+def refine(description, flavours, start, coarse, moves, sweeps):
+    """Coordinate descent from start, on the coarse or the full figures."""
+    box = space(description, flavours)
+    evaluator = Evaluator(description, flavours, box, coarse)
+    descend(evaluator, box.row_of(start), moves, sweeps)
+    return _outcome(evaluator, flavours)
 
 
-def check_job(description, sizes):
-    """One deck: both trip points, write 1 and write 0 levels, and the clamp sweep of the cell."""
-    cell = cells.bit_cell(description, sizes)
-    vdd = description.targets.vdd
-    n1, p1, n2, p2 = (cell.device(n) for n in ("N1", "P1", "N2", "P2"))
-    lines = [
-        netlist.subcircuit(cell).rstrip(),
-        f"vdd vdd 0 {vdd:g}",
-        *_tied_inverter(n1, p1, "t1"),
-        *_tied_inverter(n2, p2, "t2"),
-        # write 1 and write 0 through the driver, with QB still holding the old value
-        f"rw1 vdd bw1 {description.targets.driver_ohm:g}",
-        f"xw1 bw1 vdd vdd 0 {cell.name}",
-        f"vw1 xw1.QB 0 {vdd:g}",
-        f"rw0 bw0 0 {description.targets.driver_ohm:g}",
-        f"xw0 bw0 vdd vdd 0 {cell.name}",
-        "vw0 xw0.QB 0 0",
-        # clamp sweep: a stored 0 with BL rising, a stored 1 with BL falling from VDD
-        f"xr0 bl0 vdd vdd 0 {cell.name}",
-        f"xr1 bl1 vdd vdd 0 {cell.name}",
-        "vsweep bl0 0 0",
-        "eflip bl1 vdd bl0 0 -1",
-        f".nodeset v(xr0.Q)=0 v(xr0.QB)={vdd:g} v(xr1.Q)={vdd:g} v(xr1.QB)=0 v(xw1.Q)=0 v(xw0.Q)={vdd:g}",
-    ]
-    commands = [
-        "op",
-        "let trip_n1p1 = v(t1)",
-        "let trip_n2p2 = v(t2)",
-        "let write1_q = v(xw1.q)",
-        "let write0_q = v(xw0.q)",
-        "print trip_n1p1 trip_n2p2 write1_q write0_q",
-        f"dc vsweep 0 {vdd:g} {CHECK_STEP_V:g}",
-        "wrdata window.txt v(bl1) v(xr0.qb) v(xr1.qb)",
-    ]
-    names = ("trip_n1p1", "trip_n2p2", "write1_q", "write0_q")
-    return ngspice.Job(f"{cell.name} sizing check", "\n".join(lines), "\n".join(commands),
-                       names=names, vectors={"window.txt": ("v-sweep", "v(bl1)", "v(xr0.qb)", "v(xr1.qb)")},
-                       corner=description.targets.process, temp=description.targets.temp)
+def _screen_job(arguments):
+    path, flavours = arguments
+    return screen(descriptions.load(path), flavours)
 
 
-def write_job(description, sizes):
-    """Both writes through the driver with the word line held on; each time runs from the
-    word line's 50 % point to QB crossing the N1-P1 trip point, after which the cell holds."""
-    cell = cells.bit_cell(description, sizes)
-    vdd = description.targets.vdd
-    r = description.targets.driver_ohm
-    n1, p1 = cell.device("N1"), cell.device("P1")
-    lines = [
-        netlist.subcircuit(cell).rstrip(),
-        f"vdd vdd 0 {vdd:g}",
-        *_tied_inverter(n1, p1, "trip1"),
-        f"vwl wl 0 pwl(0 0 {WL_DELAY_NS:g}n 0 {WL_DELAY_NS + WL_RISE_NS:g}n {vdd:g})",
-        f"rw1 vdd bw1 {r:g}",
-        f"xw1 bw1 wl vdd 0 {cell.name}",
-        f"rw0 bw0 0 {r:g}",
-        f"xw0 bw0 wl vdd 0 {cell.name}",
-        f".ic v(xw1.q)=0 v(xw1.qb)={vdd:g} v(xw0.q)={vdd:g} v(xw0.qb)=0",
-    ]
-    commands = [
-        f"tran 2p {TRAN_NS:g}n",
-        "wrdata writes.txt v(wl) v(trip1) v(xw1.qb) v(xw0.qb)",
-    ]
-    columns = ("time", "v(wl)", "v(trip1)", "v(xw1.qb)", "v(xw0.qb)")
-    return ngspice.Job(f"{cell.name} write check", "\n".join(lines), "\n".join(commands),
-                       vectors={"writes.txt": columns},
-                       corner=description.targets.process, temp=description.targets.temp)
+def _coarse_job(arguments):
+    path, flavours, start = arguments
+    return refine(descriptions.load(path), flavours, start, True, COARSE_MOVES, COARSE_SWEEPS)
 
 
-def first_crossing(time, wave, level, rising):
-    """Time at which wave first crosses level in the given sense, interpolated, or inf."""
-    above = wave > level if rising else wave < level
-    index = numpy.flatnonzero(above[1:] & ~above[:-1])
-    if not index.size:
-        return math.inf
-    k = index[0]
-    share = (level[k] - wave[k]) / (wave[k + 1] - wave[k] - level[k + 1] + level[k])
-    return float(time[k] + share * (time[k + 1] - time[k]))
+def _fine_job(arguments):
+    path, flavours, start = arguments
+    return refine(descriptions.load(path), flavours, start, False, FINE_MOVES, FINE_SWEEPS)
 
 
-def write_times(description, table):
-    """ns from the word line's 50 % point to each write's latch; inf for a write that never holds."""
-    vdd = description.targets.vdd
-    time = table["time"]
-    start = first_crossing(time, table["v(wl)"], numpy.full_like(time, vdd / 2), True)
-    if not math.isfinite(start):
-        raise ngspice.SimulationError("write check: the word line never rose")
-    trip = table["v(trip1)"]
-    return (1e9 * (first_crossing(time, table["v(xw1.qb)"], trip, False) - start),
-            1e9 * (first_crossing(time, table["v(xw0.qb)"], trip, True) - start))
+@dataclass
+class StudyResult:
+    best: Outcome
+    screened: list  # every flavour assignment, best first
+    coarse: list
+    fine: list
+    seconds: float
 
 
-def first_flip(levels, qb, flipped):
-    """First clamp level of the sweep at which the stored value is lost, or None."""
-    lost = numpy.flatnonzero(flipped(qb))
-    return float(levels[lost[0]]) if lost.size else None
+def study(description, workers=WORKERS, progress=print):
+    """Screen every flavour assignment, descend on the best on the coarse figures, then on the
+    finalists over every point in full."""
+    started = time.perf_counter()
+    path = str(description.source)
+
+    def stage(name, job, arguments, pool):
+        done = []
+        for outcome in pool.imap(job, arguments):
+            done.append(outcome)
+            progress(f"{name} {len(done)}/{len(arguments)}  {combination_label(outcome.flavours)}  "
+                     f"{outcome.score:9.1f}  {outcome.limit}  ({outcome.evaluations} candidates)")
+        return sorted(done, key=lambda o: -o.score)
+
+    with multiprocessing.get_context("spawn").Pool(workers) as pool:
+        screened = stage("screen", _screen_job, [(path, f) for f in combinations(description)], pool)
+        coarse = stage("coarse", _coarse_job,
+                       [(path, o.flavours, o.sizes) for o in screened[:DESCENDED]], pool)
+        fine = stage("full", _fine_job,
+                     [(path, o.flavours, o.sizes) for o in coarse[:FINALISTS]], pool)
+    return StudyResult(fine[0], screened, coarse, fine, time.perf_counter() - started)
 
 
-def check(description, sizes):
-    """ngspice figures of the sizes, in mV and ns, named as the equation figures are."""
-    result, writes = ngspice.run_many([check_job(description, sizes), write_job(description, sizes)])
-    vdd = description.targets.vdd
-    v = result.values
-    table = result.vectors["window.txt"]
-    points = int(round(vdd / CHECK_STEP_V)) + 1
-    if len(table["v-sweep"]) != points:
-        raise ngspice.SimulationError(f"clamp sweep has {len(table['v-sweep'])} points, not {points}")
-    v_hi = first_flip(table["v-sweep"], table["v(xr0.qb)"], lambda qb: qb < vdd / 2)
-    v_lo = first_flip(table["v(bl1)"], table["v(xr1.qb)"], lambda qb: qb > vdd / 2)
-    if table["v(xr0.qb)"][0] < vdd / 2 or table["v(xr1.qb)"][0] > vdd / 2:
-        raise ngspice.SimulationError("clamp sweep did not start from the stored values")
-    figures = {
-        "trip_n1p1_mv": 1e3 * v["trip_n1p1"],
-        "trip_n2p2_mv": 1e3 * v["trip_n2p2"],
-        "write1_q_mv": 1e3 * v["write1_q"],
-        "write1_overdrive_mv": 1e3 * (v["write1_q"] - v["trip_n2p2"]),
-        "write0_q_mv": 1e3 * v["write0_q"],
-        "write0_margin_mv": 1e3 * (v["trip_n2p2"] - v["write0_q"]),
-        "v_lo_mv": 1e3 * v_lo if v_lo is not None else -math.inf,
-        "v_hi_mv": 1e3 * v_hi if v_hi is not None else math.inf,
-    }
-    figures["window_centre_mv"] = 0.5 * (figures["v_hi_mv"] + figures["v_lo_mv"])
-    figures["half_window_mv"] = 0.5 * (figures["v_hi_mv"] - figures["v_lo_mv"])
-    figures["write1_ns"], figures["write0_ns"] = write_times(description, writes.vectors["writes.txt"])
-    return figures
+# SIZED CELL FILE
+
+SIZED_SUFFIX = ".sized.toml"
+
+
+def sized_path(description):
+    """The committed study result beside its description: designs/NAME.sized.toml."""
+    source = Path(description.source)
+    return source.with_name(source.stem + SIZED_SUFFIX)
+
+
+def read_sized(path, description=None):
+    """Sizes and flavours of a study result; raise ValueError naming what is missing or wrong."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no sized cell (run python -m jambit.sizing DESIGN --study)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not valid TOML ({error})")
+    sizes_table = data.get("sizes")
+    flavours_table = data.get("flavours")
+    if not isinstance(sizes_table, dict) or not isinstance(flavours_table, dict):
+        raise ValueError(f"{path}: needs [sizes] and [flavours]")
+    sizes, flavours = {}, {}
+    names = [d.name for d in description.devices] if description else list(sizes_table)
+    for name in names:
+        pair = sizes_table.get(name)
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
+            raise ValueError(f"{path}: sizes.{name} must be [w, l] in um, got {pair!r}")
+        flavour = flavours_table.get(name)
+        if not isinstance(flavour, str):
+            raise ValueError(f"{path}: flavours.{name} missing")
+        if description is not None:
+            spec = description.device(name)
+            if flavour not in spec.flavours:
+                raise ValueError(f"{path}: flavours.{name} = {flavour!r} is not one of "
+                                 f"{', '.join(spec.flavours)}")
+            kit.check_size(kit.model_for(spec.type, flavour), float(pair[0]), float(pair[1]),
+                           f"{path}: sizes.{name}")
+        sizes[name] = (float(pair[0]), float(pair[1]))
+        flavours[name] = flavour
+    return sizes, flavours
+
+
+# ONE CELL AT EVERY POINT
+
+def evaluate(description, sizes, flavours):
+    """Full equation figures of one cell at every point, and every slack as (point, name, mV)."""
+    study = description.study
+    writes = set(write_points(description))
+    table, found_slacks = {}, []
+    for point in study_points(description):
+        found = point_figures(description, sizes, flavours, point, writes=point in writes)
+        found = {name: float(numpy.asarray(value).reshape(-1)[0]) for name, value in found.items()}
+        table[point] = found
+        for name, value in point_slacks(study, found, None, point in writes):
+            found_slacks.append((point, name, float(numpy.asarray(value).reshape(-1)[0])))
+    return table, found_slacks
+
+
+def limit(found_slacks):
+    """The smallest slack among the window, hold and swing slacks, and among the write slacks."""
+    soft = [s for s in found_slacks if s[1] not in HARD]
+    hard = [s for s in found_slacks if s[1] in HARD]
+    return min(soft, key=lambda s: s[2]), min(hard, key=lambda s: s[2])
 
 
 # OUTPUT
 
-LABELS = {
-    "trip_n1p1_mv": "trip point N1-P1",
-    "trip_n2p2_mv": "trip point N2-P2",
-    "write1_q_mv": "write 1, static Q",
-    "write1_overdrive_mv": "write 1, Q above N2-P2 trip",
-    "write0_q_mv": "write 0, static Q",
-    "write0_margin_mv": "write 0, Q below N2-P2 trip",
-    "v_lo_mv": "V_lo",
-    "v_hi_mv": "V_hi",
-    "window_centre_mv": "window centre",
-    "half_window_mv": "half-window",
-    "write1_ns": "write 1, time to latch",
-    "write0_ns": "write 0, time to latch",
-}
-
-
-def unit(name):
-    return "ns" if name.endswith("_ns") else "mV"
+COLUMNS = (
+    ("v_lo_mv", "V_lo (mV)"),
+    ("v_hi_mv", "V_hi (mV)"),
+    ("window_centre_mv", "centre (mV)"),
+    ("half_window_mv", "half-window (mV)"),
+    ("sigma_v_lo_mv", "sigma V_lo (mV)"),
+    ("sigma_v_hi_mv", "sigma V_hi (mV)"),
+    ("hold_snm_mv", "hold SNM (mV)"),
+    ("swing_mv", "swing (mV)"),
+    ("write1_ns", "write 1 (ns)"),
+    ("write0_ns", "write 0 (ns)"),
+    ("write1_overdrive_mv", "write 1 overdrive (mV)"),
+    ("write0_margin_mv", "write 0 margin (mV)"),
+)
 
 
 def _text(value, name):
+    if value is None:
+        return ""
     if math.isfinite(value):
-        return f"{value:.3f}" if unit(name) == "ns" else f"{value:.1f}"
-    return "never" if unit(name) == "ns" else "no fold"
+        return f"{value:.2f}" if name.endswith("_ns") else f"{value:.1f}"
+    return "never" if name.endswith("_ns") else "no fold"
 
 
-def bound_text(name, bound):
-    return f"at most {bound:g} ns" if unit(name) == "ns" else f"at least {bound:g} mV"
-
-
-def summary(description, result):
-    lines = [f"{description.name} at {description.targets.process}, "
-             f"{description.targets.vdd:.2f} V, {description.targets.temp:g} C", ""]
-    for spec in description.devices:
-        w, l = result.sizes[spec.name]
-        lines.append(f"  {spec.name}  {spec.model:30s} W {w:.2f} um  L {l:.2f} um")
-    lines.append(f"  gate area {result.area_um2:.3f} um2")
-    lines.append("")
-    for name, value in result.figures.items():
-        bound = result.targets.get(name)
-        mark = "" if bound is None else (f"  (target {bound_text(name, bound)})"
-                                         + ("  MISSED" if name in result.misses else ""))
-        lines.append(f"  {LABELS[name]:30s} {_text(value, name):>8s} {unit(name)}{mark}")
-    lines.append("")
-    lines.append("meets every target" if result.meets
-                 else "misses: " + ", ".join(result.misses))
-    lines.append(f"{result.evaluations} candidates in {result.seconds:.2f} s")
-    return "\n".join(lines)
-
-
-def write_cell(description, result, path):
-    lines = [f"# Written by `python -m jambit.sizing {description.source}`.", "",
-             f'name = "{description.name}"',
-             f'process = "{description.targets.process}"',
-             f"vdd = {description.targets.vdd:g}",
-             f"temp = {description.targets.temp:g}",
-             f'objective = "{result.objective}"',
-             "misses = [" + ", ".join(f'"{m}"' for m in result.misses) + "]",
-             f"area_um2 = {result.area_um2:.4f}", "", "[sizes]  # w, l in um"]
-    for name, (w, l) in result.sizes.items():
+def write_sized(description, result, path, command):
+    best = result.best
+    lines = [f"# Generated by `{command}`; rerun it rather than editing this file.",
+             f'name = "{description.name}"', "", "[sizes]  # w, l in um"]
+    for name, (w, l) in best.sizes.items():
         lines.append(f"{name} = [{w:.2f}, {l:.2f}]")
-    lines += ["", "[figures]  # mV or ns as the name ends, from jambit.equations"]
-    for name, value in result.figures.items():
-        lines.append(f"{name} = {value:.2f}" if math.isfinite(value) else f"{name} = {'inf' if value > 0 else '-inf'}")
+    lines += ["", "[flavours]"]
+    for name, flavour in best.flavours.items():
+        lines.append(f'{name} = "{flavour}"')
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def write_record(description, result, simulated, seconds, path):
-    t = description.targets
-    lines = [f"# Sizing check of {description.name}", "",
-             f"Written by `python -m jambit.sizing {description.source} --check`. "
-             f"Equations from `jambit.equations` on the fit `{devices.DEFAULT_FIT.relative_to(ROOT)}`, "
-             f"ngspice 45 on the kit's {t.process} models at {t.vdd:.2f} V and {t.temp:g} C, "
-             f"schematic level. The window edges come from a DC sweep of the bitline clamp in "
-             f"{CHECK_STEP_V * 1e3:g} mV steps on the whole cell from `jambit.netlist`. "
-             f"The write times come from a transient of both writes through the "
-             f"{t.driver_ohm:g} Ohm driver with the word line held on, from its 50 % point to QB "
-             f"crossing the N1-P1 trip point.", "",
-             "| device | model | W (um) | L (um) |", "|---|---|---|---|"]
+def budget_rows(description, table):
+    """Each term of the window budget at the point where the half-window's slack is least."""
+    study = description.study
+    worst = None
+    for point, found in table.items():
+        terms = window_budget_mv(study, found["sigma_v_lo_mv"], found["sigma_v_hi_mv"])
+        slack = found["half_window_mv"] - sum(terms.values())
+        if worst is None or slack < worst[2]:
+            worst = (point, terms, slack)
+    return worst
+
+
+def write_study_record(description, result, table, found_slacks, path, command):
+    study = description.study
+    best = result.best
+    soft, hard = limit(found_slacks)
+    point, terms, slack = budget_rows(description, table)
+    lines = [f"# Sizing study of {description.name}", "",
+             f"Written by `{command}` in {result.seconds / 60:.1f} minutes. Equations from "
+             f"`jambit.equations` on the fits `jambit/fits/sky130_*C.toml`, at {len(table)} points "
+             f"(corners {', '.join(description.corners.process)}; "
+             f"{', '.join(f'{v:.2f}' for v in description.corners.vdd)} V; "
+             f"{min(description.corners.temp):g} and {max(description.corners.temp):g} C). "
+             f"Write figures at {study.write_vdd:.2f} V only. Objective: {OBJECTIVE}.", "",
+             "## Chosen cell", "",
+             "| device | flavour | model | W (um) | L (um) |", "|---|---|---|---|---|"]
     for spec in description.devices:
-        w, l = result.sizes[spec.name]
-        lines.append(f"| {spec.name} | {spec.model} | {w:.2f} | {l:.2f} |")
-    lines += ["", "| figure | unit | equations | ngspice | difference or ratio |", "|---|---|---|---|---|"]
-    for name, value in result.figures.items():
-        other = simulated[name]
-        if unit(name) == "ns":
-            compared = f"{value / other:.2f}" if math.isfinite(value) and math.isfinite(other) else "-"
-        else:
-            compared = f"{value - other:+.1f} mV" if math.isfinite(value) and math.isfinite(other) else "-"
-        lines.append(f"| {LABELS[name]} | {unit(name)} | {_text(value, name)} | {_text(other, name)} | {compared} |")
-    lines += ["", f"Targets: " + ", ".join(f"{LABELS[n]} {bound_text(n, v)}" for n, v in result.targets.items())
-              + ". " + ("The equations meet every target." if result.meets
-                        else "The equations miss: " + ", ".join(LABELS[m] for m in result.misses) + "."),
-              "", f"size() took {result.seconds:.2f} s over {result.evaluations} candidates; "
-              f"the ngspice check took {seconds:.1f} s.", ""]
+        w, l = best.sizes[spec.name]
+        flavour = best.flavours[spec.name]
+        lines.append(f"| {spec.name} | {flavour} | {kit.model_for(spec.type, flavour)} | {w:.2f} | {l:.2f} |")
+    area = sum(w * l for w, l in best.sizes.values())
+    lines += ["", f"Gate area {area:.3f} um2. Smallest window, hold or swing slack: "
+              f"{soft[2]:.1f} mV ({soft[1]} at {soft[0].label}). Smallest write slack: "
+              f"{hard[2]:.1f} (in mV, or {NS_WEIGHT_MV:g} mV per ns; {hard[1]} at {hard[0].label}).", "",
+              "## Window budget at the limiting point", "",
+              f"Each side of the window at {point.label} must cover these terms.", "",
+              "| term | mV |", "|---|---|"]
+    for name, value in terms.items():
+        lines.append(f"| {name} | {float(value):.1f} |")
+    lines += [f"| total | {float(sum(terms.values())):.1f} |",
+              f"| half-window | {table[point]['half_window_mv']:.1f} |",
+              f"| slack | {slack:.1f} |", "",
+              f"The mismatch term is {study.mismatch_sigmas:g} sigma of the worse edge.", "",
+              "## Figures at every point", "",
+              "| point | " + " | ".join(label for _, label in COLUMNS) + " |",
+              "|---|" + "---|" * len(COLUMNS)]
+    for point, found in table.items():
+        lines.append(f"| {point.label} | " + " | ".join(_text(found.get(name), name) for name, _ in COLUMNS) + " |")
+    misses = [s for s in found_slacks if s[2] < 0]
+    lines += ["", "## Misses", ""]
+    if misses:
+        lines.append("| point | slack | mV |")
+        lines.append("|---|---|---|")
+        for point_, name, value in sorted(misses, key=lambda s: s[2]):
+            lines.append(f"| {point_.label} | {name} | {value:.1f} |")
+    else:
+        lines.append("None: every slack is met at every point.")
+    lines += ["", "## Flavour assignments", "",
+              f"Every one of the {len(result.screened)} flavour assignments was screened on the best "
+              f"of its strategy start and {SAMPLE} fixed-seed candidates, on the coarse figures "
+              f"(window and writes at {study.write_vdd:.2f} V, sigmas of one point, no hold margin or "
+              f"swing). The best {len(result.coarse)} were refined by coordinate descent on the same "
+              f"figures, and the best {len(result.fine)} of those over every point in full. A score "
+              f"below {HARD_PENALTY_MV:g} means that a write slack is missed.", "",
+              "| N1 | P1 | N2 | P2 | N3 | screen | coarse | full | limit of the last stage |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    coarse = {combination_label(o.flavours): o for o in result.coarse}
+    fine = {combination_label(o.flavours): o for o in result.fine}
+    for outcome in result.screened:
+        label = combination_label(outcome.flavours)
+        stages = [outcome, coarse.get(label), fine.get(label)]
+        last = [o for o in stages if o][-1]
+        lines.append("| " + " | ".join(outcome.flavours.values()) + " | "
+                     + " | ".join(f"{o.score:.1f}" if o else "" for o in stages)
+                     + f" | {last.limit} |")
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def print_table(table, found_slacks):
+    print(f"{'point':20s} " + " ".join(f"{name[:10]:>10s}" for name, _ in COLUMNS))
+    for point, found in table.items():
+        print(f"{point.label:20s} " + " ".join(f"{_text(found.get(name), name):>10s}" for name, _ in COLUMNS))
+    soft, hard = limit(found_slacks)
+    print(f"smallest slack {soft[2]:.1f} mV: {soft[1]} at {soft[0].label}")
+    print(f"smallest write slack {hard[2]:.1f}: {hard[1]} at {hard[0].label}")
+
+
+# EQUATIONS BESIDE NGSPICE
+
+COMPARED = (
+    ("v_lo_mv", "V_lo (mV)"),
+    ("v_hi_mv", "V_hi (mV)"),
+    ("half_window_mv", "half-window (mV)"),
+    ("hold_snm_mv", "hold SNM (mV)"),
+    ("swing_mv", "swing (mV)"),
+    ("write1_ns", "write 1 (ns)"),
+    ("write0_ns", "write 0 (ns)"),
+)
+
+
+def compare_records(table, records):
+    """Rows of (point, {figure: (equations, ngspice)}); a failed ngspice point keeps its error."""
+    by_point = {(r["corner"], round(r["vdd"], 2), float(r["temp"])): r for r in records}
+    rows = []
+    for point, found in table.items():
+        record = by_point.get((point.corner, round(point.vdd, 2), float(point.temp)))
+        if record is None:
+            raise ValueError(f"no ngspice record at {point.label}")
+        pairs = {name: (found.get(name), record.get(name)) for name, _ in COMPARED}
+        rows.append((point, pairs, record.get("error")))
+    return rows
+
+
+def write_check_record(description, sizes, flavours, rows, seconds, path, command):
+    lines = [f"# Equations beside ngspice for {description.name}", "",
+             f"Written by `{command}` in {seconds / 60:.1f} minutes. Each cell of the table gives "
+             "the equation figure, then the schematic-level ngspice figure of `jambit.verify` at the "
+             "same point (equations / ngspice). The hold margin and the swing are taken at each "
+             "source's own window centre. Write figures are taken at the write supply only.", "",
+             "| device | flavour | W (um) | L (um) |", "|---|---|---|---|"]
+    for name, (w, l) in sizes.items():
+        lines.append(f"| {name} | {flavours[name]} | {w:.2f} | {l:.2f} |")
+    lines += ["", "| point | " + " | ".join(label for _, label in COMPARED) + " | ngspice error |",
+              "|---|" + "---|" * (len(COMPARED) + 1)]
+    for point, pairs, error in rows:
+        cells_ = []
+        for name, _ in COMPARED:
+            estimate, simulated = pairs[name]
+            if estimate is None and simulated is None:
+                cells_.append("")
+            else:
+                cells_.append(f"{_text(estimate, name)} / {_text(simulated, name)}")
+        lines.append(f"| {point.label} | " + " | ".join(cells_) + f" | {error or ''} |")
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jambit.sizing")
     parser.add_argument("description")
-    parser.add_argument("--check", action="store_true", help="simulate the chosen sizes in ngspice")
+    parser.add_argument("--study", action="store_true",
+                        help="search every flavour assignment and rewrite the sized cell and its record")
+    parser.add_argument("--check", action="store_true",
+                        help="simulate the sized cell at every point and write equations beside ngspice")
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     description = descriptions.load(args.description)
-    result = size(description)
-    print(summary(description, result))
-    out = write_cell(description, result, ROOT / "build" / "sizing" / f"{description.name}.toml")
-    print(f"wrote {out.relative_to(ROOT)}")
+    if args.study:
+        command = f"python -m jambit.sizing {args.description} --study"
+        result = study(description, workers=args.workers)
+        out = write_sized(description, result, sized_path(description), command)
+        print(f"wrote {out}")
+        sizes, flavours = result.best.sizes, result.best.flavours
+    else:
+        sizes, flavours = read_sized(sized_path(description), description)
+    table, found_slacks = evaluate(description, sizes, flavours)
+    print_table(table, found_slacks)
+    if args.study:
+        record = ROOT / "runs" / f"{description.name}_study.md"
+        write_study_record(description, result, table, found_slacks, record, command)
+        print(f"wrote {record.relative_to(ROOT)}")
     if args.check:
+        from jambit import verify
+
         started = time.perf_counter()
-        simulated = check(description, result.sizes)
-        seconds = time.perf_counter() - started
-        t = description.targets
-        record = ROOT / "runs" / f"{description.name}_sizing_{t.process}_{t.vdd:.2f}V_{t.temp:g}C.md"
-        write_record(description, result, simulated, seconds, record)
-        print()
-        print(f"{'figure':32s} {'equations':>10s} {'ngspice':>10s}")
-        for name, value in result.figures.items():
-            print(f"  {LABELS[name]:30s} {_text(value, name):>10s} {_text(simulated[name], name):>10s} {unit(name)}")
-        print(f"ngspice check {seconds:.1f} s, wrote {record.relative_to(ROOT)}")
+        points = [(p.corner, p.vdd, p.temp) for p in study_points(description)]
+        records = verify.run_points(description, sizes, flavours, points, workers=args.workers)
+        writes = {(p.corner, p.vdd, p.temp) for p in write_points(description)}
+        for record in records:
+            if (record["corner"], record["vdd"], record["temp"]) not in writes:
+                record.pop("write1_ns", None)
+                record.pop("write0_ns", None)
+        rows = compare_records(table, records)
+        record = ROOT / "runs" / f"{description.name}_study_check.md"
+        write_check_record(description, sizes, flavours, rows, time.perf_counter() - started, record,
+                           f"python -m jambit.sizing {args.description} --check")
+        print(f"wrote {record.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

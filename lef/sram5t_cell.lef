@@ -6,14 +6,14 @@ MACRO sram5t_cell
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN sram5t_cell 0 0 ;
-  SIZE 3.255 BY 5.865 ;
+  SIZE 3.915 BY 6.125 ;
   SYMMETRY X Y ;
   PIN BL
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.15 0 0.41 5.865 ;
+        RECT 0.15 0 0.41 6.125 ;
     END
   END BL
   PIN WL
@@ -21,7 +21,7 @@ MACRO sram5t_cell
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0 2.56 3.255 2.79 ;
+        RECT 0 2.68 3.915 2.91 ;
     END
   END WL
   PIN VDD
@@ -30,7 +30,7 @@ MACRO sram5t_cell
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 5.535 3.255 5.865 ;
+        RECT 0 5.795 3.915 6.125 ;
     END
   END VDD
   PIN VSS
@@ -39,29 +39,29 @@ MACRO sram5t_cell
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0 0 3.255 0.33 ;
+        RECT 0 0 3.915 0.33 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0 0 3.255 0.27 ;
-      RECT 2.135 0.27 2.465 1.33 ;
-      RECT 0.115 0.66 0.445 2.34 ;
-      RECT 0.375 2.51 0.545 2.88 ;
-      RECT 0.715 0.58 0.885 3.01 ;
-      RECT 2.505 2.93 2.675 3.01 ;
-      RECT 0.715 3.01 2.675 3.18 ;
-      RECT 2.505 3.18 2.675 3.26 ;
-      RECT 0.715 3.18 0.885 5.145 ;
-      RECT 1.055 2.51 1.225 2.59 ;
-      RECT 2.845 0.58 3.015 2.59 ;
-      RECT 1.055 2.59 3.015 2.76 ;
-      RECT 1.055 2.76 1.225 2.84 ;
-      RECT 2.845 2.76 3.015 5.145 ;
-      RECT 1.495 3.475 1.825 5.455 ;
-      RECT 0 5.455 3.255 5.865 ;
+      RECT 0 0 3.915 0.27 ;
+      RECT 2.185 0.27 2.515 2.44 ;
+      RECT 0.115 0.66 0.445 2.46 ;
+      RECT 0.665 2.63 0.835 3 ;
+      RECT 1.005 0.58 1.175 3.13 ;
+      RECT 3.165 3.05 3.335 3.13 ;
+      RECT 1.005 3.13 3.335 3.3 ;
+      RECT 3.165 3.3 3.335 3.38 ;
+      RECT 1.005 3.3 1.175 5.405 ;
+      RECT 1.345 2.63 1.515 2.71 ;
+      RECT 3.505 0.58 3.675 2.71 ;
+      RECT 1.345 2.71 3.675 2.88 ;
+      RECT 1.345 2.88 1.515 2.96 ;
+      RECT 3.505 2.88 3.675 5.405 ;
+      RECT 2.175 3.595 2.505 5.715 ;
+      RECT 0 5.715 3.915 6.125 ;
     LAYER met1 ;
-      RECT 0.135 1.34 0.425 1.66 ;
+      RECT 0.135 1.4 0.425 1.72 ;
   END
 END sram5t_cell
 

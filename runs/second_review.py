@@ -11,15 +11,19 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jambit import cells, description, netlist, ngspice, sizing  # noqa: E402
+from jambit import cells, description, netlist, ngspice, verify  # noqa: E402
 
 # CELLS
 # The plan's starting cell, and the first cut sized on static levels alone (before the latch
-# time was a target), beside the cell that the sizing now chooses.
+# time was a target), beside the first cut that the sizing chose before the corner study.
 PLAN_START = {"N1": (0.42, 0.30), "P1": (1.20, 0.50), "N2": (1.26, 0.30), "P2": (0.60, 1.20),
               "N3": (1.68, 0.30)}
 STATIC_ONLY = {"N1": (0.42, 0.50), "P1": (2.00, 0.59), "N2": (1.75, 0.50), "P2": (0.66, 1.50),
                "N3": (1.90, 0.43)}
+FIRST_CUT = {"N1": (0.42, 0.43), "P1": (1.71, 0.44), "N2": (0.79, 0.35), "P2": (0.99, 0.53),
+             "N3": (1.80, 0.24)}
+# all three cells carry the plan's flavours, with an lvt P1
+FLAVOURS = {"N1": "high", "P1": "low", "N2": "high", "P2": "high", "N3": "low"}
 
 VDD_WRITE = 1.62
 WORD_LINE_NS = 3.0
@@ -36,7 +40,7 @@ FLOAT_US = 1.0
 def subcircuits(spec, named):
     text = []
     for label, sizes in named.items():
-        cell = cells.bit_cell(spec, sizes)
+        cell = cells.bit_cell(spec, sizes, FLAVOURS)
         text.append(netlist.subcircuit(cell).replace(cell.name, f"cell_{label}"))
     return "\n".join(text)
 
@@ -80,14 +84,14 @@ def write_rows(spec, named, results):
         table = result.vectors["writes.txt"]
         time = table["time"]
         wl = table["v(wl)"]
-        start = sizing.first_crossing(time, wl, numpy.full_like(time, VDD_WRITE / 2), True)
-        fall = sizing.first_crossing(time, wl, numpy.full_like(time, VDD_WRITE / 2), False)
+        start = verify.crossing(time, wl, VDD_WRITE / 2, True)
+        fall = verify.crossing(time, wl, VDD_WRITE / 2, False, after=start)
         for label in named:
             for data in (0, 1):
                 q = table[f"v(x{label}{data}.q)"]
                 qb = table[f"v(x{label}{data}.qb)"]
-                target = numpy.full_like(time, 0.1 * VDD_WRITE if data == 0 else 0.9 * VDD_WRITE)
-                q90 = sizing.first_crossing(time, q, target, data == 1) - start
+                target = 0.1 * VDD_WRITE if data == 0 else 0.9 * VDD_WRITE
+                q90 = verify.crossing(time, q, target, data == 1) - start
                 qb_at_fall = float(numpy.interp(fall, time, qb))
                 held = (q[-1] > VDD_WRITE / 2) == (data == 1) and (qb[-1] > VDD_WRITE / 2) == (data == 0)
                 rows.append((label, process, temp, data, 1e9 * q90, qb_at_fall, held))
@@ -96,7 +100,7 @@ def write_rows(spec, named, results):
 
 def main():
     spec = description.load(ROOT / "designs" / "sram5t.toml")
-    named = {"plan": PLAN_START, "static": STATIC_ONLY, "sized": sizing.size(spec).sizes}
+    named = {"plan": PLAN_START, "static": STATIC_ONLY, "sized": FIRST_CUT}
     jobs = [write_job(spec, named, p, t) for p, t in POINTS]
     jobs += [leak_job(spec, named, p, t, v) for p, t, v in LEAK_POINTS]
     results = ngspice.run_many(jobs)
@@ -106,7 +110,8 @@ def main():
     out = ["# Second review of the plan: shortest simulations", "",
            "Written by `python runs/second_review.py`. Schematic-level ngspice on the kit's models. "
            "The cells are the plan's starting cell (plan), the first cut sized on static write levels "
-           "alone (static) and the cell that `jambit.sizing` now chooses (sized):", "",
+           "alone (static) and the first cut that `jambit.sizing` chose at tt, 1.80 V and 25 C before "
+           "the corner study (sized):", "",
            "| cell | N1 | P1 | N2 | P2 | N3 |", "|---|---|---|---|---|---|"]
     for label, sizes in named.items():
         out.append(f"| {label} | " + " | ".join(f"{w:.2f}/{l:.2f}" for w, l in sizes.values()) + " |")

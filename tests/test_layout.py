@@ -91,7 +91,7 @@ def test_other_topology_raises():
 
 
 def test_sized_cell_gates_match_object(cell_description, sized):
-    cell = cells.bit_cell(cell_description, sized.sizes)
+    cell = cells.bit_cell(cell_description, sized.sizes, sized.flavours)
     wanted = sorted((d.model, round(d.w, 3), round(d.l, 3)) for d in cell.devices)
     assert _gates(layout.draw(cell)) == wanted
 

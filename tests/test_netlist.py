@@ -32,7 +32,7 @@ def test_topology_of_5t():
 
 
 def test_sized_cell_netlist_matches_sizing(cell_description, sized, tmp_path):
-    path = netlist.write(cells.bit_cell(cell_description, sized.sizes), tmp_path)
+    path = netlist.write(cells.bit_cell(cell_description, sized.sizes, sized.flavours), tmp_path)
     text = path.read_text()
     for name, (w, l) in sized.sizes.items():
         assert re.search(rf"^X{name} .* w={w:.4g} l={l:.4g}$", text, re.M)

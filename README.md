@@ -1,6 +1,6 @@
 # Jambit
 
-Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product will be a trimmed 16x16 array tile of 5T cells with its precharge neighbour. Today the 5T bit cell `sram5t_cell` is built: its sizes come from equations on a device model fitted to the kit, and it is drawn and signed off on its own.
+Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product will be a trimmed 16x16 array tile of 5T cells with its precharge neighbour. Today the 5T bit cell `sram5t_cell` is built and signed off on its own. Its sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`).
 
 ## Commands
 
@@ -11,13 +11,20 @@ make test     # pytest, then signoff run signoff/sram5t_tile.toml, then prints s
 
 `.ci/run` calls both with an empty HOME and fails when either fails.
 
-Three commands write the committed records and are not part of `make`. Each names its output in its first lines.
+`make` draws the cell from the committed study result `designs/sram5t.sized.toml` and does not search again. These commands write the committed records and are not part of `make`. Each record names the command that wrote it.
 
-| command | writes |
-|---|---|
-| `python -m jambit.devices fit designs/sram5t.toml` | the device fit `jambit/fits/sky130_tt_25C.toml`, from ngspice sweeps |
-| `python -m jambit.sizing designs/sram5t.toml --check` | the sizing record in runs/, equations beside ngspice |
-| `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan |
+| command | writes | time on 8 cores |
+|---|---|---|
+| `python -m jambit.devices fit designs/sram5t.toml --all` | the device fits `jambit/fits/sky130_CORNER_TEMPC.toml`, from ngspice sweeps | 6 min |
+| `python -m jambit.sizing designs/sram5t.toml --study` | `designs/sram5t.sized.toml` and `runs/sram5t_cell_study.md` | 13 min |
+| `python -m jambit.sizing designs/sram5t.toml --check` | `runs/sram5t_cell_study_check.md`, equations beside ngspice at every point | 6 min |
+| `python -m jambit.verify designs/sram5t.toml --points all` | `runs/sram5t_cell_points.md`, every ngspice figure at every point | 5 min |
+| `python -m jambit.verify designs/sram5t.toml --mismatch 40` | `runs/sram5t_cell_mismatch.md`, 40 mismatch samples at tt | 6 min |
+| `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` | `runs/sram5t_cell_write_mismatch.md`, write mismatch at ss and fs | 3 min |
+| `python -m jambit.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md`, the VPC source study | 4 min |
+| `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan | 1 min |
+
+`python -m jambit.sizing designs/sram5t.toml` without options prints the equation figures of the committed cell at every point.
 
 ## Tools
 
@@ -29,17 +36,17 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 
 | folder | contents |
 |---|---|
-| jambit/ | the tool: description, kit, devices, equations, sizing, circuit, cells, netlist, layout, lef, ngspice, cli |
-| designs/ | typed cell descriptions (TOML) |
+| jambit/ | the tool: description, kit, devices, equations, sizing, verify, vpc, circuit, cells, netlist, layout, lef, ngspice, cli |
+| designs/ | typed cell descriptions (TOML) and the study's sized cell |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views, compared with the rebuilt ones by signoff |
-| doc/ | sizing note, design review table |
+| doc/ | sizing study, design review table |
 | runs/ | records of ngspice runs that documents cite |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 
 ## Threshold flavours
 
-Each device of a description names a type and a flavour, which map to SKY130 devices as follows. SKY130 has no high-threshold nfet, so nfet_01v8 serves as the high nfet. The pfet_01v8_lvt is only accepted at L of 0.35 um or more, and every W and L must lie in the kit's model bins.
+Each device of a description names a type and one flavour, or a list of the flavours that the study may choose from, which map to SKY130 devices as follows. SKY130 has no high-threshold nfet, so nfet_01v8 serves as the high nfet. The pfet_01v8_lvt is only accepted at L of 0.35 um or more, and every W and L must lie in the kit's model bins.
 
 | type | standard | high | low |
 |---|---|---|---|

@@ -1,90 +1,184 @@
-# First sizing of the 5T cell
+# Sizing study of the 5T cell
 
-This note covers the first sizing of `sram5t_cell` at tt, 1.80 V and 25 C. The sizes come from current-balance equations on a compact device model fitted to the kit's models, and ngspice then simulates the chosen cell. The flavours are those of `designs/sram5t.toml`, and its W and L ranges and targets are used unchanged.
+The sizes and threshold flavours of `sram5t_cell` come from a study over the five process corners, the supplies 1.62, 1.80 and 1.98 V and the temperatures -40 and 125 C (30 points). The study solves current-balance equations on compact device models fitted to the kit at every corner and temperature, searches every flavour assignment and the sizes of each, and holds the writes as hard constraints. ngspice then simulates the chosen cell at all 30 points and under 40 mismatch samples. Everything here is schematic level. The extracted figures come with the column and the tile.
+
+The study does not reach the read window that the read_margin row needs once its budget is written out. At schematic level the narrowest window is at sf, 1.62 V and -40 C, and it falls short there even before the allowances for quantisation, tracking, extraction and mismatch.
 
 ## Chosen cell
 
-We follow the sizing strategy of "A Comparative Study of Single- and Dual-Threshold Voltage SRAM Cells", Section 2.1. The N2-P2 trip point is lowered so that the degraded 1 under N3 still flips QB, the N1-P1 trip point is raised, and N3 is sized for both write and read.
+| device | role | flavour | model | W (um) | L (um) |
+|---|---|---|---|---|---|
+| N1 | pull-down of Q | low | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.86 |
+| P1 | pull-up of Q | low | sky130_fd_pr__pfet_01v8_lvt | 1.15 | 0.38 |
+| N2 | pull-down of QB | low | sky130_fd_pr__nfet_01v8_lvt | 1.90 | 0.96 |
+| P2 | pull-up of QB | standard | sky130_fd_pr__pfet_01v8 | 1.85 | 0.97 |
+| N3 | access | low | sky130_fd_pr__nfet_01v8_lvt | 1.92 | 0.53 |
 
-| device | role | model | W (um) | L (um) |
+The sizes are in `designs/sram5t.sized.toml`, written by `python -m jambit.sizing designs/sram5t.toml --study`, and `make` draws the cell from that file. The gate area (sum of W L) is 5.43 um2, and the drawn cell is 23.98 um2 (signoff's lvs figure on the build of this commit).
+
+The cell keeps the strategy of "A Comparative Study of Single- and Dual-Threshold Voltage SRAM Cells", Section 2.1. N1 is narrow and long and P1 is a wide lvt pfet, which raises the N1-P1 trip point. N2 is a wide lvt nfet against a long standard P2, which lowers the N2-P2 trip point so that the degraded 1 under N3 still flips QB. It departs from the reference's flavours in Table 5. All three nfets are lvt, and no device is hvt. The reference's own assignment (nfet_01v8 storage devices, hvt pfets, lvt access) missed the write-1 bound at fs, 1.62 V and -40 C on the best of its screened candidates, and it was not among the assignments carried on to the descent. Every assignment whose access device was nfet_01v8 missed a write bound in the screen.
+
+## Bounds of the search
+
+The search holds these bounds at every point. The write bounds are held at 1.62 V only, at both temperatures and every corner, as the write rows are. They are hard: a candidate that misses any of them ranks below every candidate that meets them all.
+
+| bound | value | where it comes from |
+|---|---|---|
+| write 0 and write 1, word line to both nodes past 90 % | at most 2.0 ns | the 3 ns rows over the factor 1.5 that the write-time test allows the equations |
+| write-1 overdrive (Q under N3 above the N2-P2 trip point, BL driven to VDD through 1 kOhm) | at least 60 mV plus 3.2 sigma | design review, finding 1, and second review, case 3 |
+| write-0 margin (Q under N3 below the N2-P2 trip point) | at least 60 mV plus 3.2 sigma | as write 1 |
+| hold SNM, worse lobe, BL at the window centre | at least 150 mV | the hold_snm row |
+| read swing after 5 ns on 16 rows and 30 fF | at least 100 mV | the bitline_swing row |
+| half-window | at least the window budget | the read_margin row and the budget below |
+
+Each side of the read window must cover the budget of the plan. The terms are in the `[study]` table of `designs/sram5t.toml`.
+
+| term | mV | reason |
+|---|---|---|
+| read margin | 100 | the read_margin row |
+| quantisation | 5 | half a tap step of 0.5 % of VDD at 1.98 V |
+| tracking | 8 | VPC against the window centre at a fixed code, an allowance (the VPC source study below measures it) |
+| extraction | 5 | an allowance until the first extracted column measures it |
+| mismatch | 3.2 sigma of the worse edge | the worst of about 640 cells in 40 samples of 16 |
+
+## Limiting point
+
+The search ends on two limits at once. The read window is least at sf, 1.62 V and -40 C, and the write-1 overdrive at fs, 1.62 V and -40 C sits 1.0 mV above its bound. Widening the window at sf (a stronger N1 against N3, or a higher N2-P2 trip point) takes overdrive from write 1 at fs, so the two limits trade against each other.
+
+| figure at sf, 1.62 V, -40 C | equations | ngspice |
+|---|---|---|
+| V_lo (mV) | 376.3 | 353.0 |
+| V_hi (mV) | 537.9 | 539.0 |
+| half-window (mV) | 80.8 | 93.0 |
+| budget on each side (mV) | 130.1 (mismatch 12.1) | |
+| slack (mV) | -49.3 | -37.1 against the same budget |
+
+The read_margin row is out of reach at schematic level for this cell. The ngspice half-window is below the bare 100 mV at sf, 1.62 V, -40 C (93.0 mV). Against the whole budget it also falls short at sf, 1.80 and 1.98 V, -40 C, and at ss, 1.62 V, -40 C, which leave 101.5, 104.5 and 117.5 mV. The equations put twelve points at -40 C, and sf at 125 C, below the budget (`runs/sram5t_cell_study.md`, section Misses). The measured tracking residual of the chosen VPC source (up to 21.7 mV, below) is larger than the 8 mV allowance, which widens the shortfall by up to 14 mV more.
+
+What was tried:
+
+1. The first cut (the bit-cell issue) was sized at tt, 1.80 V and 25 C alone. It kept a half-window of 145 mV there in ngspice, but lost write 1 at tt, ss and fs at -40 C and 1.62 V (`runs/second_review.md`).
+2. A first run of this study, on fits that were being rewritten while it ran, ended at -50.4 mV at the same point with nearly the same cell. That record was replaced and is not committed.
+3. This study (`runs/sram5t_cell_study.md`, 12.8 minutes on 8 workers). Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. All 16 descended assignments that met the writes end at the same point, between -50.5 and -92.5 mV.
+
+The plan's earlier search had reached a smallest half-window of 47 mV with write 1 held (architecture, section "Earlier search"), and this study agrees that the cell cannot hold both over the whole range. The levers left are outside the cell's sizes: a narrower operating range at cold, a write assist (word line or bitline boost) that would free the write-1 constraint at fs, or a different cell.
+
+## Every point, equations beside ngspice
+
+The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figures from `runs/sram5t_cell_study_check.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`. Each entry reads equations / ngspice. The hold SNM and the swing are taken at each side's own window centre. Write times are at 1.62 V only.
+
+| point | V_lo (mV) | V_hi (mV) | half-window (mV) | hold SNM (mV) | swing (mV) | write 1 (ns) | write 0 (ns) |
+|---|---|---|---|---|---|---|---|
+| tt 1.62 V -40 C | 359.5 / 332.0 | 586.8 / 592.0 | 113.7 / 130.0 | 477.3 / 469.5 | 473.1 / 462.0 | 1.32 / 1.43 | 1.65 / 1.75 |
+| tt 1.62 V 125 C | 299.3 / 285.0 | 606.1 / 620.0 | 153.4 / 167.5 | 350.0 / 356.6 | 452.7 / 446.1 | 1.20 / 1.07 | 1.46 / 1.45 |
+| tt 1.80 V -40 C | 408.9 / 393.0 | 653.6 / 666.0 | 122.3 / 136.5 | 515.3 / 515.2 | 531.3 / 529.5 | | |
+| tt 1.80 V 125 C | 338.1 / 331.0 | 667.2 / 681.0 | 164.5 / 175.0 | 371.9 / 384.0 | 502.6 / 501.0 | | |
+| tt 1.98 V -40 C | 453.3 / 451.0 | 711.8 / 728.0 | 129.3 / 138.5 | 540.7 / 547.0 | 582.5 / 589.5 | | |
+| tt 1.98 V 125 C | 374.0 / 377.0 | 725.8 / 740.0 | 175.9 / 181.5 | 390.1 / 407.6 | 549.9 / 554.3 | | |
+| ss 1.62 V -40 C | 388.3 / 360.0 | 590.3 / 595.0 | 101.0 / 117.5 | 502.9 / 493.8 | 456.0 / 466.5 | 1.72 / 1.87 | 1.54 / 1.61 |
+| ss 1.62 V 125 C | 332.0 / 312.0 | 615.9 / 631.0 | 142.0 / 159.5 | 389.3 / 394.2 | 473.9 / 462.4 | 1.41 / 1.23 | 1.39 / 1.39 |
+| ss 1.80 V -40 C | 443.0 / 423.0 | 659.4 / 671.0 | 108.2 / 124.0 | 548.8 / 546.8 | 551.2 / 546.9 | | |
+| ss 1.80 V 125 C | 375.1 / 361.0 | 677.9 / 693.0 | 151.4 / 166.0 | 411.7 / 421.6 | 526.5 / 520.3 | | |
+| ss 1.98 V -40 C | 491.8 / 485.0 | 718.5 / 735.0 | 113.3 / 125.0 | 578.0 / 582.2 | 605.1 / 610.0 | | |
+| ss 1.98 V 125 C | 415.7 / 411.0 | 737.6 / 753.0 | 160.9 / 171.0 | 430.1 / 445.0 | 576.7 / 576.8 | | |
+| ff 1.62 V -40 C | 331.1 / 308.0 | 579.2 / 587.0 | 124.1 / 139.5 | 445.1 / 441.2 | 455.2 / 447.5 | 1.04 / 1.13 | 1.79 / 1.92 |
+| ff 1.62 V 125 C | 269.8 / 261.0 | 592.9 / 606.0 | 161.6 / 172.5 | 314.1 / 320.9 | 425.6 / 424.3 | 1.03 / 0.94 | 1.55 / 1.53 |
+| ff 1.80 V -40 C | 375.9 / 364.0 | 645.2 / 660.0 | 134.7 / 148.0 | 478.7 / 482.7 | 510.6 / 512.0 | | |
+| ff 1.80 V 125 C | 304.2 / 304.0 | 653.2 / 666.0 | 174.5 / 181.0 | 335.9 / 348.5 | 475.9 / 476.7 | | |
+| ff 1.98 V -40 C | 415.1 / 419.0 | 702.6 / 721.0 | 143.8 / 151.0 | 501.7 / 512.8 | 558.9 / 570.0 | | |
+| ff 1.98 V 125 C | 335.2 / 347.0 | 711.2 / 724.0 | 188.0 / 188.5 | 354.1 / 372.3 | 523.2 / 527.7 | | |
+| sf 1.62 V -40 C | 376.3 / 353.0 | 537.9 / 539.0 | 80.8 / 93.0 | 467.2 / 457.8 | 457.1 / 446.0 | 1.02 / 1.11 | 1.55 / 1.55 |
+| sf 1.62 V 125 C | 329.0 / 310.0 | 563.3 / 576.0 | 117.2 / 133.0 | 388.7 / 391.8 | 446.2 / 439.2 | 1.07 / 0.96 | 1.36 / 1.33 |
+| sf 1.80 V -40 C | 429.7 / 415.0 | 608.0 / 618.0 | 89.2 / 101.5 | 522.1 / 519.8 | 518.8 / 516.5 | | |
+| sf 1.80 V 125 C | 371.3 / 358.0 | 627.7 / 641.0 | 128.2 / 141.5 | 412.1 / 419.6 | 499.5 / 496.8 | | |
+| sf 1.98 V -40 C | 478.3 / 474.0 | 668.2 / 683.0 | 94.9 / 104.5 | 559.3 / 561.4 | 573.3 / 578.5 | | |
+| sf 1.98 V 125 C | 412.0 / 407.0 | 689.3 / 703.0 | 138.6 / 148.0 | 431.3 / 443.2 | 550.6 / 553.0 | | |
+| fs 1.62 V -40 C | 329.4 / 304.0 | 640.0 / 652.0 | 155.3 / 174.0 | 451.0 / 449.9 | 449.2 / 456.8 | 1.97 / 2.07 | 1.83 / 2.08 |
+| fs 1.62 V 125 C | 266.2 / 259.0 | 645.4 / 660.0 | 189.6 / 200.5 | 306.1 / 312.5 | 441.5 / 439.0 | 1.40 / 1.24 | 1.60 / 1.60 |
+| fs 1.80 V -40 C | 374.9 / 362.0 | 701.1 / 718.0 | 163.1 / 178.0 | 483.1 / 490.5 | 538.0 / 539.9 | | |
+| fs 1.80 V 125 C | 302.6 / 302.0 | 702.4 / 716.0 | 199.9 / 207.0 | 329.0 / 342.0 | 486.8 / 490.8 | | |
+| fs 1.98 V -40 C | 413.8 / 418.0 | 755.8 / 775.0 | 171.0 / 178.5 | 505.6 / 520.6 | 584.8 / 596.5 | | |
+| fs 1.98 V 125 C | 334.1 / 345.0 | 758.5 / 772.0 | 212.2 / 213.5 | 348.0 / 367.3 | 529.2 / 541.6 | | |
+
+Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV and the read swing at least 424 mV, so neither binds. The equations put the window 10 to 25 mV narrower than ngspice at most points, which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
+
+The ngspice window edges come from a DC sweep of the bitline clamp run as a continuation. Under the kit's recommended `ngbehavior=hsa`, ngspice starts every point of a DC sweep from the nodesets, and the stored 1 then jumped to its other state early: V_lo read 450 mV at ss, 1.62 V, -40 C, where a 2 us transient at fixed clamp levels holds the 1 at 380 mV and loses it at 360 mV. The clamp deck therefore runs without that setting, and `tests/test_verify.py` holds the swept edge between two such transients 10 mV either side.
+
+## Mismatch
+
+We ran 40 fixed-seed samples at tt and 25 C on the kit's tt_mm section with `python -m jambit.verify designs/sram5t.toml --mismatch 40` (`runs/sram5t_cell_mismatch.md`). Each sample is a fresh ngspice run, and every device instance draws its own mismatch from `.options seed=N`. Each sample is held at the nominal window centre of its supply, which is what the column's VPC would be.
+
+| figure | 1.62 V mean | sigma | least | 1.98 V mean | sigma | least |
+|---|---|---|---|---|---|---|
+| V_lo (mV) | 311.9 | 4.4 | 303.0 | 417.4 | 5.0 | 407.0 |
+| V_hi (mV) | 608.2 | 4.6 | 601.0 | 734.6 | 4.1 | 728.0 |
+| half-window (mV) | 148.2 | 3.5 | 142.0 | 158.6 | 3.4 | 152.0 |
+| read margin to the nominal centre (mV) | 145.8 | 3.3 | 140.5 | 156.1 | 3.4 | 149.5 |
+| hold SNM (mV) | 434.9 | 4.5 | 424.1 | | | |
+
+No sample lost an edge. At this point the equations give edge sigmas of 5.1 mV (V_lo) and 4.1 mV (V_hi) at 1.62 V, and 5.1 and 3.8 mV at 1.98 V, against 4.4, 4.6, 5.0 and 4.1 mV from the samples, whose edges are on a 1 mV grid. The mismatch term of the budget is therefore about 15 mV at tt, well inside the 100 mV row, and the least read margin is 140.5 mV. The mismatch rows are defined at tt only, where the window is wide. The budget applies the same sigmas at sf and -40 C, where the nominal window is already short.
+
+Both writes were sampled the same way at ss and fs, 1.62 V, -40 C on the kit's ss_mm and fs_mm sections (second review, case 3), with `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` (`runs/sram5t_cell_write_mismatch.md`).
+
+| point | figure | mean (ns) | sigma (ns) | slowest (ns) |
 |---|---|---|---|---|
-| N1 | pull-down of Q | sky130_fd_pr__nfet_01v8 | 0.42 | 0.43 |
-| P1 | pull-up of Q | sky130_fd_pr__pfet_01v8_lvt | 1.71 | 0.44 |
-| N2 | pull-down of QB | sky130_fd_pr__nfet_01v8 | 0.79 | 0.35 |
-| P2 | pull-up of QB | sky130_fd_pr__pfet_01v8_hvt | 0.99 | 0.53 |
-| N3 | access | sky130_fd_pr__nfet_01v8_lvt | 1.80 | 0.24 |
+| ss, 1.62 V, -40 C | write 1 to 90 % | 1.887 | 0.088 | 2.057 |
+| ss, 1.62 V, -40 C | write 0 to 90 % | 1.613 | 0.041 | 1.724 |
+| fs, 1.62 V, -40 C | write 1 to 90 % | 2.085 | 0.112 | 2.296 |
+| fs, 1.62 V, -40 C | write 0 to 90 % | 2.090 | 0.066 | 2.279 |
 
-The gate area (sum of W L) is 2.17 um2. N1 is as narrow as the kit allows, and P1 is a wide lvt pfet, which raises the N1-P1 trip point to about 1.04 V. N2 is short and P2 long, which lowers the N2-P2 trip point to about 0.68 V, and N3 is wide and short so that it serves both writes.
+Every sample completed both writes within the 3 ns word line and held the new value afterwards. The slowest sample, write 1 at fs, is 0.70 ns inside the word line, and the mean there is 8 sigma from 3 ns.
 
-An earlier cut held only the static write levels with an ideal bitline. It chose a stronger and longer P1 (2.00/0.59) and a weaker P2 (0.66/1.50). Through the 1 kOhm write driver its write 0 put Q well below the N2-P2 trip point, but P2 could not lift QB past the raised N1-P1 trip point in 3 ns, so the cell returned to 1 when the word line fell (``runs/second_review.md``). The sizing therefore now includes the driver in both write levels and bounds the time until the written value holds.
+## VPC source
 
-## Equations beside ngspice
+The plan's three VPC sources were evaluated on the chosen cell with `python -m jambit.vpc designs/sram5t.toml` (`runs/sram5t_vpc_source.md`). The window centres are the equation centres at each point. Each corner gets one code, chosen for the least worst |VPC - centre| over its three supplies and two temperatures. The ladder is 16 taps of identical res_high_po units with a step of at most 0.5 % of VDD.
 
-Every figure below comes from the record `runs/sram5t_cell_sizing_tt_1.80V_25C.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`. The ngspice figures are schematic level, from two decks on the netlist of `jambit.netlist`.
-
-| figure | target | equations | ngspice |
+| option | best variant | worst residual (mV) | at |
 |---|---|---|---|
-| trip point N1-P1 (mV) | | 1038.7 | 1028.3 |
-| trip point N2-P2 (mV) | | 677.3 | 674.8 |
-| write 1, static Q (mV) | | 806.5 | 816.3 |
-| write 1, Q above the N2-P2 trip point (mV) | at least 100 | 129.2 | 141.5 |
-| write 0, static Q (mV) | | 405.7 | 382.3 |
-| write 0, Q below the N2-P2 trip point (mV) | at least 100 | 271.7 | 292.4 |
-| V_lo (mV) | | 491.4 | 478.0 |
-| V_hi (mV) | | 747.7 | 768.0 |
-| window centre (mV) | | 619.6 | 623.0 |
-| half-window (mV) | at least 100 | 128.1 | 145.0 |
-| write 1, time to latch (ns) | at most 1.0 | 0.618 | 0.439 |
-| write 0, time to latch (ns) | at most 1.0 | 0.685 | 0.644 |
+| 1, ladder on a self-biased replica of N2-P2 | replica at the top, VSS at the bottom, 8 copies, 50 kOhm | 76.6 | |
+| 2, ladder ends offset by diodes | diodes at both ends | 43.6 | |
+| 3, plain ratio ladder | VDD to VSS, 366 units, code 0 at unit 97 | 21.7 | fs, 1.98 V, 125 C |
 
-Both simulations meet every target. The levels agree within 24 mV, and the equations put the window 17 mV narrower on each side than ngspice does. The write-1 time is the loosest figure, 1.41 times the simulated one, because the equation lets Q hold its static level while QB falls, where in the simulation Q is still rising.
+We choose the plain ratio ladder. Its residual at the chosen code is 18.1 mV at tt, 15.5 mV at ss, 18.8 mV at ff, 14.2 mV at sf and 21.7 mV at fs, quantisation included. Most of it is temperature: at a fixed supply the window centre of this cell moves by 20 to 35 mV between -40 and 125 C, and a ratio of VDD does not move. The replica follows the N2-P2 trip point, but it is a weak source. The N2-P2 inverter carries well under a microampere per copy at its trip point, so the ladder current pulls the replica's output by 11 to 97 mV, and even an unloaded replica leaves 27 to 35 mV per corner because the trip point and the window centre drift apart over temperature. The diode ends come close in some corners but leave the tap tens of kOhm from either rail, which the bitline settling of the trim neighbour can't afford. The ngspice check of the ratio ladder agrees with the equations to 0.1 mV. For the replica the fitted models differ from ngspice by up to 5.7 mV.
 
-## Compact device model
-
-`jambit.devices` sweeps each flavour in ngspice (tt, 25 C, `.lib` of the combined kit library). It uses a grid of five widths and six lengths over the description's ranges, which includes every model bin edge inside them, and applies V_GS and V_DS from 0 to 1.8 V in 50 mV steps at four body biases up to 1.2 V. Each flavour is one ngspice run, and four run in parallel.
-
-The model is an EKV-style interpolation from weak to strong inversion. It has a threshold with body effect (gamma, with a fixed surface potential of 0.8 V) and DIBL, a subthreshold slope factor, a transconductance kp, mobility loss to the gate field, velocity saturation (the 1/(Ec L) term) and output conductance. One parameter set with 1/L terms left 11 to 22 % rms error in current, because the kit's models are binned in W and L. We therefore fit one parameter set at each node of the W by L grid, and between nodes we interpolate ln(I L / W) bilinearly in ln W and ln L. The fit runs in stages so that threshold and slope settle before the other parameters are freed. It minimises the error in ln(I), with extra weight on the largest currents.
-
-The fit is `jambit/fits/sky130_tt_25C.toml`, generated by `python -m jambit.devices fit designs/sram5t.toml` in about 30 s. Its error is ln(model / ngspice) over currents of 100 nA and up. "Between" is measured at sizes halfway between nodes, where only the interpolation answers.
-
-| model | rms at nodes | rms between | 95th percentile between | largest between |
-|---|---|---|---|---|
-| nfet_01v8 | 0.061 | 0.060 | 0.124 | 0.495 |
-| nfet_01v8_lvt | 0.057 | 0.059 | 0.131 | 0.395 |
-| pfet_01v8_hvt | 0.079 | 0.098 | 0.210 | 0.419 |
-| pfet_01v8_lvt | 0.107 | 0.105 | 0.213 | 0.688 |
-| pfet_01v8 | 0.101 | 0.134 | 0.290 | 0.666 |
+The vpc_centring row (15 mV) is therefore missed at schematic level with this source at tt, ss, ff and fs, before the ladder's own mismatch, and the 13 mV of quantisation and tracking that the window budget allows is missed at every corner.
 
 ## Equations
 
-`jambit.equations` solves every balance by vectorised bisection, so a batch of candidates is solved at once (about 4 ms per candidate).
+`jambit.equations` solves every figure by vectorised bisection or time stepping on the fitted device models, so a batch of candidates is solved at once.
 
-- The trip point of an inverter is the level, with input tied to output, at which the pull-up and pull-down currents are equal.
-- For write 1, BL is driven to VDD through the 1 kOhm driver of the write bench, WL is at VDD and QB still holds VDD. Q settles where N3 and the off P1 supply what N1 sinks, with BL itself solved behind the driver, and the overdrive is this Q less the N2-P2 trip point.
-- For write 0, BL is driven to VSS through the driver and QB still holds VSS. Q settles where P1 and the off N1 balance N3, and the margin is the N2-P2 trip point less this Q.
-- The time to latch runs from the word line to QB crossing the N1-P1 trip point, after which the new value holds when the word line falls. It has two phases. Q first moves from its rail to the N2-P2 trip point with QB held. QB then moves through N2 (write 1) or P2 (write 0) while Q follows at its static level for that QB. Each phase integrates C dV / I over the node's swing. The node capacitances are the gate capacitances of the devices that the node drives, from the kit's oxide thickness and overlap figures, because the schematic netlist carries no junction areas. When Q swings, the N2-P2 device that is on couples half of its channel to QB, which starts QB beyond its rail by that share of Q's swing.
-- For the read window, WL is on and BL is clamped at V. For each Q on a 30 mV grid, QB is the N2-P2 inverter's output, and V is the clamp level at which N3 supplies exactly what N1 and P1 leave over. The whole cell's DC solutions form the curve V(Q). V_hi is its first local maximum met from Q = 0 (the fold at which a stored 0 stops existing) and V_lo its first local minimum met from Q = VDD. Each fold is refined on a finer grid. A curve without a fold between the rails is reported as an open edge, which means that a write fails.
+- The trip points, static write levels, read window and time to latch are those of the first cut, now at any point and flavour.
+- Hold SNM is the smaller of the largest squares in the two lobes of the butterfly, with the word line off and BL at VPC, parametrised along the diagonal Q - QB.
+- The read swing integrates C dV / I of a floating bitline of 30 fF plus the access devices' drains, pulled by the read cell and leaked against by the other 15 cells holding the opposite value.
+- Hold leakage is the VDD current with the word line off and BL at VPC, the mean of both stored values.
+- The write time to 90 % is a time-stepped solution of Q, QB and BL through the 1 kOhm driver, with each gate's capacitance depending on whether its device is on. The share of the channel charge that goes to the drain (0.15) was picked against six ngspice points of the first-cut cell, so those points are not independent of it.
+- The threshold sigma of each device is the kit's matching constant over the square root of W L, with the geometry factors that the kit applies to nfet_01v8. The sigma of each window edge and write level is the root sum of squares of each device's sigma times the figure's sensitivity to that device's threshold. An edge is moved at the nominal fold's QB, which agrees with a full recompute of the window within 0.5 mV per device.
 
-The ngspice check finds the same edges by DC sweep of the clamp in 1 mV steps, from a stored 0 with BL rising and from a stored 1 with BL falling. Each edge is the first level at which QB crosses VDD/2. A second deck writes both values through the driver with the word line held on, and takes each time from the word line's 50 % point to QB crossing the N1-P1 trip point of a tied inverter in the same deck.
+Each equation has a test against ngspice in `tests/test_equations.py` or `tests/test_study_equations.py`, at tt, 1.80 V, 25 C and at fs, 1.62 V, -40 C on the chosen cell, and at tt on the plan's candidate. Trip points must agree within 40 mV, window edges within 60 mV, latch and write times within a factor 1.5, hold SNM within 30 mV, swing within a factor 1.5 and leakage within a factor 3. The sigmas are checked against ngspice runs with a DC source in series with one gate. The butterfly square, the swing integral and the mismatch sigma of two models are checked against hand calculations.
+
+Known weak points:
+
+- The fit is made from 100 nA up, so subthreshold leakage is poor. The chosen cell passes its leakage test because its lvt devices dominate the leakage, but a cell with no lvt device was off by up to a factor 200.
+- Near a shallow fold the equations can be far off. On the first-cut cell at fs, 1.62 V, -40 C, where write 1 barely happens, V_hi was 1148 mV against 938 mV in ngspice. On the chosen cell the same point agrees within 12 mV.
+- `edge_sigmas` repeats the window's fold search, which costs about 1.6 ms per candidate per point.
+
+## Device fits
+
+`python -m jambit.devices fit designs/sram5t.toml --all` sweeps every flavour at every corner and at -40, 25 and 125 C in ngspice (V_GS and V_DS from 0 to 2.0 V in 50 mV steps, four body biases) and fits the compact model at each node of a grid of 5 widths and 8 lengths. It writes `jambit/fits/sky130_CORNER_TEMPC.toml` in about 6 minutes on 3 workers. Between nodes the rms error in ln(I) from 100 nA up is 0.05 to 0.14 everywhere, except for pfet_01v8_hvt at ss (0.23 to 0.28). There the kit's own model leaks heavily at high V_DS in a patch around W = 0.42 to 0.43 um and L = 0.35 to 0.5 um, which the compact model can't follow. The chosen cell has no hvt device.
 
 ## Search
 
-`jambit.sizing.size()` searches the description's 0.01 um grid. It starts from the reference's strategy (N1 and P2 at their weakest, P1 and N2 at their strongest, N3 in the middle of its range) and from the best of 128 candidates drawn with a fixed seed, and runs a coordinate descent from each. The descent maximises a soft minimum (5 mV) of the three slacks, each being the figure less its target.
+`python -m jambit.sizing designs/sram5t.toml --study` searches the description's 0.01 um grid in three stages, on a pool of processes:
 
-Among every candidate evaluated, the objective then picks the largest smallest slack, and the least gate area among those within 1 mV of it. The write times enter the slacks at 100 mV per ns of room, which only weighs them against the levels in the search, and a write that never latches counts as 20 ns. Each target is still met or missed in its own unit. If no candidate meets every target, the best one is returned with the missed targets listed, and the command prints them. The run in the record took 19.3 s over 2,584 candidates, and the ngspice check took 8.0 s.
+1. Screen. Every flavour assignment is scored on the best of the strategy start (N1 and P2 weakest, P1 and N2 strongest, N3 in the middle) and 96 fixed-seed candidates, on the coarse figures: the window and writes at 1.62 V, with the sigmas of tt, 1.62 V, -40 C standing in at every point.
+2. Coarse descent. The best 16 assignments are descended on the same figures.
+3. Full descent. The best 4 are descended on every figure at all 30 points.
 
-`python -m jambit.sizing designs/sram5t.toml` prints the sizes and figures and writes `build/sizing/sram5t_cell.toml`, and `--check` adds the ngspice run and its record in runs/.
+Each descent sweep tries every single-axis move of 1 to 81 grid steps in one batch, then the best moves of the improving axes added up in the order of their gain, and keeps the best. The score is the soft minimum (5 mV) of every slack when every write slack is met, and below -10000 otherwise, so that a cell that misses a write never outranks one that meets them. Among the candidates within 1 mV of the best score the least gate area is chosen. `python -m jambit.sizing designs/sram5t.toml` without `--study` evaluates the committed cell at every point in about 9 s and prints the table.
 
-## Tests
+## What this study leaves out
 
-`tests/test_equations.py` compares the equations with ngspice at the chosen sizes and at the candidate of the plan's earlier search (`tests/cases/sizing/plan_candidate.toml`). Trip points must agree within 40 mV, window edges within 60 mV and write times within a factor of 1.5. The time integral is also held to a hand calculation (1 uA into 10 fF over 1 V takes 10 ns). The tests also check that the sizing meets its targets or lists the miss, that sizes are on the grid and in the kit's bins, that every pick of a largest, least or first value holds when the values come in either order, and that the ngspice runner raises on a failed run and on a missing, repeated or garbled value.
-
-## What this cut covers
-
-This first cut was run only at tt, 1.80 V and 25 C, at schematic level, for the static write levels and read window and the time to latch of both writes. It leaves out these checks, which the sizing study must add:
-
-- the other process corners, the supplies 1.62 and 1.98 V, and -40 and 125 C, including write 1 at cold and at fs, which the plan names as the hard case. A transient of the chosen cell at 1.62 V with a 3 ns word line (``runs/second_review.md``) keeps write 0 at all ten corner and temperature points, but loses write 1 at tt, ss and fs at -40 C
-- mismatch and its share of the window budget, quantisation and tracking allowances
-- write time through the bench's bitline capacitance, read current and swing, hold margin and leakage
-- extraction, and the flavour assignment itself (the description's flavours were kept)
-- a fit per corner and temperature
+- extraction, which comes with the column, so the extraction allowance is still an assumption
+- the 16-column bitline leakage load on VPC and the ladder's mismatch (the trim neighbour and the calibration)
+- a mismatch sigma of the hold SNM in the search (the 40 samples cover it)
+- leakage, read current and area as search objectives (leakage and area are stretch rows)

@@ -1,6 +1,6 @@
 # Second review of the plan: shortest simulations
 
-Written by `python runs/second_review.py`. Schematic-level ngspice on the kit's models. The cells are the plan's starting cell (plan), the first cut sized on static write levels alone (static) and the cell that `jambit.sizing` now chooses (sized):
+Written by `python runs/second_review.py`. Schematic-level ngspice on the kit's models. The cells are the plan's starting cell (plan), the first cut sized on static write levels alone (static) and the first cut that `jambit.sizing` chose at tt, 1.80 V and 25 C before the corner study (sized):
 
 | cell | N1 | P1 | N2 | P2 | N3 |
 |---|---|---|---|---|---|
