@@ -26,7 +26,7 @@ The design review of the plan raised twelve findings against the specification. 
      - The read window had no allowance for mismatch, so a schematic margin 14 mV over the limit can't survive 640 cells of mismatch samples.
      - serious
      - The sizing search holds at every point 100 mV plus quantisation, tracking, extraction and 3.2 sigma of the worse window edge on each side. The sigmas come from the kit's matching constants and the device areas through the equations' sensitivities, and 40 fixed-seed ngspice samples at tt check them.
-     - ``tests/test_sizing.py`` (``test_window_budget_holds_every_term`` and the slack tests either side of the budget), ``tests/test_study_equations.py`` (sigmas by hand and against ngspice), and ``runs/sram5t_cell_mismatch.md``. Later: the read_margin_mismatch row on the slice.
+     - ``tests/test_sizing.py`` (``test_window_budget_holds_every_term`` and the slack tests either side of the budget), ``tests/test_study_equations.py`` (sigmas against a hand calculation and against ngspice), and ``runs/sram5t_cell_mismatch.md``. Later: the read_margin_mismatch row on the slice.
    * - 4
      - Disturb runs on the whole tile cost about 100 CPU minutes, outside the CI budget.
      - serious

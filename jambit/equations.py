@@ -635,7 +635,7 @@ def edge_sigmas(c, sigmas, bl=None):
 # source, drain and body tied. The overlaps and DRAIN_SHARE of the inverted channel of the
 # four inverter devices couple Q to QB; DRAIN_SHARE lies between saturation (none) and zero
 # V_DS (one half), and was chosen among 0, 0.15, 0.2, 0.25 and 0.5 against ngspice writes
-# of the sized cell at six corner points.
+# of the first-cut cell (before the corner study) at six corner points.
 DEPLETION_SHARE = 0.3
 DRAIN_SHARE = 0.15
 WRITE_STEP_V = 0.02  # the fastest node moves about this far in one step

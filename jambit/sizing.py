@@ -1,5 +1,4 @@
-"""Sizing study of the 5T cell: sizes and flavours from the current-balance equations over
-every corner, supply and temperature, with the read-window budget written out."""
+"""Sizing study of the 5T cell over every corner, supply and temperature."""
 
 import argparse
 import itertools

@@ -769,6 +769,21 @@ def _bench_text(description, benches):
                      "`jambit.netlist`."] + [text[b] for b in BENCHES if b in benches])
 
 
+def _write_samples(path, title, command, notes, cell_lines, records, columns, where):
+    """The record of a set of mismatch samples, with their statistics printed; where(record)
+    names a sample's point in the list of failed runs."""
+    errors = [r for r in records if r["error"]]
+    tables = [("Cell", cell_lines), ("Statistics", statistics_lines(records, columns)),
+              ("Samples", table_lines(records, columns, lead=("vdd", "seed")))]
+    if errors:
+        tables.append(("Runs that failed", [f"- seed {r['seed']} at {where(r)}: {r['error']}"
+                                            for r in errors]))
+    write_record(path, title, command, notes, tables)
+    print("\n".join(statistics_lines(records, columns)))
+    for r in errors:
+        print(f"FAILED seed {r['seed']} at {where(r)}: {r['error']}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jambit.verify")
     parser.add_argument("description")
@@ -846,16 +861,9 @@ def main(argv=None):
                  f"{len(records)} samples took {wall:.0f} s of wall time and {cpu:.0f} s of "
                  f"ngspice CPU time with {args.workers} workers. The last column of the samples "
                  "table is the wall time of the sample in seconds."]
-        tables = [("Cell", _sizes_lines(description, sizes, flavours)),
-                  ("Statistics", statistics_lines(records, MISMATCH_COLUMNS)),
-                  ("Samples", table_lines(records, MISMATCH_COLUMNS, lead=("vdd", "seed")))]
-        if errors:
-            tables.append(("Runs that failed", [f"- seed {r['seed']} at {r['vdd']:g} V: {r['error']}"
-                                                for r in errors]))
-        write_record(path, f"Mismatch samples of {description.name}", command, notes, tables)
-        print("\n".join(statistics_lines(records, MISMATCH_COLUMNS)))
-        for r in errors:
-            print(f"FAILED seed {r['seed']} at {r['vdd']:g} V: {r['error']}")
+        _write_samples(path, f"Mismatch samples of {description.name}", command, notes,
+                       _sizes_lines(description, sizes, flavours), records, MISMATCH_COLUMNS,
+                       lambda r: f"{r['vdd']:g} V")
         print(f"{len(records)} samples in {wall:.0f} s wall, {cpu:.0f} s CPU; wrote {path.relative_to(ROOT)}")
 
     if args.write_mismatch:
@@ -880,16 +888,9 @@ def main(argv=None):
                  "A failed write is counted under 'open or failed' and left out of the mean.",
                  f"{len(records)} samples took {wall:.0f} s of wall time and {cpu:.0f} s of "
                  f"ngspice CPU time with {args.workers} workers."]
-        tables = [("Cell", _sizes_lines(description, sizes, flavours)),
-                  ("Statistics", statistics_lines(records, WRITE_MISMATCH_COLUMNS)),
-                  ("Samples", table_lines(records, WRITE_MISMATCH_COLUMNS, lead=("vdd", "seed")))]
-        if errors:
-            tables.append(("Runs that failed", [f"- seed {r['seed']} at {r['vdd']}: {r['error']}"
-                                                for r in errors]))
-        write_record(path, f"Write mismatch samples of {description.name}", command, notes, tables)
-        print("\n".join(statistics_lines(records, WRITE_MISMATCH_COLUMNS)))
-        for r in errors:
-            print(f"FAILED seed {r['seed']} at {r['vdd']}: {r['error']}")
+        _write_samples(path, f"Write mismatch samples of {description.name}", command, notes,
+                       _sizes_lines(description, sizes, flavours), records, WRITE_MISMATCH_COLUMNS,
+                       lambda r: r["vdd"])
         print(f"{len(records)} samples in {wall:.0f} s wall, {cpu:.0f} s CPU; wrote {path.relative_to(ROOT)}")
 
     return 1 if failed else 0

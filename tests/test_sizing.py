@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import description, kit, sizing
+from jambit import description, kit, sizing, verify
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 
@@ -187,6 +187,17 @@ def test_write_1_at_fs_and_cold_meets_its_bound(cell_description, evaluated):
         if "write1_ns" in figures and (point.corner == "fs" or point.temp < 0):
             assert figures["write1_ns"] <= cell_description.study.write_ns
             assert figures["write1_overdrive_mv"] > 0
+
+
+WORD_LINE_NS = 3.0  # the write rows
+
+
+@pytest.mark.parametrize("corner", ["fs", "ss"])
+def test_both_writes_complete_at_cold_in_ngspice(cell_description, sized, corner):
+    found = verify.simulate(cell_description, sized.sizes, sized.flavours, corner,
+                            cell_description.study.write_vdd, -40.0, benches=("write",))
+    assert found["write1_ns"] <= WORD_LINE_NS
+    assert found["write0_ns"] <= WORD_LINE_NS
 
 
 def test_screen_is_repeatable(cell_description):

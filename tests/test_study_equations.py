@@ -32,7 +32,7 @@ def point_cell(description, point):
     return equations.cell(description, sizes, devices.load_point(corner, temp), flavours, vdd=vdd)
 
 
-# BUTTERFLY BY HAND
+# BUTTERFLY AGAINST A HAND CALCULATION
 # Step inverters: QB(Q) switches at Q = a, Q(QB) switches at QB = b. On the line Q - QB = d
 # each curve is met at one Q, and the lobe squares are min(a, VDD - b) for the stored 0 and
 # min(VDD - a, b) for the stored 1.
@@ -59,7 +59,7 @@ def test_butterfly_lobes_of_unequal_inverters_in_either_order(a, b, expected):
     assert min(float(zero), float(one)) == pytest.approx(0.7, abs=1e-9)
 
 
-# FLOATING BITLINE BY HAND
+# FLOATING BITLINE AGAINST A HAND CALCULATION
 
 def floating(*arguments):
     return numpy.asarray(equations.floating_level(*arguments)).item()

@@ -16,7 +16,7 @@ The study does not reach the read window that the read_margin row needs once its
 
 The sizes are in `designs/sram5t.sized.toml`, written by `python -m jambit.sizing designs/sram5t.toml --study`, and `make` draws the cell from that file. The gate area (sum of W L) is 5.43 um2, and the drawn cell is 23.98 um2 (signoff's lvs figure on the build of this commit).
 
-The cell keeps the strategy of "A Comparative Study of Single- and Dual-Threshold Voltage SRAM Cells", Section 2.1. N1 is narrow and long and P1 is a wide lvt pfet, which raises the N1-P1 trip point. N2 is a wide lvt nfet against a long standard P2, which lowers the N2-P2 trip point so that the degraded 1 under N3 still flips QB. It departs from the reference's flavours in Table 5. All three nfets are lvt, and no device is hvt. The reference's own assignment (nfet_01v8 storage devices, hvt pfets, lvt access) missed the write-1 bound at fs, 1.62 V and -40 C on the best of its screened candidates, and it was not among the assignments carried on to the descent. Every assignment whose access device was nfet_01v8 missed a write bound in the screen.
+The cell keeps the strategy of "A Comparative Study of Single- and Dual-Threshold Voltage SRAM Cells", Section 2.1. N1 is narrow and long and P1 is a wide lvt pfet, which raises the N1-P1 trip point. N2 is a wide lvt nfet against a long standard P2, which lowers the N2-P2 trip point so that the degraded 1 under N3 still flips QB. It departs from the reference's dual-Vt assignment (Section 2.1): all three nfets are lvt, and no device is hvt. The reference's own assignment (nfet_01v8 storage devices, hvt pfets, lvt access) missed the write-1 bound at fs, 1.62 V and -40 C on the best of its screened candidates, and it was not among the assignments carried on to the descent. Every assignment whose access device was nfet_01v8 missed a write bound in the screen.
 
 ## Bounds of the search
 
@@ -53,13 +53,13 @@ The search ends on two limits at once. The read window is least at sf, 1.62 V an
 | budget on each side (mV) | 130.1 (mismatch 12.1) | |
 | slack (mV) | -49.3 | -37.1 against the same budget |
 
-The read_margin row is out of reach at schematic level for this cell. The ngspice half-window is below the bare 100 mV at sf, 1.62 V, -40 C (93.0 mV). Against the whole budget it also falls short at sf, 1.80 and 1.98 V, -40 C, and at ss, 1.62 V, -40 C, which leave 101.5, 104.5 and 117.5 mV. The equations put twelve points at -40 C, and sf at 125 C, below the budget (`runs/sram5t_cell_study.md`, section Misses). The measured tracking residual of the chosen VPC source (up to 21.7 mV, below) is larger than the 8 mV allowance, which widens the shortfall by up to 14 mV more.
+The read_margin row is out of reach at schematic level for this cell. The ngspice half-window is below the bare 100 mV at sf, 1.62 V, -40 C (93.0 mV). Against the whole budget of about 130 mV it also falls short at sf and ss at -40 C at every supply (101.5 to 125.0 mV in ngspice) and just at tt, 1.62 V, -40 C (130.0 mV). The equations put ten points at -40 C and two at sf, 125 C below the budget (`runs/sram5t_cell_study.md`, section Misses). The measured tracking residual of the chosen VPC source (up to 21.7 mV, below) is larger than the 8 mV allowance, which widens the shortfall by up to 14 mV more.
 
 What was tried:
 
 1. The first cut (the bit-cell issue) was sized at tt, 1.80 V and 25 C alone. It kept a half-window of 145 mV there in ngspice, but lost write 1 at tt, ss and fs at -40 C and 1.62 V (`runs/second_review.md`).
 2. A first run of this study, on fits that were being rewritten while it ran, ended at -50.4 mV at the same point with nearly the same cell. That record was replaced and is not committed.
-3. This study (`runs/sram5t_cell_study.md`, 12.8 minutes on 8 workers). Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. All 16 descended assignments that met the writes end at the same point, between -50.5 and -92.5 mV.
+3. This study (`runs/sram5t_cell_study.md`, 12.8 minutes on 8 workers). Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. The 13 descended assignments that met the writes all end on the window at the same point, with scores between -50.5 and -92.5 mV. The other three, each with an lvt P2, missed a write.
 
 The plan's earlier search had reached a smallest half-window of 47 mV with write 1 held (architecture, section "Earlier search"), and this study agrees that the cell cannot hold both over the whole range. The levers left are outside the cell's sizes: a narrower operating range at cold, a write assist (word line or bitline boost) that would free the write-1 constraint at fs, or a different cell.
 
@@ -100,7 +100,7 @@ The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figur
 | fs 1.98 V -40 C | 413.8 / 418.0 | 755.8 / 775.0 | 171.0 / 178.5 | 505.6 / 520.6 | 584.8 / 596.5 | | |
 | fs 1.98 V 125 C | 334.1 / 345.0 | 758.5 / 772.0 | 212.2 / 213.5 | 348.0 / 367.3 | 529.2 / 541.6 | | |
 
-Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV and the read swing at least 424 mV, so neither binds. The equations put the window 10 to 25 mV narrower than ngspice at most points, which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
+Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV by the equations and 312 mV in ngspice, and the read swing at least 424 mV, so neither binds. The equations put the half-window up to 19 mV narrower than ngspice (12 mV at the limiting point), which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
 
 The ngspice window edges come from a DC sweep of the bitline clamp run as a continuation. Under the kit's recommended `ngbehavior=hsa`, ngspice starts every point of a DC sweep from the nodesets, and the stored 1 then jumped to its other state early: V_lo read 450 mV at ss, 1.62 V, -40 C, where a 2 us transient at fixed clamp levels holds the 1 at 380 mV and loses it at 360 mV. The clamp deck therefore runs without that setting, and `tests/test_verify.py` holds the swept edge between two such transients 10 mV either side.
 
@@ -116,7 +116,7 @@ We ran 40 fixed-seed samples at tt and 25 C on the kit's tt_mm section with `pyt
 | read margin to the nominal centre (mV) | 145.8 | 3.3 | 140.5 | 156.1 | 3.4 | 149.5 |
 | hold SNM (mV) | 434.9 | 4.5 | 424.1 | | | |
 
-No sample lost an edge. At this point the equations give edge sigmas of 5.1 mV (V_lo) and 4.1 mV (V_hi) at 1.62 V, and 5.1 and 3.8 mV at 1.98 V, against 4.4, 4.6, 5.0 and 4.1 mV from the samples, whose edges are on a 1 mV grid. The mismatch term of the budget is therefore about 15 mV at tt, well inside the 100 mV row, and the least read margin is 140.5 mV. The mismatch rows are defined at tt only, where the window is wide. The budget applies the same sigmas at sf and -40 C, where the nominal window is already short.
+No sample lost an edge. At this point the equations give edge sigmas of 5.1 mV (V_lo) and 4.1 mV (V_hi) at 1.62 V, and 5.1 and 3.8 mV at 1.98 V, against 4.4, 4.6, 5.0 and 4.1 mV from the samples, whose edges are on a 1 mV grid. The mismatch term of the budget is therefore about 16 mV at tt, well inside the 100 mV row, and the least read margin is 140.5 mV. The mismatch rows are defined at tt only, where the window is wide. The budget applies the same sigmas at sf and -40 C, where the nominal window is already short.
 
 Both writes were sampled the same way at ss and fs, 1.62 V, -40 C on the kit's ss_mm and fs_mm sections (second review, case 3), with `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` (`runs/sram5t_cell_write_mismatch.md`).
 
@@ -135,11 +135,11 @@ The plan's three VPC sources were evaluated on the chosen cell with `python -m j
 
 | option | best variant | worst residual (mV) | at |
 |---|---|---|---|
-| 1, ladder on a self-biased replica of N2-P2 | replica at the top, VSS at the bottom, 8 copies, 50 kOhm | 76.6 | |
-| 2, ladder ends offset by diodes | diodes at both ends | 43.6 | |
+| 1, ladder on a self-biased replica of N2-P2 | replica at the top, VSS at the bottom, 8 copies, 50 kOhm | 76.6 | ss, 1.62 V, -40 C |
+| 2, ladder ends offset by diodes | diodes at both ends | 43.6 | fs, 1.62 V, -40 C |
 | 3, plain ratio ladder | VDD to VSS, 366 units, code 0 at unit 97 | 21.7 | fs, 1.98 V, 125 C |
 
-We choose the plain ratio ladder. Its residual at the chosen code is 18.1 mV at tt, 15.5 mV at ss, 18.8 mV at ff, 14.2 mV at sf and 21.7 mV at fs, quantisation included. Most of it is temperature: at a fixed supply the window centre of this cell moves by 20 to 35 mV between -40 and 125 C, and a ratio of VDD does not move. The replica follows the N2-P2 trip point, but it is a weak source. The N2-P2 inverter carries well under a microampere per copy at its trip point, so the ladder current pulls the replica's output by 11 to 97 mV, and even an unloaded replica leaves 27 to 35 mV per corner because the trip point and the window centre drift apart over temperature. The diode ends come close in some corners but leave the tap tens of kOhm from either rail, which the bitline settling of the trim neighbour can't afford. The ngspice check of the ratio ladder agrees with the equations to 0.1 mV. For the replica the fitted models differ from ngspice by up to 5.7 mV.
+We choose the plain ratio ladder. Its residual at the chosen code is 18.1 mV at tt, 15.5 mV at ss, 18.8 mV at ff, 14.2 mV at sf and 21.7 mV at fs, quantisation included. Most of it is temperature. At a fixed supply the window centre of this cell moves by 11 to 39 mV between -40 and 125 C (equations), and a ratio of VDD does not move. The replica follows the N2-P2 trip point, but it is a weak source: the ladder current pulls its output down by 11 to 97 mV, and even an unloaded replica leaves 27 to 35 mV per corner, because the trip point and the window centre drift apart over temperature. The best diode variant runs its ladder on as little as 0.9 uA and puts up to 28 kOhm behind the tap, which would slow the bitline settling that the trim neighbour must meet. In the ngspice check the ratio ladder agrees with the equations within 0.1 mV, and the replica within 5.7 mV.
 
 The vpc_centring row (15 mV) is therefore missed at schematic level with this source at tt, ss, ff and fs, before the ladder's own mismatch, and the 13 mV of quantisation and tracking that the window budget allows is missed at every corner.
 
@@ -159,12 +159,12 @@ Each equation has a test against ngspice in `tests/test_equations.py` or `tests/
 Known weak points:
 
 - The fit is made from 100 nA up, so subthreshold leakage is poor. The chosen cell passes its leakage test because its lvt devices dominate the leakage, but a cell with no lvt device was off by up to a factor 200.
-- Near a shallow fold the equations can be far off. On the first-cut cell at fs, 1.62 V, -40 C, where write 1 barely happens, V_hi was 1148 mV against 938 mV in ngspice. On the chosen cell the same point agrees within 12 mV.
+- Near a shallow fold the equations can be far off. On the first-cut cell at fs, 1.62 V, -40 C, where write 1 barely happens, V_hi was 1148 mV against 938 mV in ngspice. On the chosen cell V_hi at the same point agrees within 12 mV.
 - `edge_sigmas` repeats the window's fold search, which costs about 1.6 ms per candidate per point.
 
 ## Device fits
 
-`python -m jambit.devices fit designs/sram5t.toml --all` sweeps every flavour at every corner and at -40, 25 and 125 C in ngspice (V_GS and V_DS from 0 to 2.0 V in 50 mV steps, four body biases) and fits the compact model at each node of a grid of 5 widths and 8 lengths. It writes `jambit/fits/sky130_CORNER_TEMPC.toml` in about 6 minutes on 3 workers. Between nodes the rms error in ln(I) from 100 nA up is 0.05 to 0.14 everywhere, except for pfet_01v8_hvt at ss (0.23 to 0.28). There the kit's own model leaks heavily at high V_DS in a patch around W = 0.42 to 0.43 um and L = 0.35 to 0.5 um, which the compact model can't follow. The chosen cell has no hvt device.
+`python -m jambit.devices fit designs/sram5t.toml --all` sweeps every flavour at every corner and at -40, 25 and 125 C in ngspice (V_GS and V_DS from 0 to 2.0 V in 50 mV steps, four body biases) and fits the compact model at each node of a grid of 5 widths and 8 lengths. It writes `jambit/fits/sky130_CORNER_TEMPC.toml` in about 6 minutes on 3 workers. Between nodes the rms error in ln(I) from 100 nA up is 0.05 to 0.15 everywhere, except for pfet_01v8_hvt at ss (0.23 to 0.28). There the kit's own model leaks heavily at high V_DS in a patch around W = 0.42 to 0.43 um and L = 0.35 to 0.5 um, which the compact model can't follow. The chosen cell has no hvt device.
 
 ## Search
 
@@ -174,7 +174,7 @@ Known weak points:
 2. Coarse descent. The best 16 assignments are descended on the same figures.
 3. Full descent. The best 4 are descended on every figure at all 30 points.
 
-Each descent sweep tries every single-axis move of 1 to 81 grid steps in one batch, then the best moves of the improving axes added up in the order of their gain, and keeps the best. The score is the soft minimum (5 mV) of every slack when every write slack is met, and below -10000 otherwise, so that a cell that misses a write never outranks one that meets them. Among the candidates within 1 mV of the best score the least gate area is chosen. `python -m jambit.sizing designs/sram5t.toml` without `--study` evaluates the committed cell at every point in about 9 s and prints the table.
+Each descent sweep tries every single-axis move (1 to 81 grid steps in the coarse descent, 1 to 8 in the full one) in one batch, then the best moves of the improving axes added up in the order of their gain, and keeps the best. The score is the soft minimum (5 mV) of every slack when every write slack is met, and below -10000 otherwise, so that a cell that misses a write never outranks one that meets them. Among the candidates within 1 mV of the best score the least gate area is chosen. `python -m jambit.sizing designs/sram5t.toml` without `--study` evaluates the committed cell at every point in about 9 s and prints the table.
 
 ## What this study leaves out
 
