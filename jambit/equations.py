@@ -495,6 +495,28 @@ def floating_level(cap_ff, start, stop, current, time_ns):
     return start + (stop - start) * (index + share) / SWING_STEPS
 
 
+def read_cell_current(c, bl, data):
+    """Current of the accessed cell with BL at bl and the word line on, in A: into the cell for
+    a stored 0 (through N3 and N1), out of it for a stored 1 (through P1 and N3). Q sits at its
+    static level for this BL, with QB at its rail."""
+    vdd = c.vdd
+    shape = _shape(c, numpy.shape(bl))
+    if data == 0:
+        q = bisect(lambda q: c.n3.flow(vdd, bl, q, 0.0) + c.p1.flow(vdd, vdd, q, vdd)
+                   - c.n1.flow(vdd, q, 0.0, 0.0), 0.0, bl, shape, HOLD_BISECTIONS)
+        return c.n3.flow(vdd, bl, q, 0.0)
+    q = bisect(lambda q: c.p1.flow(0.0, vdd, q, vdd) - c.n1.flow(0.0, q, 0.0, 0.0)
+               - c.n3.flow(vdd, q, bl, 0.0), bl, vdd, shape, HOLD_BISECTIONS)
+    return c.n3.flow(vdd, q, bl, 0.0)
+
+
+def read_current(c, vpc):
+    """Read 0 and read 1 currents of the accessed cell with BL held at vpc, in A."""
+    vpc = numpy.asarray(vpc, dtype=float)
+    out = _shape(c, vpc.shape)
+    return read_cell_current(c, vpc, 0).reshape(out), read_cell_current(c, vpc, 1).reshape(out)
+
+
 def read_swing(c, vpc, rows, bitline_ff, time_ns):
     """Bitline swing time_ns after the word line rises, for a read 0 and a read 1, in V.
 
@@ -509,16 +531,10 @@ def read_swing(c, vpc, rows, bitline_ff, time_ns):
     out = _shape(c, vpc.shape)
 
     def falling(v):
-        shape = _shape(c, numpy.shape(v))
-        q = bisect(lambda q: c.n3.flow(vdd, v, q, 0.0) + c.p1.flow(vdd, vdd, q, vdd)
-                   - c.n1.flow(vdd, q, 0.0, 0.0), 0.0, v, shape, HOLD_BISECTIONS)
-        return c.n3.flow(vdd, v, q, 0.0) - others * c.n3.flow(0.0, vdd, v, 0.0)
+        return read_cell_current(c, v, 0) - others * c.n3.flow(0.0, vdd, v, 0.0)
 
     def rising(v):
-        shape = _shape(c, numpy.shape(v))
-        q = bisect(lambda q: c.p1.flow(0.0, vdd, q, vdd) - c.n1.flow(0.0, q, 0.0, 0.0)
-                   - c.n3.flow(vdd, q, v, 0.0), v, vdd, shape, HOLD_BISECTIONS)
-        return c.n3.flow(vdd, q, v, 0.0) - others * c.n3.flow(0.0, v, 0.0, 0.0)
+        return read_cell_current(c, v, 1) - others * c.n3.flow(0.0, v, 0.0, 0.0)
 
     # read 0 through N3 and N1, read 1 through P1 and N3, each against the leakage of the rest
     level0 = floating_level(cap, vpc, 0.0, falling, time_ns)

@@ -182,6 +182,8 @@ def point_figures(description, sizes, flavours, point, writes=True, sigmas=True,
         found["hold_snm_mv"] = 1e3 * equations.hold_snm(c, level)
         swing0, swing1 = equations.read_swing(c, level, study.rows, study.bitline_ff, study.read_ns)
         found["swing_mv"] = 1e3 * numpy.minimum(swing0, swing1)
+        read0, read1 = equations.read_current(c, level)
+        found["read0_ua"], found["read1_ua"] = 1e6 * read0, 1e6 * read1
     return found
 
 
@@ -538,7 +540,7 @@ def _text(value, name):
     if value is None:
         return ""
     if math.isfinite(value):
-        return f"{value:.2f}" if name.endswith("_ns") else f"{value:.1f}"
+        return f"{value:.2f}" if name.endswith(("_ns", "_ua")) else f"{value:.1f}"
     return "never" if name.endswith("_ns") else "no fold"
 
 
@@ -653,6 +655,8 @@ COMPARED = (
     ("half_window_mv", "half-window (mV)"),
     ("hold_snm_mv", "hold SNM (mV)"),
     ("swing_mv", "swing (mV)"),
+    ("read0_ua", "read 0 (uA)"),
+    ("read1_ua", "read 1 (uA)"),
     ("write1_ns", "write 1 (ns)"),
     ("write0_ns", "write 0 (ns)"),
 )
@@ -675,8 +679,8 @@ def write_check_record(description, sizes, flavours, rows, seconds, path, comman
     lines = [f"# Equations beside ngspice for {description.name}", "",
              f"Written by `{command}` in {seconds / 60:.1f} minutes. Each cell of the table gives "
              "the equation figure, then the schematic-level ngspice figure of `jambit.verify` at the "
-             "same point (equations / ngspice). The hold margin and the swing are taken at each "
-             "source's own window centre. Write figures are taken at the write supply only.", "",
+             "same point (equations / ngspice). The hold margin, the swing and the read currents are "
+             "taken at each source's own window centre. Write figures are taken at the write supply only.", "",
              "| device | flavour | W (um) | L (um) |", "|---|---|---|---|"]
     for name, (w, l) in sizes.items():
         lines.append(f"| {name} | {flavours[name]} | {w:.2f} | {l:.2f} |")

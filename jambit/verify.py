@@ -63,6 +63,8 @@ LABELS = {
     "leak0_na": "leakage, stored 0",
     "leak1_na": "leakage, stored 1",
     "leakage_na": "leakage",
+    "read0_ua": "read 0 current",
+    "read1_ua": "read 1 current",
     "read_margin_mv": "read margin to VPC",
 }
 
@@ -399,23 +401,31 @@ def swing_figures(table, vdd, vpc, read_ns):
 
 
 def leakage_part(cell, vdd, vpc):
-    """Supply current of a stored 0 and a stored 1, word line off and BL at VPC."""
+    """Supply current of a stored 0 and a stored 1 with the word line off, and the read
+    currents of two more copies with the word line on, all with BL held at VPC."""
     lines = [f"vbl bll 0 {_number(vpc)}"]
     nodeset = {}
     for data in (0, 1):
         lines += [f"vl{data} vddl{data} 0 {_number(vdd)}",
-                  f"xl{data} bll 0 vddl{data} 0 {cell.name}"]
-        nodeset[f"xl{data}.q"] = vdd * data
-        nodeset[f"xl{data}.qb"] = vdd * (1 - data)
-    op = {"leak0": "-i(vl0)", "leak1": "-i(vl1)", "leak0_q": "v(xl0.q)", "leak1_q": "v(xl1.q)"}
+                  f"xl{data} bll 0 vddl{data} 0 {cell.name}",
+                  f"vi{data} bli{data} 0 {_number(vpc)}",
+                  f"xi{data} bli{data} vdd vdd 0 {cell.name}"]
+        for copy in ("xl", "xi"):
+            nodeset[f"{copy}{data}.q"] = vdd * data
+            nodeset[f"{copy}{data}.qb"] = vdd * (1 - data)
+    op = {"leak0": "-i(vl0)", "leak1": "-i(vl1)", "leak0_q": "v(xl0.q)", "leak1_q": "v(xl1.q)",
+          "read0": "-i(vi0)", "read1": "i(vi1)", "read0_qb": "v(xi0.qb)", "read1_qb": "v(xi1.qb)"}
     return Part(lines, nodeset=nodeset, op=op)
 
 
 def leakage_figures(values, vdd):
     if values["leak0_q"] > vdd / 2 or values["leak1_q"] < vdd / 2:
         raise SimulationError("leakage bench: a cell did not settle in its stored value")
+    if values["read0_qb"] < vdd / 2 or values["read1_qb"] > vdd / 2:
+        raise SimulationError("leakage bench: a read copy lost its stored value at VPC")
     leak0, leak1 = 1e9 * values["leak0"], 1e9 * values["leak1"]
-    return {"leak0_na": leak0, "leak1_na": leak1, "leakage_na": 0.5 * (leak0 + leak1)}
+    return {"leak0_na": leak0, "leak1_na": leak1, "leakage_na": 0.5 * (leak0 + leak1),
+            "read0_ua": 1e6 * values["read0"], "read1_ua": 1e6 * values["read1"]}
 
 
 # DECKS
@@ -659,7 +669,7 @@ def text_of(value, name):
         return "fails"
     if name.endswith("_ns"):
         return f"{value:.3f}"
-    if name.endswith("_na"):
+    if name.endswith(("_na", "_ua")):
         return f"{value:.3g}"
     return f"{value:.1f}"
 
@@ -667,7 +677,7 @@ def text_of(value, name):
 POINT_COLUMNS = ("trip_n1p1_mv", "trip_n2p2_mv", "write1_q_mv", "write0_q_mv", "v_lo_mv",
                  "v_hi_mv", "window_centre_mv", "half_window_mv", "hold_snm_mv", "write1_ns",
                  "write0_ns", "write1_latch_ns", "write0_latch_ns", "swing0_mv", "swing1_mv",
-                 "leak0_na", "leak1_na", "leakage_na")
+                 "leak0_na", "leak1_na", "leakage_na", "read0_ua", "read1_ua")
 WRITE_MISMATCH_COLUMNS = ("write1_ns", "write0_ns", "write1_latch_ns", "write0_latch_ns")
 MISMATCH_COLUMNS = ("v_lo_mv", "v_hi_mv", "window_centre_mv", "half_window_mv",
                     "read_margin_mv", "hold_snm_mv", "hold_lobe0_mv", "hold_lobe1_mv")
@@ -677,7 +687,8 @@ SHORT = {"trip_n1p1_mv": "trip 1", "trip_n2p2_mv": "trip 2", "write1_q_mv": "W1 
          "hold_lobe0_mv": "lobe 0", "hold_lobe1_mv": "lobe 1", "write1_ns": "W1 ns",
          "write0_ns": "W0 ns", "write1_latch_ns": "W1 latch", "write0_latch_ns": "W0 latch",
          "swing0_mv": "swing 0", "swing1_mv": "swing 1", "leak0_na": "leak 0",
-         "leak1_na": "leak 1", "leakage_na": "leak", "read_margin_mv": "margin"}
+         "leak1_na": "leak 1", "leakage_na": "leak", "read_margin_mv": "margin",
+         "read0_ua": "read 0 uA", "read1_ua": "read 1 uA"}
 
 
 def table_lines(records, columns, lead=("corner", "vdd", "temp")):
@@ -763,7 +774,9 @@ def _bench_text(description, benches):
             f"rows from VPC, {study.read_ns:g} ns after the word line's 50 % point, with every "
             "other row holding the opposite value. A move the wrong way is negative, and a read "
             "that flips its cell is shown as upset."),
-        "leakage": "Leakage is the VDD current of one cell with the word line off and BL at VPC.",
+        "leakage": ("Leakage is the VDD current of one cell with the word line off and BL at VPC. "
+                    "The read currents are those of a cell with the word line on and BL held at "
+                    "VPC, into the cell for a stored 0 and out of it for a stored 1, in uA."),
     }
     return " ".join(["Schematic-level ngspice 45 on the kit's models, netlist from "
                      "`jambit.netlist`."] + [text[b] for b in BENCHES if b in benches])

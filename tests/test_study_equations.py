@@ -381,6 +381,16 @@ def test_short_read_swing_within_a_factor_1_5_of_ngspice(cell_description, simul
 
 
 @pytest.mark.parametrize("point", POINTS)
+@pytest.mark.parametrize("data", [0, 1])
+def test_read_current_within_a_factor_1_5_of_ngspice(cell_description, simulated, point, data):
+    simulated = simulated[point]
+    c = point_cell(cell_description, point)
+    estimate = 1e6 * float(equations.read_current(c, simulated["vpc"])[data])
+    ratio = estimate / simulated[f"read{data}_ua"]
+    assert 1 / SWING_FACTOR <= ratio <= SWING_FACTOR
+
+
+@pytest.mark.parametrize("point", POINTS)
 def test_leakage_within_a_factor_3_of_ngspice(cell_description, simulated, point):
     simulated = simulated[point]
     c = point_cell(cell_description, point)

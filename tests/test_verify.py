@@ -211,11 +211,23 @@ def test_read_that_upsets_the_cell_fails():
 
 
 def test_leakage_of_a_cell_out_of_its_state_fails():
-    values = {"leak0": 1e-9, "leak1": 2e-9, "leak0_q": 1.7, "leak1_q": 1.7}
+    values = {"leak0": 1e-9, "leak1": 2e-9, "leak0_q": 1.7, "leak1_q": 1.7,
+              "read0": 4e-5, "read1": 1e-4, "read0_qb": 1.7, "read1_qb": 0.1}
     with pytest.raises(SimulationError, match="stored value"):
         verify.leakage_figures(values, VDD)
     values["leak0_q"] = 0.0
-    assert verify.leakage_figures(values, VDD)["leakage_na"] == pytest.approx(1.5)
+    found = verify.leakage_figures(values, VDD)
+    assert found["leakage_na"] == pytest.approx(1.5)
+    assert (found["read0_ua"], found["read1_ua"]) == pytest.approx((40.0, 100.0))
+
+
+@pytest.mark.parametrize("data", [0, 1])
+def test_read_copy_that_loses_its_value_at_vpc_fails(data):
+    values = {"leak0": 1e-9, "leak1": 2e-9, "leak0_q": 0.0, "leak1_q": 1.7,
+              "read0": 4e-5, "read1": 1e-4, "read0_qb": 1.7, "read1_qb": 0.1}
+    values[f"read{data}_qb"] = VDD - values[f"read{data}_qb"]
+    with pytest.raises(SimulationError, match="lost its stored value"):
+        verify.leakage_figures(values, VDD)
 
 
 # RUN FILES AND DECKS

@@ -65,7 +65,7 @@ The plan's earlier search had reached a smallest half-window of 47 mV with write
 
 ## Every point, equations beside ngspice
 
-The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figures from `runs/sram5t_cell_study_check.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`. Each entry reads equations / ngspice. The hold SNM and the swing are taken at each side's own window centre. Write times are at 1.62 V only.
+The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figures from `runs/sram5t_cell_study_check.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`, which holds the read currents too. Each entry reads equations / ngspice. The hold SNM and the swing are taken at each side's own window centre. Write times are at 1.62 V only.
 
 | point | V_lo (mV) | V_hi (mV) | half-window (mV) | hold SNM (mV) | swing (mV) | write 1 (ns) | write 0 (ns) |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figur
 | fs 1.98 V -40 C | 413.8 / 418.0 | 755.8 / 775.0 | 171.0 / 178.5 | 505.6 / 520.6 | 584.8 / 596.5 | | |
 | fs 1.98 V 125 C | 334.1 / 345.0 | 758.5 / 772.0 | 212.2 / 213.5 | 348.0 / 367.3 | 529.2 / 541.6 | | |
 
-Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV by the equations and 312 mV in ngspice, and the read swing at least 424 mV, so neither binds. The equations put the half-window up to 19 mV narrower than ngspice (12 mV at the limiting point), which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
+Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV by the equations and 312 mV in ngspice, and the read swing at least 424 mV, so neither binds. The read current with BL held at VPC is 21.9 to 78.9 uA for a stored 0 and 85.1 to 223.0 uA for a stored 1 in ngspice, least at ss, 1.62 V, 125 C, and the equations lie within 8 % of it. The equations put the half-window up to 19 mV narrower than ngspice (12 mV at the limiting point), which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
 
 The ngspice window edges come from a DC sweep of the bitline clamp run as a continuation. Under the kit's recommended `ngbehavior=hsa`, ngspice starts every point of a DC sweep from the nodesets, and the stored 1 then jumped to its other state early: V_lo read 450 mV at ss, 1.62 V, -40 C, where a 2 us transient at fixed clamp levels holds the 1 at 380 mV and loses it at 360 mV. The clamp deck therefore runs without that setting, and `tests/test_verify.py` holds the swept edge between two such transients 10 mV either side.
 
@@ -149,12 +149,13 @@ The vpc_centring row (15 mV) is therefore missed at schematic level with this so
 
 - The trip points, static write levels, read window and time to latch are those of the first cut, now at any point and flavour.
 - Hold SNM is the smaller of the largest squares in the two lobes of the butterfly, with the word line off and BL at VPC, parametrised along the diagonal Q - QB.
+- The read current is that of the accessed cell with the word line on and BL held at VPC, through N3 and N1 for a stored 0 and through P1 and N3 for a stored 1, with Q at its static level and QB at its rail.
 - The read swing integrates C dV / I of a floating bitline of 30 fF plus the access devices' drains, pulled by the read cell and leaked against by the other 15 cells holding the opposite value.
 - Hold leakage is the VDD current with the word line off and BL at VPC, the mean of both stored values.
 - The write time to 90 % is a time-stepped solution of Q, QB and BL through the 1 kOhm driver, with each gate's capacitance depending on whether its device is on. The share of the channel charge that goes to the drain (0.15) was picked against six ngspice points of the first-cut cell, so those points are not independent of it.
 - The threshold sigma of each device is the kit's matching constant over the square root of W L, with the geometry factors that the kit applies to nfet_01v8. The sigma of each window edge and write level is the root sum of squares of each device's sigma times the figure's sensitivity to that device's threshold. An edge is moved at the nominal fold's QB, which agrees with a full recompute of the window within 0.5 mV per device.
 
-Each equation has a test against ngspice in `tests/test_equations.py` or `tests/test_study_equations.py`, at tt, 1.80 V, 25 C and at fs, 1.62 V, -40 C on the chosen cell, and at tt on the plan's candidate. Trip points must agree within 40 mV, window edges within 60 mV, latch and write times within a factor 1.5, hold SNM within 30 mV, swing within a factor 1.5 and leakage within a factor 3. The sigmas are checked against ngspice runs with a DC source in series with one gate. The butterfly square, the swing integral and the mismatch sigma of two models are checked against hand calculations.
+Each equation has a test against ngspice in `tests/test_equations.py` or `tests/test_study_equations.py`, at tt, 1.80 V, 25 C and at fs, 1.62 V, -40 C on the chosen cell, and at tt on the plan's candidate. Trip points must agree within 40 mV, window edges within 60 mV, latch and write times within a factor 1.5, hold SNM within 30 mV, read current and swing within a factor 1.5 and leakage within a factor 3. The sigmas are checked against ngspice runs with a DC source in series with one gate. The butterfly square, the swing integral and the mismatch sigma of two models are checked against hand calculations.
 
 Known weak points:
 
