@@ -66,11 +66,7 @@ class Targets:
     vdd: float
     temp: float
     process: str
-    write1_overdrive_mv: float
-    write0_overdrive_mv: float
-    half_window_mv: float
     driver_ohm: float
-    write_ns: float
     grid_um: float
 
 
@@ -234,11 +230,7 @@ def load(path):
         vdd=_get(table, "vdd", float, "targets"),
         temp=_get(table, "temp", float, "targets"),
         process=_get(table, "process", str, "targets"),
-        write1_overdrive_mv=_get(table, "write1_overdrive_mv", float, "targets"),
-        write0_overdrive_mv=_get(table, "write0_overdrive_mv", float, "targets"),
-        half_window_mv=_get(table, "half_window_mv", float, "targets"),
         driver_ohm=_get(table, "driver_ohm", float, "targets"),
-        write_ns=_get(table, "write_ns", float, "targets"),
         grid_um=_get(table, "grid_um", float, "targets"),
     )
     if targets.process not in corners.process:

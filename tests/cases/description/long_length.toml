@@ -11,11 +11,7 @@ temp = [25]
 vdd = 1.80
 temp = 25
 process = "tt"
-write1_overdrive_mv = 100
-write0_overdrive_mv = 100
-half_window_mv = 100
 driver_ohm = 1000
-write_ns = 1.0
 grid_um = 0.01
 
 [[device]]
