@@ -39,7 +39,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 # Under ngbehavior=hsa every point of a DC sweep starts from the nodesets, not from the point
 # before, and a bistable cell near a shallow fold can land in its other state early (V_lo
 # 90 mV high at ss, 1.62 V, -40 C against a transient at fixed clamp levels). A sweep that
-# must follow one branch therefore runs without it; the device figures are the same.
+# must follow one branch therefore runs without it. Both edges of the first-cut cell at tt,
+# 1.80 V, 25 C and V_hi at ss, 1.62 V, -40 C came out the same with and without it.
 CONTINUATION_SPICEINIT = "set ng_nomodcheck\n"
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

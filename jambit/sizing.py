@@ -234,6 +234,13 @@ def point_slacks(study, found, reference_sigma=None, write=True):
     return pairs
 
 
+def finite_slack(value):
+    """A slack in mV where an undefined figure (an open window, a write that never ends) is a
+    miss rather than a number that no comparison catches."""
+    return numpy.nan_to_num(numpy.asarray(value, dtype=float), nan=OPEN_EDGE_MV,
+                            neginf=OPEN_EDGE_MV, posinf=-OPEN_EDGE_MV)
+
+
 def score(slack_rows, hard_mask):
     """Soft minimum of the slacks when every hard slack is met, else the penalty plus the sum of
     the missed hard slacks, which still ranks a write that never completes by its overdrive.
@@ -281,9 +288,7 @@ class Evaluator:
             for name, value in point_slacks(study, found, reference, write):
                 labels.append((point, name))
                 value = numpy.broadcast_to(numpy.asarray(value, dtype=float), (count, 1))[:, 0]
-                # an undefined figure (an open window, a write that never ends) is a miss
-                columns.append(numpy.nan_to_num(value, nan=OPEN_EDGE_MV, neginf=OPEN_EDGE_MV,
-                                                posinf=-OPEN_EDGE_MV))
+                columns.append(finite_slack(value))
         return labels, numpy.stack(columns, axis=-1)
 
     def evaluate(self, rows):
@@ -507,7 +512,7 @@ def evaluate(description, sizes, flavours):
         found = {name: float(numpy.asarray(value).reshape(-1)[0]) for name, value in found.items()}
         table[point] = found
         for name, value in point_slacks(study, found, None, point in writes):
-            found_slacks.append((point, name, float(numpy.asarray(value).reshape(-1)[0])))
+            found_slacks.append((point, name, float(finite_slack(value).reshape(-1)[0])))
     return table, found_slacks
 
 

@@ -31,6 +31,10 @@ def test_project_description_loads():
     ("unknown_flavour", "device.P2.flavour"),
     ("missing_device", "device.N2"),
     ("garbled", "garbled.toml"),
+    ("repeated_flavour", "device.N1.flavour"),
+    ("unknown_flavour_in_list", "device.N3.flavour"),
+    ("no_length_for_lvt_pfet", "device.P2.l"),
+    ("unknown_study_key", "study.speed"),
 ])
 def test_bad_description_names_field_and_writes_nothing(case, field, tmp_path, capsys):
     with pytest.raises(DescriptionError, match=field.replace(".", r"\.")):
@@ -39,6 +43,14 @@ def test_bad_description_names_field_and_writes_nothing(case, field, tmp_path, c
     assert cli.main(["build", str(CASES / f"{case}.toml"), "--out", str(out)]) == 2
     assert field in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_flavour_list_keeps_its_order_and_clips_the_lvt_pfet_length():
+    spec = description.load("designs/sram5t.toml").device("P2")
+    assert spec.flavours == ("high", "standard", "low")
+    assert spec.flavour == "high"
+    assert spec.l_range_of("low") == (0.35, spec.l_range[1])
+    assert spec.l_range_of("high") == spec.l_range
 
 
 def test_missing_file():

@@ -68,6 +68,13 @@ def test_window_slack_just_either_side_of_the_budget(cell_description, step, met
     assert (slacks["window"] >= 0) == met
 
 
+@pytest.mark.parametrize("value, wanted", [(math.nan, sizing.OPEN_EDGE_MV),
+                                           (-math.inf, sizing.OPEN_EDGE_MV),
+                                           (math.inf, -sizing.OPEN_EDGE_MV), (12.5, 12.5)])
+def test_undefined_slack_is_a_miss(value, wanted):
+    assert float(sizing.finite_slack(value)) == wanted
+
+
 def test_open_window_edge_is_a_miss(cell_description):
     found = _found(300.0)
     found["v_hi_mv"] = math.inf
