@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 DESIGN := designs/sram5t.toml
 
-.PHONY: all views extracted test clean
+.PHONY: all views extracted calibration test clean
 
-all: extracted
+all: calibration
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,9 +21,15 @@ views: $(VENV)/done
 extracted: views
 	signoff extract $(CONFIG) sram5t_column sram5t_trim sram5t_slice
 
-test: extracted
+CALIBRATION := build/calibration/sram5t_tile_trim.toml
+
+calibration: extracted
+	$(PY) -m jambit.calibration build/extracted/sram5t_slice.spice $(CALIBRATION)
+
+test: calibration
 	$(PY) -m pytest -q
 	$(PY) -m jambit.wells $(GDS)
+	$(PY) -m jambit.calibration --check $(CALIBRATION)
 	signoff run $(CONFIG)
 	@echo "Open rows in signoff/pending:"
 	@cat signoff/pending

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The design review of the plan raised twelve findings against the specification. The table gives each failing case in short, its severity, what we changed or why nothing was changed, and the test or run that covers it. Many covering tests belong to parts that are not built yet (the trim neighbour, the slice, the tile and its views). Those rows name the part, and the matching rows stay in ``signoff/pending`` until it exists.
+The design review of the plan raised twelve findings against the specification. The table gives each failing case in short, its severity, what we changed or why nothing was changed, and the test or run that covers it. Many covering tests belong to parts that are not built yet (the tile and its views). Those rows name the part, and the matching rows stay in ``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The design review of the plan raised twelve findings against the specification. 
      - Centring is lost to the tap step and to the supply slope of the window centre, which a fixed ratio ladder can't follow (17 mV at tt, 60 mV at fs before quantisation).
      - serious
      - Tap step of at most 0.5 % of VDD. The sizing study evaluated the plan's three VPC sources on the chosen cell, with one code per corner over three supplies and both temperatures, and chose one by its worst residual (``doc/sizing.md``). The code with the least worst-case offset among those with 100 mV margin comes with the calibration.
-     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the option choice, ladders against ngspice) and ``runs/sram5t_vpc_source.md``. Later: the vpc_centring row over three supplies and two temperatures, and a unit test of the calibration's code choice.
+     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the option choice, ladders against ngspice) and ``runs/sram5t_vpc_source.md``. The tester's code choice is tested in ``tests/test_disturb.py`` (margins just under and over 100 mV, unequal offsets in both orders, a tie, no code in the window). The vpc_centring row runs on the extracted slice at three supplies and two temperatures and is unmet: 25.6 mV at fs, 1.98 V, 125 C, and even the best fixed code per corner leaves 16.0 to 22.3 mV (``doc/calibration.md``, ``runs/sram5t_calibration.md``).
    * - 3
      - The read window had no allowance for mismatch, so a schematic margin 14 mV over the limit can't survive 640 cells of mismatch samples.
      - serious
      - The sizing search holds at every point 100 mV plus quantisation, tracking, extraction and 3.2 sigma of the worse window edge on each side. The sigmas come from the kit's matching constants and the device areas through the equations' sensitivities, and 40 fixed-seed ngspice samples at tt check them.
-     - ``tests/test_sizing.py`` (``test_window_budget_holds_every_term`` and the slack tests either side of the budget), ``tests/test_study_equations.py`` (sigmas against a hand calculation and against ngspice), and ``runs/sram5t_cell_mismatch.md``. Later: the read_margin_mismatch row on the slice.
+     - ``tests/test_sizing.py`` (``test_window_budget_holds_every_term`` and the slack tests either side of the budget), ``tests/test_study_equations.py`` (sigmas against a hand calculation and against ngspice), and ``runs/sram5t_cell_mismatch.md``. The read_margin_mismatch row on the extracted slice, each of 40 samples trimmed by the production procedure, is met: at least 120.8 mV at tt, 1.62 V, 25 C.
    * - 4
      - Disturb runs on the whole tile cost about 100 CPU minutes, outside the CI budget.
      - serious
      - The binding rows run on the one-column slice, and the bench budget is written from measured run times.
-     - Later: the slice and the bench issue's run-time record. Each issue's closing note gives the CI wall time.
+     - The disturb bench runs on the extracted slice and prints its CPU time per run (``cpu_s``); ``doc/calibration.md`` gives the budget from the CI run. Each issue's closing note gives the CI wall time.
    * - 5
      - The ladder at 50 uA settles 16 bitlines too slowly (about 55 ns to 5 mV).
      - serious
@@ -45,23 +45,23 @@ The design review of the plan raised twelve findings against the specification. 
    * - 7
      - A trim code chosen at one temperature loses margin at the other extreme (73 to 88 mV left).
      - serious
-     - The sizing study evaluates every figure at -40 and 125 C, and the VPC source study chooses each corner's code over three supplies and both temperature extremes. The calibration will do the same on the extracted column.
-     - ``tests/test_sizing.py`` (``test_study_points_cover_every_corner_supply_and_temperature_extreme``), ``tests/test_vpc.py`` (``test_study_holds_every_option_and_corner``), ``runs/sram5t_cell_study.md`` and ``runs/sram5t_vpc_source.md``. Later: read_margin and vpc_centring at -40 and 125 C, and a calibration test.
+     - The sizing study evaluates every figure at -40 and 125 C. A die can't know its corner, so the code is chosen by a production procedure at 1.80 V and 25 C (second review, case 5), and the rows judge that code at both temperature extremes and three supplies.
+     - ``tests/test_sizing.py`` (``test_study_points_cover_every_corner_supply_and_temperature_extreme``), ``tests/test_vpc.py`` (``test_study_holds_every_option_and_corner``), ``runs/sram5t_cell_study.md`` and ``runs/sram5t_vpc_source.md``. The read_margin and vpc_centring rows at -40 and 125 C on the extracted slice, ``runs/sram5t_calibration.md`` (the tester's code against the best fixed code at every point) and ``tests/test_disturb.py`` (the calibration view and its check).
    * - 8
      - The ladder-open fault could not turn a passing row into a failing one, and a generator that re-chains the ladder hides the open.
      - serious
      - The fault fails spec:read_margin, and its patch leaves both ladder nodes unconnected.
-     - Later: the fault entry itself, with the trim neighbour.
+     - The fault entries ``ladder_segment_open`` and ``ladder_segment_open_trim_test`` in ``signoff/sram5t_tile.toml``, with the patch ``tests/faults/ladder_segment_open.patch``. With the fault, read_margin falls to -109.5 mV at sf, 1.62 V, -40 C and misses at all 30 points. Since read_margin also misses at sf and -40 C without the fault, signoff can't count that catch, and the first entry stays in ``signoff/pending``. The second entry is caught: every corner's trim test fails (``jambit.calibration --check``).
    * - 9
      - A ramped clamp lags the DC fold (743 mV against 727 mV at tt).
      - minor
      - The thresholds are DC quantities. The first-cut equations solve the DC fold of the whole cell, and their ngspice cross-check sweeps the clamp as a DC analysis.
-     - Now: the V_lo and V_hi test in ``tests/test_equations.py``. Later: a test of any faster bench method against DC continuation within 2 mV.
+     - The V_lo and V_hi test in ``tests/test_equations.py``, and ``tests/test_disturb_simulation.py`` (``test_thresholds_agree_with_dc_continuation``), where the disturb bench's bracketed search agrees with a DC continuation in 0.5 mV steps within 0.25 mV at tt, 1.80 V, 25 C on the extracted slice.
    * - 10
      - The datasheet rebuilt check compared a file with itself.
      - minor
      - Every view is written under build/ and compared with its committed copy.
-     - Now: the ``[[rebuilt]]`` entry for the bit cell's LEF. Later: the Verilog, Liberty and datasheet entries.
+     - Now: the ``[[rebuilt]]`` entries for the bit cell's LEF and the calibration view. Later: the Verilog, Liberty and datasheet entries.
    * - 11
      - TRIM holding X or Z read as a valid code.
      - minor
@@ -95,8 +95,8 @@ A second reading of the plan raised five cases. Each was checked with the shorte
    * - 2
      - The slice carries one column of bitline leakage where the tile carries sixteen, so a data-dependent drop of VPC is hidden.
      - Each cell storing 0 draws 0.2 nA from BL at 0.62 V at ff, 125 C and 1.98 V, not 10 nA. A tile of zeros draws about 52 nA and drops VPC by 0.7 mV through 13 kOhm.
-     - Calibration and the disturb bench load VPC with the leakage of 16 columns for all zeros and all ones and keep the worse. The drop grows with the ladder's source resistance, which the trim neighbour now sets at 2.3 to 3.3 kOhm at the taps.
-     - Not built yet, rule on the read_margin and vpc_centring rows.
+     - The disturb bench loads VPC with the leakage of 16 columns for all zeros and all ones and keeps the worse. The drop grows with the ladder's source resistance, which the trim neighbour now sets at 2.3 to 3.3 kOhm at the taps.
+     - Built. On the extracted slice at ff, 1.98 V, 125 C a column of zeros draws 2.26 nA and 16 columns move VPC by 0.11 mV. ``tests/test_disturb_simulation.py`` (``test_column_load_against_sixteen_schematic_columns``) compares the load model with 16 schematic columns.
    * - 3
      - Write 1 has no mismatch budget and no mismatch run.
      - 40 fixed-seed samples of both writes at ss and fs, 1.62 V, -40 C on the studied cell: every write completed within the 3 ns word line and held, the slowest (write 1 at fs) in 2.30 ns (``runs/sram5t_cell_write_mismatch.md``).
@@ -109,6 +109,6 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - Not built yet, rule on the Verilog and Liberty rows.
    * - 5
      - The trim code is chosen per corner, but a die can't report its corner.
-     - Not simulated. The tile, the trim neighbour and the calibration are not built.
+     - Simulated on the extracted slice at every corner (``calibration/sram5t_tile_trim.toml``). At 1.80 V and 25 C every corner's die is trimmed into the window with at least 113.5 mV to each edge.
      - The sign-off codes come from a production trim procedure that uses the tile's pins only, simulated at every corner.
-     - Not built yet, rule on the calibration row.
+     - Built: ``jambit.calibration`` and the disturb bench, which trims each die, mismatch samples included, by the same procedure (``doc/calibration.md``).

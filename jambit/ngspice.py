@@ -63,6 +63,7 @@ class Job:
     seed: int = None  # seed of the kit's random draws (a mismatch section)
     continuation: bool = False  # DC sweeps follow one branch, see CONTINUATION_SPICEINIT
     passives: str = None  # "high" or "low" resistors and capacitors, typical when None
+    header: str = None  # models, temperature and seed given whole, in place of the above
 
 
 @dataclass
@@ -110,13 +111,20 @@ def section_text(library, section, passives):
                   flags=re.IGNORECASE | re.MULTILINE).strip()
 
 
-def deck(job):
+def model_text(section, passives=None, title="models"):
+    """The kit's models for a library section, with passives moved to "high" or "low"."""
     library = kit.model_library()
-    section = job.section or job.corner
     if section.lower() not in sections(library):
-        raise SimulationError(f"{job.title}: the kit library has no section {section!r}")
-    models = (f".lib {library} {section}" if job.passives is None
-              else section_text(library, section, job.passives))
+        raise SimulationError(f"{title}: the kit library has no section {section!r}")
+    return (f".lib {library} {section}" if passives is None
+            else section_text(library, section, passives))
+
+
+def deck(job):
+    if job.header is not None:
+        lines = [f"* {job.title}", job.header.rstrip(), job.netlist.rstrip()]
+        return "\n".join(lines + _control(job)) + "\n"
+    models = model_text(job.section or job.corner, job.passives, job.title)
     lines = [
         f"* {job.title}",
         models,
@@ -125,16 +133,13 @@ def deck(job):
         # from this option; set rndseed in .spiceinit leaves them unrepeatable
         *([f".options seed={job.seed:d}"] if job.seed is not None else []),
         job.netlist.rstrip(),
-        ".control",
-        "set num_threads=1",
-        "set numdgt=9",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        job.commands.rstrip(),
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + _control(job)) + "\n"
+
+
+def _control(job):
+    return [".control", "set num_threads=1", "set numdgt=9", "set wr_singlescale",
+            "set wr_vecnames", job.commands.rstrip(), ".endc", ".end"]
 
 
 def parse_values(log, names):

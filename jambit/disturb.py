@@ -1,0 +1,505 @@
+"""Read-disturb thresholds, the production trim procedure and the disturb bench."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from jambit import ngspice
+from jambit.cells import LEVELS, ROWS
+
+CODES = 2 ** LEVELS
+TEST_VDD = 1.80  # tester supply, V
+TEST_TEMP = 25.0  # tester temperature, C
+TRIM_MARGIN = 0.100  # least distance from the trimmed VPC to each window edge, V
+COARSE = 0.020  # clamp step while the folds are bracketed, V
+FINE = 0.001  # clamp step across the first fold, V
+OTHER_COLUMNS = 15  # columns of the tile beside the slice's own, all on VPC
+SAME_VPC = 1e-6  # V; one die's VPC read in two runs
+SLEW = 0.100  # clamp step from the far rail to a fine sweep's start, V
+
+
+class DisturbError(RuntimeError):
+    """A disturb run whose result can't be used."""
+
+
+# CODE CHOICE
+
+@dataclass(frozen=True)
+class Choice:
+    code: int
+    vpc: float
+    margin: float  # smaller distance to a window edge, V
+    offset: float  # VPC less the window centre, V
+    reached: bool  # at least TRIM_MARGIN to each edge
+
+
+def choose_code(vpc, v_lo, v_hi, least=TRIM_MARGIN):
+    """The tester's code: least offset among codes with `least` to each edge, else most margin.
+
+    Ties go to the lower code.
+    """
+    if len(vpc) != CODES:
+        raise DisturbError(f"expected VPC for {CODES} codes, got {len(vpc)}")
+    if not v_lo < v_hi:
+        raise DisturbError(f"no read window: V_lo {v_lo:.4f} V is not below V_hi {v_hi:.4f} V")
+    centre = (v_lo + v_hi) / 2
+    options = [Choice(code, level, min(level - v_lo, v_hi - level), level - centre,
+                      min(level - v_lo, v_hi - level) >= least)
+               for code, level in enumerate(vpc)]
+    inside = [option for option in options if option.reached]
+    if inside:
+        return min(inside, key=lambda option: (abs(option.offset), option.code))
+    return min(options, key=lambda option: (-option.margin, option.code))
+
+
+# STORAGE NODES
+
+def storage_nodes(netlist, instance="xdut"):
+    """Probe names of Q and QB of the 16 cells: flat extracted names, else the schematic's."""
+    text = netlist.lower()
+    flat = [(f"{instance}.xxcolumn_xx{row}_q", f"{instance}.xxcolumn_xx{row}_qb")
+            for row in range(ROWS)]
+    if all(re.search(rf"\bxxcolumn_xx{row}_{node}\b", text)
+           for row in range(ROWS) for node in ("q", "qb")):
+        return flat
+    column = re.search(r"^\.subckt\s+sram5t_column\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    cell = re.search(r"^\.subckt\s+sram5t_cell\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if (column and cell and re.search(r"^xxcolumn\s.*\bsram5t_column\s*$", text, re.MULTILINE)
+            and all(re.search(rf"^xx{row}\s", column.group(1), re.MULTILINE) for row in range(ROWS))
+            and re.search(r"\bqb\b", cell.group(1))):
+        return [(f"{instance}.xxcolumn.xx{row}.q", f"{instance}.xxcolumn.xx{row}.qb")
+                for row in range(ROWS)]
+    raise DisturbError("the netlist names neither the extracted nor the schematic storage "
+                       f"nodes of {ROWS} cells")
+
+
+# DECK
+
+@dataclass(frozen=True)
+class Die:
+    """One simulated die: the slice's netlist under a header of models, corner and seed."""
+    header: str
+    netlist: str  # the slice's subcircuit, or an include of it
+    nodes: tuple  # (q, qb) probe names per row
+    folder: Path
+    title: str = "disturb"
+
+
+NEVER = 1e9  # a sweep index that is never reached
+
+# Every run of a die has the same circuit, and ngspice sets each state by a write at the start
+# of a sweep, because a reset to change nodesets re-reads the kit's models (about 2 s).
+# The clamp level is piecewise in the swept index S: from A by C per step up to index K, then
+# from B by F per step. From index FOLLOW on, the clamp follows VPC.
+CONTROLS = {"A": 0, "C": 0, "K": NEVER, "B": 0, "F": 0, "FOLLOW": NEVER, "WLOFF": NEVER,
+            "CLAMPOFF": NEVER, "PREON": NEVER}
+
+
+def circuit(die):
+    rows = " ".join("WL" for _ in range(ROWS))
+    trims = " ".join(f"TRIM{bit}" for bit in range(LEVELS))
+    lines = [die.netlist.rstrip(),
+             f"xdut BL {rows} PRE {trims} VPC VDD VSS sram5t_slice",
+             "vdd VDD 0 {vdd}",
+             "vss VSS 0 0",
+             "vs S 0 0",
+             "iload VPC 0 0"]
+    lines += [f"v{name.lower()} {name} 0 {value:g}" for name, value in CONTROLS.items()]
+    lines += [f"vtrim{bit} TRIM{bit} 0 0" for bit in range(LEVELS)]
+    lines += ["blevel LEVEL 0 V = v(S) >= v(FOLLOW) ? v(VPC) : "
+              "(v(S) < v(K) ? v(A) + v(S) * v(C) : v(B) + (v(S) - v(K)) * v(F))",
+              "vsense LEVEL SENSE 0",
+              "bon ON 0 V = v(S) < v(CLAMPOFF) ? 1 : 0",
+              "sclamp SENSE BL ON 0 clamp",
+              ".model clamp sw vt=0.5 vh=0 ron=1m roff=1e12",
+              "bwl WL 0 V = v(S) < v(WLOFF) ? v(VDD) : 0",
+              "bpre PRE 0 V = v(S) >= v(PREON) ? v(VDD) : 0"]
+    # a stored 0 where the first point of a sweep leaves either state
+    lines += [f".nodeset v({q})=0 v({qb})={{vdd}}" for q, qb in die.nodes]
+    return "\n".join(lines)
+
+
+def _controls(**values):
+    merged = dict(CONTROLS)
+    for name, value in values.items():
+        if name.upper() not in merged:
+            raise DisturbError(f"no control source {name}")
+        merged[name.upper()] = value
+    return [f"alter v{name.lower()} dc={value:.9g}" for name, value in merged.items()]
+
+
+def _condition(point, code=0):
+    commands = [f"alter vdd dc={point.vdd:.6g}", f"option temp={point.temp:.6g}",
+                "alter iload dc=0"]
+    return commands + [f"alter vtrim{bit} dc={point.vdd if code >> bit & 1 else 0:.6g}"
+                       for bit in range(LEVELS)]
+
+
+def _probes(nodes):
+    return "v(level) " + " ".join(f"v({qb})" for _, qb in nodes)
+
+
+def _columns(nodes):
+    return ["v-sweep", "v(level)"] + [f"v({qb})" for _, qb in nodes]
+
+
+def _run(die, name, commands, names=(), vectors=None):
+    job = ngspice.Job(f"{die.title} {name}", circuit(die), "\n".join(commands), tuple(names),
+                      vectors or {}, header=die.header, continuation=True)
+    try:
+        return ngspice.run(job, folder=die.folder / name, keep=True)
+    except ngspice.SimulationError as error:
+        raise DisturbError(str(error)) from None
+
+
+# THRESHOLDS
+
+@dataclass(frozen=True)
+class Point:
+    vdd: float
+    temp: float
+
+
+def _steps(span, step):
+    return max(1, math.ceil(span / step - 1e-9))
+
+
+def triangle_commands(point, file, nodes):
+    """Clamp from 0 V up to VDD and back: each stored 0 is lost on the way up, then the 1."""
+    count = _steps(point.vdd, COARSE)
+    step = point.vdd / count
+    commands = _condition(point)
+    commands += _controls(a=0, c=step, k=count, b=point.vdd, f=-step)
+    return commands + [f"dc vs 0 {2 * count} 1", f"wrdata {file} {_probes(nodes)}"]
+
+
+def fine_commands(point, file, nodes, start, stop):
+    """A write at the far rail, long steps to start, then FINE steps to stop."""
+    rising = stop > start
+    rail = 0.0 if rising else point.vdd
+    count = _steps(abs(start - rail), SLEW)
+    fine = round(abs(stop - start) / FINE)
+    commands = _condition(point)
+    commands += _controls(a=rail, c=(start - rail) / count, k=count, b=start,
+                          f=FINE if rising else -FINE)
+    return commands + [f"dc vs 0 {count + fine} 1", f"wrdata {file} {_probes(nodes)}"]
+
+
+@dataclass(frozen=True)
+class Leg:
+    levels: tuple  # clamp levels in sweep order, V
+    lost: tuple  # per row, index of the first level where the stored value is lost, or None
+
+
+def leg(table, nodes, vdd, data, first=0, last=None):
+    """Where each cell loses its stored value over rows first to last of a sweep."""
+    levels = list(table["v(level)"][first:last])
+    lost = []
+    for _, qb in nodes:
+        values = table[f"v({qb})"][first:last]
+        # a stored 1 holds QB low
+        found = [index for index, value in enumerate(values)
+                 if (value > vdd / 2 if data == 1 else value < vdd / 2)]
+        lost.append(found[0] if found else None)
+    return Leg(tuple(float(level) for level in levels), tuple(lost))
+
+
+@dataclass(frozen=True)
+class Edge:
+    """The first fold met along a leg, with the rows whose write failed."""
+    level: float = None  # V
+    row: int = None
+    failed_rows: tuple = ()  # rows still holding at the far rail
+
+
+def bracket(coarse):
+    """Fine sweep limits around the first fold of a coarse leg, and the rows that never flip."""
+    if len(coarse.lost) != ROWS or len(coarse.levels) < 3:
+        raise DisturbError("a coarse leg with too few points or the wrong number of cells")
+    if any(index == 0 for index in coarse.lost):
+        raise DisturbError("a cell had lost its value at the start of a coarse leg")
+    failed = tuple(row for row, index in enumerate(coarse.lost) if index is None)
+    lost = [index for index in coarse.lost if index is not None]
+    if not lost:
+        return None, failed
+    first = min(lost)
+    return (coarse.levels[max(first - 2, 0)], coarse.levels[first]), failed
+
+
+def edge(fine, failed):
+    """The fold: half a FINE step beyond the last level at which every cell held."""
+    lost = [(index, row) for row, index in enumerate(fine.lost)
+            if index is not None and row not in failed]
+    if not lost:
+        raise DisturbError("no cell lost its value in the fine sweep of its bracket")
+    index, row = min(lost)
+    if index == 0:
+        raise DisturbError(f"row {row} had lost its value at the start of the fine sweep")
+    return Edge((fine.levels[index] + fine.levels[index - 1]) / 2, row, failed)
+
+
+@dataclass(frozen=True)
+class Window:
+    low: Edge  # V_lo, where a stored 1 is lost
+    high: Edge  # V_hi, where a stored 0 is lost
+
+    @property
+    def write_failures(self):
+        lines = [f"write 1 fails in row {row}: its stored 0 is kept with BL at VDD"
+                 for row in self.high.failed_rows]
+        lines += [f"write 0 fails in row {row}: its stored 1 is kept with BL at 0 V"
+                  for row in self.low.failed_rows if row not in self.high.failed_rows]
+        return lines
+
+
+def coarse_legs(table, nodes, vdd):
+    """Up and down legs of a triangle sweep; the peak is the middle row."""
+    rows = len(table["v-sweep"])
+    if rows < 5 or rows % 2 == 0:
+        raise DisturbError(f"a triangle sweep of {rows} points")
+    peak = rows // 2
+    return leg(table, nodes, vdd, 0, 0, peak + 1), leg(table, nodes, vdd, 1, peak)
+
+
+def tap_commands(point, prefix="vpc"):
+    """VPC read at the pin for each code: word lines, clamp and precharge off."""
+    commands = []
+    for code in range(CODES):
+        name = f"{prefix}{code}"
+        commands += _condition(point, code) + _controls(wloff=-1, clampoff=-1)
+        commands += ["alter vs dc=0", "op", f"let {name} = v(vpc)", f"print {name}"]
+    return commands
+
+
+def tap_levels(die, points):
+    """VPC per code at each point, in one ngspice run."""
+    commands, names = [], []
+    for index, point in enumerate(points):
+        commands += tap_commands(point, f"vpc{index}_")
+        names += [f"vpc{index}_{code}" for code in range(CODES)]
+    result = _run(die, "taps", commands, names)
+    return [[result.values[f"vpc{index}_{code}"] for code in range(CODES)]
+            for index in range(len(points))]
+
+
+def load_commands(point, code, nodes):
+    """VPC with the precharge on and 15 more columns of all zeros, then of all ones.
+
+    Each other column draws what the slice's own column draws from a clamp at VPC with the
+    precharge off. Index 0 writes the data, 1 holds it, 2 moves the clamp to VPC, 3 precharges.
+    """
+    commands = []
+    probes = " ".join(f"v({q}) v({qb})" for q, qb in nodes)
+    for data in (0, 1):
+        rail = point.vdd if data else 0.0
+        name = f"{data}_{code}"
+        commands += _condition(point, code) + _controls(a=rail, follow=2, wloff=1)
+        commands += ["dc vs 0 2 1", f"wrdata hold{data} {probes}",
+                     f"let column{name} = vsense#branch[2]", f"print column{name}",
+                     f"let extra = {OTHER_COLUMNS} * column{name}", "alter iload dc=$&extra"]
+        commands += _controls(a=rail, follow=2, wloff=1, clampoff=3, preon=3)
+        commands += ["dc vs 0 3 1", f"wrdata precharged{data} {probes}",
+                     f"let loaded{name} = v(vpc)[3]", f"print loaded{name}"]
+    return commands
+
+
+def held(table, nodes, vdd, data, rows):
+    """Raise unless every cell holds data, within a tenth of VDD of the rails, at those rows."""
+    for row in rows:
+        for cell, (q, qb) in enumerate(nodes):
+            high, low = (q, qb) if data else (qb, q)
+            if table[f"v({high})"][row] < 0.9 * vdd or table[f"v({low})"][row] > 0.1 * vdd:
+                raise DisturbError(f"row {cell} does not hold its {data} at sweep index {row}: "
+                                   f"Q {table[f'v({q})'][row]:.3f} V, QB {table[f'v({qb})'][row]:.3f} V")
+
+
+def windows_and_taps(die, points, taps_at):
+    """Windows at each point and VPC per code at taps_at, in two ngspice runs."""
+    nodes = die.nodes
+    coarse_run, files = [], {}
+    for index, point in enumerate(points):
+        coarse_run += triangle_commands(point, f"coarse{index}", nodes)
+        files[f"coarse{index}"] = _columns(nodes)
+    coarse = _run(die, "coarse", coarse_run, vectors=files)
+
+    fine_run, fine_files, found = [], {}, []
+    for index, point in enumerate(points):
+        up, down = coarse_legs(coarse.vectors[f"coarse{index}"], nodes, point.vdd)
+        sides = {"hi": bracket(up), "lo": bracket(down)}
+        for side, (limits, _) in sides.items():
+            if limits is not None:
+                file = f"fine{index}_{side}"
+                fine_run += fine_commands(point, file, nodes, *limits)
+                fine_files[file] = _columns(nodes)
+        found.append(sides)
+    fine_run += tap_commands(taps_at)
+    names = [f"vpc{code}" for code in range(CODES)]
+    fine = _run(die, "fine", fine_run, names, fine_files)
+
+    windows = []
+    for index, point in enumerate(points):
+        edges = {}
+        for side, data in (("hi", 0), ("lo", 1)):
+            limits, failed = found[index][side]
+            if limits is None:
+                edges[side] = Edge(None, None, failed)
+                continue
+            table = fine.vectors[f"fine{index}_{side}"]
+            start = _first_fine(table, limits[0])
+            edges[side] = edge(leg(table, nodes, point.vdd, data, start), failed)
+        windows.append(Window(edges["lo"], edges["hi"]))
+    vpc = [fine.values[f"vpc{code}"] for code in range(CODES)]
+    return windows, vpc
+
+
+def loaded_vpc(die, point, code, again):
+    """VPC and the column's draw at one code under both data, in a third run.
+
+    again = (point, volts) of VPC at the same code read in the procedure's run, which this
+    run must repeat, as both runs simulate one die.
+    """
+    commands = load_commands(point, code, die.nodes)
+    names = [f"{kind}{data}_{code}" for kind in ("column", "loaded") for data in (0, 1)]
+    columns = ["v-sweep"] + [f"v({node})" for pair in die.nodes for node in pair]
+    files = {f"{stage}{data}": columns for stage in ("hold", "precharged") for data in (0, 1)}
+    before, volts = again
+    commands += _condition(before, code) + _controls(wloff=-1, clampoff=-1)
+    commands += ["alter vs dc=0", "op", "let again = v(vpc)", "print again"]
+    result = _run(die, "load", commands, names + ["again"], files)
+    for data in (0, 1):
+        held(result.vectors[f"hold{data}"], die.nodes, point.vdd, data, (1, 2))
+        held(result.vectors[f"precharged{data}"], die.nodes, point.vdd, data, (3,))
+    if abs(result.values["again"] - volts) > SAME_VPC:
+        raise DisturbError(f"VPC at code {code} read {result.values['again']:.7f} V here and "
+                           f"{volts:.7f} V in the procedure's run, so the runs did not "
+                           "simulate the same die")
+    return ({data: result.values[f"loaded{data}_{code}"] for data in (0, 1)},
+            {data: result.values[f"column{data}_{code}"] for data in (0, 1)})
+
+
+def _first_fine(table, start):
+    levels = table["v(level)"]
+    near = [index for index, level in enumerate(levels) if abs(level - start) < FINE / 4]
+    if not near:
+        raise DisturbError(f"a fine sweep never reached its start level {start:.4f} V")
+    return near[0]
+
+
+# PROCEDURE AND BENCH
+
+TEST = Point(TEST_VDD, TEST_TEMP)
+
+
+@dataclass(frozen=True)
+class Trimmed:
+    """The procedure's result at the test condition."""
+    window: Window
+    vpc: tuple
+    choice: Choice  # None after a write failure
+
+
+def procedure_result(window, vpc):
+    if window.write_failures:
+        return Trimmed(window, tuple(vpc), None)
+    if window.low.level is None or window.high.level is None:
+        raise DisturbError("an edge with no fold and no write failure")
+    return Trimmed(window, tuple(vpc), choose_code(vpc, window.low.level, window.high.level))
+
+
+@dataclass(frozen=True)
+class Figures:
+    margin: float  # V, worse of the two loads
+    offset: float  # V, absolute, worse of the two loads
+    vpc: float  # V, the load that gave the smaller margin
+    load: str
+
+
+def figures(window, loaded):
+    """Margin and offset of VPC under each load against the point's window; the worse of each.
+
+    loaded holds VPC under all zeros (0) and all ones (1).
+    """
+    low, high = window.low.level, window.high.level
+    centre = (low + high) / 2
+    cases = []
+    for data, load in ((0, "all zeros"), (1, "all ones")):
+        level = loaded[data]
+        cases.append((min(level - low, high - level), abs(level - centre), level, load))
+    worst = min(cases, key=lambda case: case[0])
+    return Figures(worst[0], max(case[1] for case in cases), worst[2], worst[3])
+
+
+def bench(die, point):
+    """One die at one point: the procedure at the test condition, then the point's figures."""
+    started = _cpu()
+    windows, vpc = windows_and_taps(die, [TEST, point], TEST)
+    trimmed = procedure_result(windows[0], vpc)
+    lines = []
+    if trimmed.choice is None:
+        lines += [f"disturb: {line} at the test condition" for line in windows[0].write_failures]
+        lines.append("disturb: the die fails its trim test, so no code is chosen")
+        lines.append("margin_mv = 0")
+        return lines, trimmed, None
+    choice = trimmed.choice
+    lines.append(f"disturb: code {choice.code} at the test condition, {TEST_VDD:.2f} V and "
+                 f"{TEST_TEMP:g} C: V_lo {1000 * windows[0].low.level:.1f} mV, V_hi "
+                 f"{1000 * windows[0].high.level:.1f} mV, VPC {1000 * choice.vpc:.1f} mV"
+                 + ("" if choice.reached else ", short of the procedure's margin"))
+    window = windows[1]
+    if window.write_failures:
+        lines += [f"disturb: {line}" for line in window.write_failures]
+        lines.append("margin_mv = 0")
+        return lines, trimmed, None
+    loaded, drawn = loaded_vpc(die, point, choice.code, (TEST, choice.vpc))
+    result = figures(window, loaded)
+    lines += [f"disturb: V_lo {1000 * window.low.level:.1f} mV (row {window.low.row}), V_hi "
+              f"{1000 * window.high.level:.1f} mV (row {window.high.row}), VPC "
+              f"{1000 * loaded[0]:.3f} mV under zeros and {1000 * loaded[1]:.3f} mV under "
+              f"ones, each column drawing {1e9 * drawn[0]:.4f} and {1e9 * drawn[1]:.4f} nA",
+              f"margin_mv = {1000 * result.margin:.2f}",
+              f"vpc_offset_mv = {1000 * result.offset:.2f}",
+              f"code = {choice.code}",
+              f"cpu_s = {_cpu() - started:.1f}"]
+    return lines, trimmed, result
+
+
+def _cpu():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DisturbError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        header = Path(_environment("SIGNOFF_HEADER"))
+        netlist = Path(_environment("SIGNOFF_NETLIST"))
+        folder = Path(_environment("SIGNOFF_DIR"))
+        point = Point(float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP")))
+        for path in (header, netlist):
+            if not path.is_file():
+                raise DisturbError(f"{path} is missing")
+        nodes = storage_nodes(netlist.read_text())
+        die = Die(f".include {header}", f".include {netlist}", tuple(nodes), folder)
+        lines, _, _ = bench(die, point)
+    except (DisturbError, ValueError) as error:
+        print(f"disturb: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+# Trim calibration and the read-disturb bench
+
+A 5T read precharges the bitline to VPC and then opens the word line. The cell survives only while VPC lies inside its read window: above V_lo, the highest bitline level at which a stored 1 is lost, and below V_hi, the lowest level at which a stored 0 is lost. Both edges are DC quantities, found with the bitline clamped and the word line fully on. The trim code TRIM[3:0] picks one of 16 ladder taps, VPC = (50 + c) / 200 x VDD (`doc/trim.md`). A die does not know its process corner, so the code is found at test from the tile's pins alone.
+
+## Procedure as a tester runs it
+
+The test condition is 1.80 V and 25 C, a room-temperature wafer sort at the middle of the supply range.
+
+1. Write every cell of the column to 0 through BL. Force BL to a level V with PRE low, raise the word lines, then read the cells back.
+2. Search V for the lowest level at which any stored 0 is lost. That level is V_hi.
+3. Write every cell to 1 and search for the highest level at which any stored 1 is lost. That level is V_lo.
+4. A stored value that is still held with BL at the far rail (a 0 at VDD, a 1 at 0 V) is a write failure. The die fails its trim test and no code is chosen. Such a value is never read as an unbounded window edge.
+5. With PRE low and the word lines off, step TRIM through the 16 codes and read the VPC pin.
+6. Keep the code with the least offset from the window centre, (V_lo + V_hi) / 2, among the codes that leave at least 100 mV to each edge. If no code does, keep the code with the largest smaller margin. Ties go to the lower code.
+
+Because every level starts from a fresh write, a binary search over V finds the same fold as a DC sweep. The read-back in step 1 can sense the sign of the BL current with BL forced to 0.50 V, which lies inside the window at every corner at the test condition, so the read-back itself disturbs nothing. At 1 mV resolution each edge takes 11 steps. With 100 us to settle each forced or measured level, a step costs about 1.8 ms (one force, 16 word-line pulses and 16 row reads), so the two edges and the 16 VPC readings take about 42 ms per tile. This is an estimate from these assumptions and was not simulated.
+
+In ngspice, step 1 is a DC sweep. All 16 word lines are on at once, since each cell sees only the clamped BL. A triangle sweep of the clamp from 0 V to VDD and back in 20 mV steps brackets the first fold on each leg and finds any write failure. A second sweep writes at the far rail, steps to two coarse steps short of the fold and crosses it in 1 mV steps. The edge is placed half a step past the last level at which every cell held. The search agrees with a DC continuation in fine steps within 2 mV (`tests/test_disturb_simulation.py`).
+
+## Calibration
+
+`python -m jambit.calibration build/extracted/sram5t_slice.spice build/calibration/sram5t_tile_trim.toml` runs the procedure at each corner of the specification on the extracted slice. The slice is the extracted column and trim neighbour as they are placed together. `make` writes the view, and signoff compares it with the committed copy `calibration/sram5t_tile_trim.toml`. `make test` runs `python -m jambit.calibration --check`, which fails when a corner's die fails its trim test or no code reaches the window.
+
+| corner | code | V_lo (mV) | V_hi (mV) | VPC (mV) | margin to V_lo (mV) | margin to V_hi (mV) | offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 364.5 | 673.5 | 522.0 | 157.5 | 151.5 | 3.0 |
+| ss | 10 | 396.5 | 679.5 | 540.0 | 143.5 | 139.5 | 2.0 |
+| ff | 6 | 336.5 | 664.5 | 504.0 | 167.5 | 160.5 | 3.5 |
+| sf | 6 | 390.5 | 625.5 | 504.0 | 113.5 | 121.5 | -4.0 |
+| fs | 9 | 333.5 | 720.5 | 531.0 | 197.5 | 189.5 | 4.0 |
+
+These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (50 + 8) / 200 x 1.80 V = 522.0 mV. The sizing study had chosen codes 7, 10, 5, 7 and 7 from schematic-level centres over the sign-off points (`designs/sram5t.trim.toml`). The calibration view replaces them for the tile's views.
+
+## Disturb bench
+
+The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die. It runs the procedure at the test condition, then measures the window of the 16 cells and VPC at the chosen code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse case of the two as `margin_mv` and `vpc_offset_mv`. The procedure's run and the measuring run are separate ngspice runs with the same circuit text, so the kit's mismatch draws are the same. Each run reads VPC at the code once more and fails when it differs from the procedure's reading by more than 1 uV.
+
+The column's draw at ff, 1.98 V, 125 C on the extracted slice is 2.26 nA with all zeros and 0.39 nA with all ones, which moves VPC by 0.11 mV. The load model agrees with a one-off simulation of 16 schematic columns on the schematic trim neighbour (`tests/test_disturb_simulation.py`).
+
+## Tracking over supply and temperature
+
+A fixed code can't follow the window. VPC is a fixed fraction of VDD at every temperature, while the window centre rises faster than that with the supply and falls as the die warms. The table gives the worst offset and the least margin over the six sign-off points (1.62, 1.80 and 1.98 V, at -40 and 125 C) at each corner's tester code, from `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md`. The best fixed code is the code that a die knowing its corner would take.
+
+| corner | tester's code | worst offset (mV) | at | least margin (mV) | at | best fixed code | its worst offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 17.3 | 1.62 V, 125 C | 121.7 | 1.62 V, -40 C | 8 | 17.3 |
+| ss | 10 | 16.0 | 1.98 V, -40 C | 108.5 | 1.62 and 1.98 V, -40 C | 10 | 16.0 |
+| ff | 6 | 20.1 | 1.62 V, 125 C | 132.9 | 1.62 V, -40 C | 6 | 20.1 |
+| sf | 6 | 24.1 | 1.98 V, -40 C | 79.9 | 1.98 V, -40 C | 7 | 18.7 |
+| fs | 9 | 25.6 | 1.98 V, 125 C | 165.6 | 1.98 V, -40 C | 8 | 22.3 |
+
+The tester's code is the best fixed code at tt, ss and ff and one step off at sf and fs, where it costs 5.4 and 3.3 mV of worst offset. At sf the best fixed code would lower the least margin from 79.9 to 76.8 mV. The residual of even the best fixed code, 16.0 to 22.3 mV, is over the 15 mV of vpc_centring at every corner, so that row needs a VPC source that follows the cell rather than another code or test condition.
+
+## Sign-off figures
+
+RESULTS
+
+## Limiting points
+
+- read_margin is limited at sf and -40 C, where the half-window itself is 92.5 mV at 1.62 V (V_lo 353.5 mV, V_hi 538.5 mV). No code can meet 100 mV there. This agrees with the sizing study, which found 93.0 mV at schematic level (`doc/sizing.md`).
+- vpc_centring is limited by tracking, worst at fs, 1.98 V, 125 C.
+- The margin under mismatch at tt is set by the worst of the 16 cells on each edge and by the one-step quantisation of each die's own code.
+
+## Ladder-open fault
+
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. FAULT
+
+## Budget
+
+BUDGET
