@@ -26,7 +26,11 @@ CALIBRATION := build/calibration/sram5t_tile_trim.toml
 calibration: extracted
 	$(PY) -m jambit.calibration build/extracted/sram5t_slice.spice $(CALIBRATION)
 
-test: calibration
+$(CALIBRATION):
+	$(MAKE) calibration
+
+# make test reuses what make built; it builds only when the calibration view is missing
+test: | $(CALIBRATION)
 	$(PY) -m pytest -q
 	$(PY) -m jambit.wells $(GDS)
 	$(PY) -m jambit.calibration --check $(CALIBRATION)

@@ -96,7 +96,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - The slice carries one column of bitline leakage where the tile carries sixteen, so a data-dependent drop of VPC is hidden.
      - Each cell storing 0 draws 0.2 nA from BL at 0.62 V at ff, 125 C and 1.98 V, not 10 nA. A tile of zeros draws about 52 nA and drops VPC by 0.7 mV through 13 kOhm.
      - The disturb bench loads VPC with the leakage of 16 columns for all zeros and all ones and keeps the worse. The drop grows with the ladder's source resistance, which the trim neighbour now sets at 2.3 to 3.3 kOhm at the taps.
-     - Built. On the extracted slice at ff, 1.98 V, 125 C a column of zeros draws 2.26 nA and 16 columns move VPC by 0.11 mV. ``tests/test_disturb_simulation.py`` (``test_column_load_against_sixteen_schematic_columns``) compares the load model with 16 schematic columns.
+     - Built. On the extracted slice at ff, 1.98 V, 125 C a column of zeros draws 3.34 nA, and VPC under 16 columns of zeros lies 0.15 mV below VPC under ones (sign-off run of the disturb bench). ``tests/test_disturb_simulation.py`` (``test_column_load_against_sixteen_schematic_columns``) compares the load model with 16 schematic columns.
    * - 3
      - Write 1 has no mismatch budget and no mismatch run.
      - 40 fixed-seed samples of both writes at ss and fs, 1.62 V, -40 C on the studied cell: every write completed within the 3 ns word line and held, the slowest (write 1 at fs) in 2.30 ns (``runs/sram5t_cell_write_mismatch.md``).

@@ -1,6 +1,7 @@
 """Read-disturb thresholds, the production trim procedure and the disturb bench."""
 
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -20,6 +21,8 @@ COARSE = 0.020  # clamp step while the folds are bracketed, V
 FINE = 0.001  # clamp step across the first fold, V
 OTHER_COLUMNS = 15  # columns of the tile beside the slice's own, all on VPC
 SAME_VPC = 1e-6  # V; one die's VPC read in two runs
+VPC_RELTOL = 1e-6
+DEFAULT_RELTOL = 1e-3  # ngspice's own
 SLEW = 0.100  # clamp step from the far rail to a fine sweep's start, V
 
 
@@ -95,9 +98,10 @@ NEVER = 1e9  # a sweep index that is never reached
 # Every run of a die has the same circuit, and ngspice sets each state by a write at the start
 # of a sweep, because a reset to change nodesets re-reads the kit's models (about 2 s).
 # The clamp level is piecewise in the swept index S: from A by C per step up to index K, then
-# from B by F per step. From index FOLLOW on, the clamp follows VPC.
+# from B by F per step. From index FOLLOW on, the clamp follows VPC. The trim code is
+# CODE + S x CODESTEP, so that one sweep can step TRIM.
 CONTROLS = {"A": 0, "C": 0, "K": NEVER, "B": 0, "F": 0, "FOLLOW": NEVER, "WLOFF": NEVER,
-            "CLAMPOFF": NEVER, "PREON": NEVER}
+            "CLAMPOFF": NEVER, "PREON": NEVER, "CODE": 0, "CODESTEP": 0}
 
 
 def circuit(die):
@@ -110,7 +114,9 @@ def circuit(die):
              "vs S 0 0",
              "iload VPC 0 0"]
     lines += [f"v{name.lower()} {name} 0 {value:g}" for name, value in CONTROLS.items()]
-    lines += [f"vtrim{bit} TRIM{bit} 0 0" for bit in range(LEVELS)]
+    code = "(v(CODE) + v(S) * v(CODESTEP) + 0.5)"
+    lines += [f"btrim{bit} TRIM{bit} 0 V = v(VDD) * (floor({code} / {2 ** bit}) - "
+              f"2 * floor({code} / {2 ** (bit + 1)}))" for bit in range(LEVELS)]
     lines += ["blevel LEVEL 0 V = v(S) >= v(FOLLOW) ? v(VPC) : "
               "(v(S) < v(K) ? v(A) + v(S) * v(C) : v(B) + (v(S) - v(K)) * v(F))",
               "vsense LEVEL SENSE 0",
@@ -133,11 +139,8 @@ def _controls(**values):
     return [f"alter v{name.lower()} dc={value:.9g}" for name, value in merged.items()]
 
 
-def _condition(point, code=0):
-    commands = [f"alter vdd dc={point.vdd:.6g}", f"option temp={point.temp:.6g}",
-                "alter iload dc=0"]
-    return commands + [f"alter vtrim{bit} dc={point.vdd if code >> bit & 1 else 0:.6g}"
-                       for bit in range(LEVELS)]
+def _condition(point):
+    return [f"alter vdd dc={point.vdd:.6g}", f"option temp={point.temp:.6g}", "alter iload dc=0"]
 
 
 def _probes(nodes):
@@ -148,13 +151,31 @@ def _columns(nodes):
     return ["v-sweep", "v(level)"] + [f"v({qb})" for _, qb in nodes]
 
 
-def _run(die, name, commands, names=(), vectors=None):
-    job = ngspice.Job(f"{die.title} {name}", circuit(die), "\n".join(commands), tuple(names),
-                      vectors or {}, header=die.header, continuation=True)
+def _send(session, commands, names=(), vectors=None):
     try:
-        return ngspice.run(job, folder=die.folder / name, keep=True)
+        return session.send(commands, names, vectors)
     except ngspice.SimulationError as error:
         raise DisturbError(str(error)) from None
+
+
+@contextlib.contextmanager
+def opened(die, session=None):
+    """The die's ngspice session: the one given, or a new one closed at the end."""
+    if session is not None:
+        yield session
+        return
+    try:
+        new = ngspice.Session(die.title, die.header, circuit(die), die.folder)
+    except OSError as error:
+        raise DisturbError(f"ngspice can't be started: {error}") from None
+    except ngspice.SimulationError as error:
+        raise DisturbError(str(error)) from None
+    with new:
+        yield new
+        try:
+            new.close()
+        except ngspice.SimulationError as error:
+            raise DisturbError(str(error)) from None
 
 
 # THRESHOLDS
@@ -176,6 +197,27 @@ def triangle_commands(point, file, nodes):
     commands = _condition(point)
     commands += _controls(a=0, c=step, k=count, b=point.vdd, f=-step)
     return commands + [f"dc vs 0 {2 * count} 1", f"wrdata {file} {_probes(nodes)}"]
+
+
+def rail_commands(point, file, nodes):
+    """Every row at VDD from a stored 0, then in one step at 0 V: the far rails of both writes.
+
+    The first point starts from the nodesets, so a 0 that survives at VDD is found there, and
+    a 1 that survives at 0 V stays through the step.
+    """
+    commands = _condition(point) + _controls(a=point.vdd, c=-point.vdd)
+    return commands + ["dc vs 0 1 1", f"wrdata {file} {_probes(nodes)}"]
+
+
+def kept_at_rails(table, nodes, vdd):
+    """(rows whose 0 is kept at VDD, rows whose 1 is kept at 0 V) from rail_commands."""
+    if len(table["v-sweep"]) != 2:
+        raise DisturbError(f"a rail check of {len(table['v-sweep'])} points, expected 2")
+    # a kept 0 holds QB high, a kept 1 holds it low
+    zeros = tuple(row for row, (_, qb) in enumerate(nodes) if table[f"v({qb})"][0] > vdd / 2)
+    ones = tuple(row for row, (_, qb) in enumerate(nodes)
+                 if table[f"v({qb})"][1] < vdd / 2 and row not in zeros)
+    return zeros, ones
 
 
 def fine_commands(point, file, nodes, start, stop):
@@ -213,18 +255,24 @@ def leg(table, nodes, vdd, data, first=0, last=None):
 class Edge:
     """The first fold met along a leg, with the rows whose write failed."""
     level: float = None  # V
+    # lowest row lost at the fold's step; ngspice's fallback solve after a fold can flip
+    # other rows at the same step, so this names a row, not the weakest one
     row: int = None
     failed_rows: tuple = ()  # rows still holding at the far rail
 
 
-def bracket(coarse):
-    """Fine sweep limits around the first fold of a coarse leg, and the rows that never flip."""
+def bracket(coarse, skip=()):
+    """Fine sweep limits around the first fold of a coarse leg, and the rows that never flip.
+
+    Rows in skip are left out.
+    """
     if len(coarse.lost) != ROWS or len(coarse.levels) < 3:
         raise DisturbError("a coarse leg with too few points or the wrong number of cells")
-    if any(index == 0 for index in coarse.lost):
+    counted = [(row, index) for row, index in enumerate(coarse.lost) if row not in skip]
+    if any(index == 0 for _, index in counted):
         raise DisturbError("a cell had lost its value at the start of a coarse leg")
-    failed = tuple(row for row, index in enumerate(coarse.lost) if index is None)
-    lost = [index for index in coarse.lost if index is not None]
+    failed = tuple(row for row, index in counted if index is None)
+    lost = [index for _, index in counted if index is not None]
     if not lost:
         return None, failed
     first = min(lost)
@@ -267,22 +315,25 @@ def coarse_legs(table, nodes, vdd):
 
 
 def tap_commands(point, prefix="vpc"):
-    """VPC read at the pin for each code: word lines, clamp and precharge off."""
-    commands = []
+    """VPC read at the pin as TRIM steps through the codes: word lines, clamp and precharge off."""
+    commands = _condition(point) + _controls(wloff=-1, clampoff=-1, codestep=1)
+    # ngspice stops a sweep point at its default reltol, 0.5 mV at VPC, so the taps and the
+    # loaded VPC are solved tighter and the default is restored after
+    commands += [f"option reltol={VPC_RELTOL:g}", f"dc vs 0 {CODES - 1} 1",
+                 f"option reltol={DEFAULT_RELTOL:g}"]
     for code in range(CODES):
-        name = f"{prefix}{code}"
-        commands += _condition(point, code) + _controls(wloff=-1, clampoff=-1)
-        commands += ["alter vs dc=0", "op", f"let {name} = v(vpc)", f"print {name}"]
+        commands += [f"let {prefix}{code} = v(vpc)[{code}]", f"print {prefix}{code}"]
     return commands
 
 
-def tap_levels(die, points):
-    """VPC per code at each point, in one ngspice run."""
+def tap_levels(die, points, session=None):
+    """VPC per code at each point."""
     commands, names = [], []
     for index, point in enumerate(points):
         commands += tap_commands(point, f"vpc{index}_")
         names += [f"vpc{index}_{code}" for code in range(CODES)]
-    result = _run(die, "taps", commands, names)
+    with opened(die, session) as run:
+        result = _send(run, commands, names)
     return [[result.values[f"vpc{index}_{code}"] for code in range(CODES)]
             for index in range(len(points))]
 
@@ -293,19 +344,19 @@ def load_commands(point, code, nodes):
     Each other column draws what the slice's own column draws from a clamp at VPC with the
     precharge off. Index 0 writes the data, 1 holds it, 2 moves the clamp to VPC, 3 precharges.
     """
-    commands = []
+    commands = [f"option reltol={VPC_RELTOL:g}"]
     probes = " ".join(f"v({q}) v({qb})" for q, qb in nodes)
     for data in (0, 1):
         rail = point.vdd if data else 0.0
         name = f"{data}_{code}"
-        commands += _condition(point, code) + _controls(a=rail, follow=2, wloff=1)
+        commands += _condition(point) + _controls(code=code, a=rail, follow=2, wloff=1)
         commands += ["dc vs 0 2 1", f"wrdata hold{data} {probes}",
                      f"let column{name} = vsense#branch[2]", f"print column{name}",
                      f"let extra = {OTHER_COLUMNS} * column{name}", "alter iload dc=$&extra"]
-        commands += _controls(a=rail, follow=2, wloff=1, clampoff=3, preon=3)
+        commands += _controls(code=code, a=rail, follow=2, wloff=1, clampoff=3, preon=3)
         commands += ["dc vs 0 3 1", f"wrdata precharged{data} {probes}",
                      f"let loaded{name} = v(vpc)[3]", f"print loaded{name}"]
-    return commands
+    return commands + [f"option reltol={DEFAULT_RELTOL:g}"]
 
 
 def held(table, nodes, vdd, data, rows):
@@ -318,28 +369,34 @@ def held(table, nodes, vdd, data, rows):
                                    f"Q {table[f'v({q})'][row]:.3f} V, QB {table[f'v({qb})'][row]:.3f} V")
 
 
-def windows_and_taps(die, points, taps_at):
-    """Windows at each point and VPC per code at taps_at, in two ngspice runs."""
+def windows_and_taps(die, points, taps_at, session=None):
+    """Windows at each point and VPC per code at taps_at."""
     nodes = die.nodes
     coarse_run, files = [], {}
     for index, point in enumerate(points):
         coarse_run += triangle_commands(point, f"coarse{index}", nodes)
-        files[f"coarse{index}"] = _columns(nodes)
-    coarse = _run(die, "coarse", coarse_run, vectors=files)
+        coarse_run += rail_commands(point, f"rails{index}", nodes)
+        files[f"coarse{index}"] = files[f"rails{index}"] = _columns(nodes)
+    with opened(die, session) as run:
+        coarse = _send(run, coarse_run, vectors=files)
 
-    fine_run, fine_files, found = [], {}, []
-    for index, point in enumerate(points):
-        up, down = coarse_legs(coarse.vectors[f"coarse{index}"], nodes, point.vdd)
-        sides = {"hi": bracket(up), "lo": bracket(down)}
-        for side, (limits, _) in sides.items():
-            if limits is not None:
-                file = f"fine{index}_{side}"
-                fine_run += fine_commands(point, file, nodes, *limits)
-                fine_files[file] = _columns(nodes)
-        found.append(sides)
-    fine_run += tap_commands(taps_at)
-    names = [f"vpc{code}" for code in range(CODES)]
-    fine = _run(die, "fine", fine_run, names, fine_files)
+        fine_run, fine_files, found = [], {}, []
+        for index, point in enumerate(points):
+            up, down = coarse_legs(coarse.vectors[f"coarse{index}"], nodes, point.vdd)
+            zeros, ones = kept_at_rails(coarse.vectors[f"rails{index}"], nodes, point.vdd)
+            high = _failing(bracket(up, skip=zeros), zeros)
+            # a cell that never took its 1 has no 1 to lose on the way down
+            low = _failing(bracket(down, skip=high[1] + ones), ones)
+            sides = {"hi": high, "lo": low}
+            for side, (limits, _) in sides.items():
+                if limits is not None:
+                    file = f"fine{index}_{side}"
+                    fine_run += fine_commands(point, file, nodes, *limits)
+                    fine_files[file] = _columns(nodes)
+            found.append(sides)
+        fine_run += tap_commands(taps_at)
+        names = [f"vpc{code}" for code in range(CODES)]
+        fine = _send(run, fine_run, names, fine_files)
 
     windows = []
     for index, point in enumerate(points):
@@ -351,35 +408,45 @@ def windows_and_taps(die, points, taps_at):
                 continue
             table = fine.vectors[f"fine{index}_{side}"]
             start = _first_fine(table, limits[0])
-            edges[side] = edge(leg(table, nodes, point.vdd, data, start), failed)
+            ignored = failed + (found[index]["hi"][1] if side == "lo" else ())
+            edges[side] = edge(leg(table, nodes, point.vdd, data, start), ignored)
+            edges[side] = Edge(edges[side].level, edges[side].row, failed)
         windows.append(Window(edges["lo"], edges["hi"]))
     vpc = [fine.values[f"vpc{code}"] for code in range(CODES)]
     return windows, vpc
 
 
-def loaded_vpc(die, point, code, again):
-    """VPC and the column's draw at one code under both data, in a third run.
+def loaded_vpc(die, point, code, again=None, session=None):
+    """VPC and the column's draw at one code under both data.
 
-    again = (point, volts) of VPC at the same code read in the procedure's run, which this
-    run must repeat, as both runs simulate one die.
+    again = (point, volts) of VPC at the same code read before in another session, which this
+    one must repeat, as both must simulate one die.
     """
     commands = load_commands(point, code, die.nodes)
     names = [f"{kind}{data}_{code}" for kind in ("column", "loaded") for data in (0, 1)]
     columns = ["v-sweep"] + [f"v({node})" for pair in die.nodes for node in pair]
     files = {f"{stage}{data}": columns for stage in ("hold", "precharged") for data in (0, 1)}
-    before, volts = again
-    commands += _condition(before, code) + _controls(wloff=-1, clampoff=-1)
-    commands += ["alter vs dc=0", "op", "let again = v(vpc)", "print again"]
-    result = _run(die, "load", commands, names + ["again"], files)
+    if again is not None:
+        before, volts = again
+        commands += _condition(before) + _controls(code=code, wloff=-1, clampoff=-1)
+        commands += ["alter vs dc=0", "op", "let again = v(vpc)", "print again"]
+        names.append("again")
+    with opened(die, session) as run:
+        result = _send(run, commands, names, files)
     for data in (0, 1):
         held(result.vectors[f"hold{data}"], die.nodes, point.vdd, data, (1, 2))
         held(result.vectors[f"precharged{data}"], die.nodes, point.vdd, data, (3,))
-    if abs(result.values["again"] - volts) > SAME_VPC:
+    if again is not None and abs(result.values["again"] - volts) > SAME_VPC:
         raise DisturbError(f"VPC at code {code} read {result.values['again']:.7f} V here and "
-                           f"{volts:.7f} V in the procedure's run, so the runs did not "
+                           f"{volts:.7f} V in the procedure's session, so the two did not "
                            "simulate the same die")
     return ({data: result.values[f"loaded{data}_{code}"] for data in (0, 1)},
             {data: result.values[f"column{data}_{code}"] for data in (0, 1)})
+
+
+def _failing(found, kept):
+    limits, failed = found
+    return limits, tuple(sorted(set(failed) | set(kept)))
 
 
 def _first_fine(table, start):
@@ -437,7 +504,14 @@ def figures(window, loaded):
 def bench(die, point):
     """One die at one point: the procedure at the test condition, then the point's figures."""
     started = _cpu()
-    windows, vpc = windows_and_taps(die, [TEST, point], TEST)
+    with opened(die) as session:
+        lines, trimmed, result = _bench(die, point, session)
+    lines.append(f"cpu_s = {_cpu() - started:.1f}")
+    return lines, trimmed, result
+
+
+def _bench(die, point, session):
+    windows, vpc = windows_and_taps(die, [TEST, point], TEST, session)
     trimmed = procedure_result(windows[0], vpc)
     lines = []
     if trimmed.choice is None:
@@ -455,16 +529,15 @@ def bench(die, point):
         lines += [f"disturb: {line}" for line in window.write_failures]
         lines.append("margin_mv = 0")
         return lines, trimmed, None
-    loaded, drawn = loaded_vpc(die, point, choice.code, (TEST, choice.vpc))
+    loaded, drawn = loaded_vpc(die, point, choice.code, session=session)
     result = figures(window, loaded)
-    lines += [f"disturb: V_lo {1000 * window.low.level:.1f} mV (row {window.low.row}), V_hi "
-              f"{1000 * window.high.level:.1f} mV (row {window.high.row}), VPC "
+    lines += [f"disturb: V_lo {1000 * window.low.level:.1f} mV, V_hi "
+              f"{1000 * window.high.level:.1f} mV, VPC "
               f"{1000 * loaded[0]:.3f} mV under zeros and {1000 * loaded[1]:.3f} mV under "
               f"ones, each column drawing {1e9 * drawn[0]:.4f} and {1e9 * drawn[1]:.4f} nA",
               f"margin_mv = {1000 * result.margin:.2f}",
               f"vpc_offset_mv = {1000 * result.offset:.2f}",
-              f"code = {choice.code}",
-              f"cpu_s = {_cpu() - started:.1f}"]
+              f"code = {choice.code}"]
     return lines, trimmed, result
 
 
@@ -480,9 +553,38 @@ def _environment(name):
     return value
 
 
+# BUDGET
+
+def budget(folder):
+    """CPU seconds of every disturb run under a signoff spec folder: (runs, total, least, most)."""
+    logs = sorted(Path(folder).glob("*/command.log"))
+    if not logs:
+        raise DisturbError(f"no disturb runs under {folder}")
+    seconds = []
+    for log in logs:
+        found = re.findall(r"^cpu_s = (\S+)$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise DisturbError(f"{log}: {len(found)} cpu_s lines, expected one")
+        try:
+            seconds.append(float(found[0]))
+        except ValueError:
+            raise DisturbError(f"{log}: garbled cpu_s {found[0]!r}") from None
+    return len(seconds), sum(seconds), min(seconds), max(seconds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--budget", metavar="FOLDER",
+                        help="sum the CPU time of the runs in a signoff spec folder")
+    args = parser.parse_args(argv)
+    if args.budget:
+        try:
+            runs, total, least, most = budget(args.budget)
+        except DisturbError as error:
+            print(f"disturb: {error}", file=sys.stderr)
+            return 1
+        print(f"disturb: {runs} runs, {total:.0f} s of CPU, {least:.1f} to {most:.1f} s each")
+        return 0
     try:
         header = Path(_environment("SIGNOFF_HEADER"))
         netlist = Path(_environment("SIGNOFF_NETLIST"))

@@ -225,6 +225,86 @@ def run(job, folder=None, keep=False):
     return Result(values, vectors, folder, log)
 
 
+class Session:
+    """One ngspice process in pipe mode: the circuit is read once, then takes batches of commands.
+
+    Reading a netlist of kit subcircuits takes seconds, which a bench that decides each step
+    from the last would otherwise pay again for every step.
+    """
+
+    def __init__(self, title, header, netlist, folder, continuation=True):
+        self.title, self.folder, self.batches = title, Path(folder), 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.cir").write_text(
+            "\n".join([f"* {title}", header.rstrip(), netlist.rstrip(), ".end"]) + "\n")
+        (self.folder / ".spiceinit").write_text(
+            CONTINUATION_SPICEINIT if continuation else SPICEINIT)
+        self.log = (self.folder / "ngspice.log").open("w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=self.folder,
+                                        env=environment, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.send(["set num_threads=1", "set numdgt=9", "set wr_singlescale", "set wr_vecnames",
+                   "set noaskquit"])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+    def send(self, commands, names=(), vectors=None):
+        """Run commands; returns their Result, and raises as run() does."""
+        batch, self.batches = self.batches, self.batches + 1
+        start, end = f"@@start {batch}@@", f"@@end {batch}@@"
+        try:
+            self.process.stdin.write("\n".join([f"echo {start}", *commands, f"echo {end}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.title} ({self.folder}): ngspice has exited") from None
+        lines, inside = [], batch > 0
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise SimulationError(f"{self.title} ({self.folder}): ngspice exited with "
+                                      f"{self.process.wait()} before the end of batch {batch}")
+            marker = line.strip()
+            # the prompt and the echoed command come before an echo's own output
+            if marker.endswith(start) and "echo" not in marker:
+                inside = True
+                continue
+            if marker.endswith(end) and "echo" not in marker:
+                break
+            if inside or batch == 0:
+                lines.append(line)
+        log = "".join(lines)
+        self.log.write(log)
+        self.log.flush()
+        try:
+            check_log(log, 0)
+            values = parse_values(log, names)
+            tables = {name: parse_table(self.folder / name, columns)
+                      for name, columns in (vectors or {}).items()}
+        except SimulationError as error:
+            raise SimulationError(f"{self.title} ({self.folder}): {error}") from None
+        return Result(values, tables, self.folder, log)
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            raise SimulationError(f"{self.title} ({self.folder}): ngspice exited with {code}")
+
+
 def run_many(jobs, workers=WORKERS):
     """Run jobs in parallel, each in its own folder, results in job order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -256,18 +256,47 @@ def test_bench_fails_outside_signoff_and_without_its_netlist(tmp_path, monkeypat
     assert disturb.main([]) == 1
 
 
+class FakeSession:
+    """Stands in for ngspice.Session; answer(commands, names) gives values and tables."""
+
+    answer = None
+
+    def __init__(self, title, header, netlist, folder, continuation=True):
+        self.folder = folder
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+    def send(self, commands, names=(), vectors=None):
+        values, tables = type(self).answer(commands, names)
+        return ngspice.Result(values, tables, self.folder, "")
+
+    def close(self):
+        pass
+
+
 def test_a_failed_or_garbled_ngspice_run_fails_the_bench(tmp_path, monkeypatch):
     die = disturb.Die("* header", "* netlist", tuple(NODES), tmp_path)
 
-    def failed(job, folder=None, keep=False):
+    def garbled(commands, names):
         raise ngspice.SimulationError("vpc3: garbled value 'nan('")
 
-    monkeypatch.setattr(ngspice, "run", failed)
+    monkeypatch.setattr(FakeSession, "answer", staticmethod(garbled))
+    monkeypatch.setattr(ngspice, "Session", FakeSession)
     with pytest.raises(DisturbError, match="garbled"):
         disturb.windows_and_taps(die, [disturb.TEST], disturb.TEST)
 
 
-def test_a_second_run_that_reads_another_die_fails(tmp_path, monkeypatch):
+def test_ngspice_that_reads_no_circuit_fails_the_bench(tmp_path):
+    die = disturb.Die("* header", "* no slice here", tuple(NODES), tmp_path)
+    with pytest.raises(DisturbError, match="unknown subckt"):
+        disturb.windows_and_taps(die, [disturb.TEST], disturb.TEST)
+
+
+def test_a_second_session_that_reads_another_die_fails(tmp_path, monkeypatch):
     die = disturb.Die("* header", "* netlist", tuple(NODES), tmp_path)
     columns = {}
     for q, qb in NODES:
@@ -275,13 +304,14 @@ def test_a_second_run_that_reads_another_die_fails(tmp_path, monkeypatch):
         columns[f"v({qb})"] = numpy.array([VDD] * 4)
     ones = {key: (VDD - value) for key, value in columns.items()}
 
-    def run(job, folder=None, keep=False):
-        values = {"column0_8": 2e-9, "column1_8": 0.4e-9, "loaded0_8": 0.5219, "loaded1_8": 0.5220,
-                  "again": 0.52201}
-        vectors = {"hold0": columns, "precharged0": columns, "hold1": ones, "precharged1": ones}
-        return ngspice.Result(values, vectors, tmp_path, "")
+    def answer(commands, names):
+        values = {"column0_8": 2e-9, "column1_8": 0.4e-9, "loaded0_8": 0.5219,
+                  "loaded1_8": 0.5220, "again": 0.52201}
+        return values, {"hold0": columns, "precharged0": columns, "hold1": ones,
+                        "precharged1": ones}
 
-    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(FakeSession, "answer", staticmethod(answer))
+    monkeypatch.setattr(ngspice, "Session", FakeSession)
     with pytest.raises(DisturbError, match="did not simulate the same die"):
         disturb.loaded_vpc(die, disturb.Point(1.8, 25), 8, (disturb.TEST, 0.522))
     loaded, drawn = disturb.loaded_vpc(die, disturb.Point(1.8, 25), 8, (disturb.TEST, 0.5220099))
@@ -354,3 +384,43 @@ def test_committed_view_has_every_corner_and_the_tt_tap_by_hand():
     assert tt["vpc_mv"] == pytest.approx(by_hand, abs=0.1)
     assert tt["offset_mv"] == pytest.approx(tt["vpc_mv"] - (tt["v_lo_mv"] + tt["v_hi_mv"]) / 2,
                                             abs=0.1)
+
+
+def test_budget_sums_each_run_and_fails_on_a_missing_or_garbled_line(tmp_path, capsys):
+    for name, seconds in (("tt_a", "8.5"), ("ss_b", "12.0"), ("ff_c", "7.5")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"margin_mv = 120\ncpu_s = {seconds}\n")
+    assert disturb.budget(tmp_path) == (3, 28.0, 7.5, 12.0)
+    assert disturb.main(["--budget", str(tmp_path)]) == 0
+    assert "3 runs, 28 s of CPU, 7.5 to 12.0 s each" in capsys.readouterr().out
+    (tmp_path / "ff_c" / "command.log").write_text("margin_mv = 0\n")
+    with pytest.raises(DisturbError, match="0 cpu_s lines"):
+        disturb.budget(tmp_path)
+    (tmp_path / "ff_c" / "command.log").write_text("cpu_s = fast\n")
+    with pytest.raises(DisturbError, match="garbled"):
+        disturb.budget(tmp_path)
+    assert disturb.main(["--budget", str(tmp_path / "none")]) == 1
+
+
+def test_a_write_failure_prints_a_zero_margin_and_no_offset(tmp_path, monkeypatch):
+    die = disturb.Die("* header", "* netlist", tuple(NODES), tmp_path)
+    good = Window(Edge(0.3645, 0), Edge(0.6735, 0))
+    failed = Window(Edge(0.33, 0), Edge(None, None, (4,)))
+
+    def windows(die, points, taps_at, session=None):
+        return [good, failed], taps()
+
+    monkeypatch.setattr(disturb, "windows_and_taps", windows)
+    lines, trimmed, result = disturb._bench(die, disturb.Point(1.62, -40), None)
+    assert result is None and trimmed.choice.code == 8  # 522 mV against a centre of 519 mV
+    assert "disturb: write 1 fails in row 4: its stored 0 is kept with BL at VDD" in lines
+    assert "margin_mv = 0" in lines
+    assert not any(line.startswith("vpc_offset_mv") for line in lines)
+
+    def failing_test(die, points, taps_at, session=None):
+        return [failed, good], taps()
+
+    monkeypatch.setattr(disturb, "windows_and_taps", failing_test)
+    lines, trimmed, result = disturb._bench(die, disturb.Point(1.62, -40), None)
+    assert trimmed.choice is None
+    assert "disturb: the die fails its trim test, so no code is chosen" in lines

@@ -1,3 +1,4 @@
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -128,7 +129,7 @@ def test_thresholds_agree_with_dc_continuation(tmp_path):
 
     # the method's own coarse legs
     columns = ["v-sweep", "v(level)"] + [f"v({qb})" for _, qb in die.nodes]
-    coarse = ngspice.parse_table(die.folder / "coarse" / "coarse0", columns)
+    coarse = ngspice.parse_table(die.folder / "coarse0", columns)
     up, down = disturb.coarse_legs(coarse, die.nodes, vdd)
 
     for side, data, found, coarse_leg in (("hi", 0, windows[0].high, up),
@@ -251,3 +252,29 @@ def test_extracted_netlist_without_cells(tmp_path):
     netlist.write_text(".subckt sram5t_slice BL VDD VSS\nr1 BL VSS 1k\n.ends\n")
     with pytest.raises(disturb.DisturbError):
         calibration.slice_die(netlist, "tt", None, tmp_path / "runs")
+
+
+def one_strong_device(netlist, row, kind, w, l):
+    """The extracted slice with the storage device of kind ("n1" or "p1") in row made w/l."""
+    model = {"n1": "nfet_01v8_lvt", "p1": "pfet_01v8_lvt"}[kind]
+    q, qb = f"xxcolumn_xx{row}_q", f"xxcolumn_xx{row}_qb"
+    pattern = re.compile(rf"^(X\S+ (\S+) {qb} (\S+) \S+ sky130_fd_pr__{model} .*?)"
+                         r"w=\S+ l=\S+$", re.MULTILINE)
+    found = [match for match in pattern.finditer(netlist) if q in (match.group(2), match.group(3))]
+    assert len(found) == 1, f"expected one {kind} in row {row}, found {len(found)}"
+    match = found[0]
+    return netlist[:match.start()] + f"{match.group(1)}w={w} l={l}" + netlist[match.end():]
+
+
+@pytest.mark.parametrize("kind, w, l, failure", [
+    # N1 far stronger than the access device: Q stays at 85 mV with BL at VDD
+    ("n1", 4, 0.15, "write 1 fails in row 5: its stored 0 is kept with BL at VDD"),
+    # P1 far stronger: Q stays at 1.70 V with BL at 0 V
+    ("p1", 20, 0.35, "write 0 fails in row 5: its stored 1 is kept with BL at 0 V"),
+])
+def test_a_cell_that_can_not_be_written_is_a_write_failure(tmp_path, kind, w, l, failure):
+    netlist = tmp_path / "slice.spice"
+    netlist.write_text(one_strong_device(EXTRACTED.read_text(), 5, kind, w, l))
+    die = calibration.slice_die(netlist, "tt", None, tmp_path / "run")
+    windows, _ = disturb.windows_and_taps(die, [disturb.TEST], disturb.TEST)
+    assert windows[0].write_failures == [failure]

@@ -15,7 +15,12 @@ The test condition is 1.80 V and 25 C, a room-temperature wafer sort at the midd
 
 Because every level starts from a fresh write, a binary search over V finds the same fold as a DC sweep. The read-back in step 1 can sense the sign of the BL current with BL forced to 0.50 V, which lies inside the window at every corner at the test condition, so the read-back itself disturbs nothing. At 1 mV resolution each edge takes 11 steps. With 100 us to settle each forced or measured level, a step costs about 1.8 ms (one force, 16 word-line pulses and 16 row reads), so the two edges and the 16 VPC readings take about 42 ms per tile. This is an estimate from these assumptions and was not simulated.
 
-In ngspice, step 1 is a DC sweep. All 16 word lines are on at once, since each cell sees only the clamped BL. A triangle sweep of the clamp from 0 V to VDD and back in 20 mV steps brackets the first fold on each leg and finds any write failure. A second sweep writes at the far rail, steps to two coarse steps short of the fold and crosses it in 1 mV steps. The edge is placed half a step past the last level at which every cell held. The search agrees with a DC continuation in fine steps within 2 mV (`tests/test_disturb_simulation.py`).
+In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice process in pipe mode (`ngspice.Session`), so the netlist is read once. All 16 word lines are on at once, since each cell sees only the clamped BL.
+
+- A triangle sweep of the clamp from 0 V to VDD and back in 20 mV steps brackets the first fold on each leg.
+- A second sweep writes at the far rail, steps to two coarse steps short of the fold and crosses it in 1 mV steps. The edge is placed half a step past the last level at which every cell held. This agrees with a DC continuation in 0.5 mV steps within 0.25 mV at tt, 1.80 V, 25 C (`tests/test_disturb_simulation.py`).
+- Write failures are found at the rails. An operating point at BL = VDD that starts from a stored 0 keeps the 0 only where write 1 fails, and one step from there to 0 V keeps a 1 only where write 0 fails. The triangle alone can't show them, because once the first cell folds, the solution at that step can flip the other cells too, and every cell then appears to fold at the same level. The first fold, which sets the edge, is not affected. `tests/test_disturb_simulation.py` plants a strong N1 and a strong P1 in one cell of the extracted slice and finds each failure.
+- VPC is read in one sweep that steps TRIM through the 16 codes, solved at a relative tolerance of 1e-6. ngspice's default of 1e-3 left one tap 16 uV off, and another reading in a sweep 0.4 mV off, so the loaded VPC is solved at the same tolerance.
 
 ## Calibration
 
@@ -33,9 +38,9 @@ These are the figures at the test condition, from the committed view. The tt cod
 
 ## Disturb bench
 
-The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die. It runs the procedure at the test condition, then measures the window of the 16 cells and VPC at the chosen code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse case of the two as `margin_mv` and `vpc_offset_mv`. The procedure's run and the measuring run are separate ngspice runs with the same circuit text, so the kit's mismatch draws are the same. Each run reads VPC at the code once more and fails when it differs from the procedure's reading by more than 1 uV.
+The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. It runs the procedure at the test condition, then measures the window of the 16 cells and VPC at the chosen code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
 
-The column's draw at ff, 1.98 V, 125 C on the extracted slice is 2.26 nA with all zeros and 0.39 nA with all ones, which moves VPC by 0.11 mV. The load model agrees with a one-off simulation of 16 schematic columns on the schematic trim neighbour (`tests/test_disturb_simulation.py`).
+In the sign-off run at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.34 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.15 mV below VPC under ones. On the schematic slice the load model moves VPC by -153.8 uV under all zeros, against -154.1 uV in a one-off simulation of 16 schematic columns on the schematic trim neighbour (`test_column_load_against_sixteen_schematic_columns`). Under all ones both shifts are below 3 uV, but they differ: -0.3 uV from the model against -2.4 uV from the 16 columns. We have not traced that difference, and it is under 2 % of the zeros shift.
 
 ## Tracking over supply and temperature
 
@@ -49,11 +54,27 @@ A fixed code can't follow the window. VPC is a fixed fraction of VDD at every te
 | sf | 6 | 24.1 | 1.98 V, -40 C | 79.9 | 1.98 V, -40 C | 7 | 18.7 |
 | fs | 9 | 25.6 | 1.98 V, 125 C | 165.6 | 1.98 V, -40 C | 8 | 22.3 |
 
-The tester's code is the best fixed code at tt, ss and ff and one step off at sf and fs, where it costs 5.4 and 3.3 mV of worst offset. At sf the best fixed code would lower the least margin from 79.9 to 76.8 mV. The residual of even the best fixed code, 16.0 to 22.3 mV, is over the 15 mV of vpc_centring at every corner, so that row needs a VPC source that follows the cell rather than another code or test condition.
+The tester's code is the best fixed code at tt, ss and ff and one step off at sf and fs, where it costs 5.4 and 3.3 mV of worst offset. At sf the best fixed code would lower the least margin from 79.9 to 76.8 mV, because code 7 puts VPC at 57 / 200 x 1.62 V = 461.7 mV against a V_hi of 538.5 mV at -40 C. The residual of even the best fixed code, 16.0 to 22.3 mV, is over the 15 mV of vpc_centring at every corner, so that row needs a VPC source that follows the cell rather than another code or test condition.
 
 ## Sign-off figures
 
-RESULTS
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice. Each die of a corner is trimmed at 1.80 V and 25 C and judged at the six points.
+
+| corner | code | least margin (mV) | at | worst offset (mV) | at |
+|---|---|---|---|---|---|
+| tt | 8 | 121.7 | 1.62 V, -40 C | 17.3 | 1.62 V, 125 C |
+| ss | 10 | 108.5 | 1.62 and 1.98 V, -40 C | 16.0 | 1.98 V, -40 C |
+| ff | 6 | 132.9 | 1.62 V, -40 C | 20.1 | 1.62 V, 125 C |
+| sf | 6 | 79.9 | 1.98 V, -40 C | 24.1 | 1.98 V, -40 C |
+| fs | 9 | 165.6 | 1.98 V, -40 C | 25.6 | 1.98 V, 125 C |
+
+| row | limit | result | worst point |
+|---|---|---|---|
+| read_margin | at least 100 mV | missed at 3 of 30 points, 79.9 mV | sf, 1.98 V, -40 C |
+| read_margin_mismatch | at least 100 mV, 40 samples | met, 120.8 mV | tt, 1.62 V, 25 C, sample 24 |
+| vpc_centring | at most 15 mV | missed at 13 of 30 points, 25.6 mV | fs, 1.98 V, 125 C |
+
+Under mismatch, 31 of the 40 dies take code 8 and 9 take code 7. The least margin at 1.98 V is 139.2 mV (sample 37). The leakage load moves these figures by at most 0.15 mV against the record above, which has no load.
 
 ## Limiting points
 
@@ -63,7 +84,9 @@ RESULTS
 
 ## Ladder-open fault
 
-The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. FAULT
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. With the patch applied to a copy, `signoff sim signoff/sram5t_tile.toml disturb --samples 0` gave read_margin below 100 mV at all 30 points, from -109.5 mV at sf, 1.62 V, -40 C to 11.6 mV at fs, 1.62 V, 125 C, and `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -94.5 mV at sf and 0.5 mV at fs).
+
+signoff counts a catch only on a row that passes without the fault. read_margin misses at sf and -40 C on the design, so the entry `ladder_segment_open` stays in `signoff/pending`. The second entry, `ladder_segment_open_trim_test`, rebuilds the calibration view in the patched copy and runs `--check`, which fails as a tester's trim test would.
 
 ## Budget
 
