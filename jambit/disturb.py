@@ -20,7 +20,7 @@ TRIM_MARGIN = 0.100  # least distance from the trimmed VPC to each window edge, 
 COARSE = 0.020  # clamp step while the folds are bracketed, V
 FINE = 0.001  # clamp step across the first fold, V
 OTHER_COLUMNS = 15  # columns of the tile beside the slice's own, all on VPC
-SAME_VPC = 1e-6  # V; one die's VPC read in two runs
+SAME_VPC = 1e-6  # V; one die's VPC read in two sessions
 VPC_RELTOL = 1e-6
 DEFAULT_RELTOL = 1e-3  # ngspice's own
 SLEW = 0.100  # clamp step from the far rail to a fine sweep's start, V
@@ -95,8 +95,8 @@ class Die:
 
 NEVER = 1e9  # a sweep index that is never reached
 
-# Every run of a die has the same circuit, and ngspice sets each state by a write at the start
-# of a sweep, because a reset to change nodesets re-reads the kit's models (about 2 s).
+# A die is one ngspice session, and each state is set by a write at the start of a sweep,
+# because changing nodesets needs a reset, which expands the slice's kit devices again (3 s).
 # The clamp level is piecewise in the swept index S: from A by C per step up to index K, then
 # from B by F per step. From index FOLLOW on, the clamp follows VPC. The trim code is
 # CODE + S x CODESTEP, so that one sweep can step TRIM.
@@ -202,8 +202,9 @@ def triangle_commands(point, file, nodes):
 def rail_commands(point, file, nodes):
     """Every row at VDD from a stored 0, then in one step at 0 V: the far rails of both writes.
 
-    The first point starts from the nodesets, so a 0 that survives at VDD is found there, and
-    a 1 that survives at 0 V stays through the step.
+    The first point starts from the nodesets, so a 0 that survives at VDD is found there. A 1
+    that survives at 0 V is kept through the step in the test with a strong P1, but a solve
+    that falls back after the step could still lose it.
     """
     commands = _condition(point) + _controls(a=point.vdd, c=-point.vdd)
     return commands + ["dc vs 0 1 1", f"wrdata {file} {_probes(nodes)}"]

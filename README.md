@@ -36,7 +36,7 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 | `python -m jambit.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md`, the VPC source study | 4 min |
 | `python -m jambit.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ladder, mux and precharge devices | 12 min |
 | `python -m jambit.precharge designs/sram5t.toml --extracted` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps and capacitances on the extracted slice, after `make` | 6 min |
-| `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 3 min |
+| `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 2 min |
 | `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan | 1 min |
 
 `python -m jambit.sizing designs/sram5t.toml` without options prints the equation figures of the committed cell at every point.

@@ -20,7 +20,7 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 - A triangle sweep of the clamp from 0 V to VDD and back in 20 mV steps brackets the first fold on each leg.
 - A second sweep writes at the far rail, steps to two coarse steps short of the fold and crosses it in 1 mV steps. The edge is placed half a step past the last level at which every cell held. This agrees with a DC continuation in 0.5 mV steps within 0.25 mV at tt, 1.80 V, 25 C (`tests/test_disturb_simulation.py`).
 - Write failures are found at the rails. An operating point at BL = VDD that starts from a stored 0 keeps the 0 only where write 1 fails, and one step from there to 0 V keeps a 1 only where write 0 fails. The triangle alone can't show them, because once the first cell folds, the solution at that step can flip the other cells too, and every cell then appears to fold at the same level. The first fold, which sets the edge, is not affected. `tests/test_disturb_simulation.py` plants a strong N1 and a strong P1 in one cell of the extracted slice and finds each failure.
-- VPC is read in one sweep that steps TRIM through the 16 codes, solved at a relative tolerance of 1e-6. ngspice's default of 1e-3 left one tap 16 uV off, and another reading in a sweep 0.4 mV off, so the loaded VPC is solved at the same tolerance.
+- VPC is read in one sweep that steps TRIM through the 16 codes, solved at a relative tolerance of 1e-6. With ngspice's default of 1e-3, one such sweep read the code 8 tap 0.4 mV low, so the loaded VPC is solved at the same tolerance.
 
 ## Calibration
 
@@ -84,10 +84,12 @@ Under mismatch, 31 of the 40 dies take code 8 and 9 take code 7. The least margi
 
 ## Ladder-open fault
 
-The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. With the patch applied to a copy, `signoff sim signoff/sram5t_tile.toml disturb --samples 0` gave read_margin below 100 mV at all 30 points, from -109.5 mV at sf, 1.62 V, -40 C to 11.6 mV at fs, 1.62 V, 125 C, and `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -94.5 mV at sf and 0.5 mV at fs).
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the sign-off run, the patched copy gave read_margin below 100 mV at all 30 points, from -109.5 mV at sf, 1.62 V, -40 C to 11.6 mV at fs, 1.62 V, 125 C. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -94.5 mV at sf and 0.5 mV at fs).
 
 signoff counts a catch only on a row that passes without the fault. read_margin misses at sf and -40 C on the design, so the entry `ladder_segment_open` stays in `signoff/pending`. The second entry, `ladder_segment_open_trim_test`, rebuilds the calibration view in the patched copy and runs `--check`, which fails as a tester's trim test would.
 
 ## Budget
 
-BUDGET
+Each disturb run prints its CPU time as `cpu_s`. `python -m jambit.disturb --budget build/signoff/sram5t_tile/spec/disturb` sums them after a sign-off run. In a CI run on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of the commit that made each die one ngspice session), the 110 runs of the three rows (30 points, and 40 samples at two supplies) took 1093 s of CPU, 7.5 to 17.3 s each, and the spec check 569 s of wall time. The faults check, which simulates read_margin once more on the patched copy and rebuilds the calibration view there, took 267 s. The whole `.ci/run` took 1229 s, against 45 minutes.
+
+The bench has one form, and CI runs all of it. Two changes made it fit. Each die is one ngspice session, because expanding the slice's kit devices takes about 3 s and the first version paid it three times per run. TRIM is stepped in one sweep instead of 16 operating points. Together they took a run from 14.5 to 25.3 s of CPU (2083 s for the 110 runs, 1068 s of wall time) down to the figures above.

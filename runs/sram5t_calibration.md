@@ -1,6 +1,6 @@
 # Trim calibration of sram5t_tile, tracked over supply and temperature
 
-Written by `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` in 1.5 minutes. Each corner is one die of the extracted slice with no mismatch, without the other columns' leakage. The tester's code comes from the production procedure at 1.80 V and 25 C. The best fixed code is the one with the least worst offset over the points below, which only a die that knew its corner could take.
+Written by `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` in 1.8 minutes. Each corner is one die of the extracted slice with no mismatch, without the other columns' leakage. The tester's code comes from the production procedure at 1.80 V and 25 C. The best fixed code is the one with the least worst offset over the points below, which only a die that knew its corner could take.
 
 | corner | tester's code | worst offset (mV) | least margin (mV) | best fixed code | its worst offset (mV) |
 |---|---|---|---|---|---|
