@@ -38,11 +38,8 @@ def corners(path=LIMITS):
 
 
 def header(process, passives, point, seed=None):
-    lines = [ngspice.model_text(process, passives), f".temp {point.temp:g}",
-             f".param vdd={point.vdd:g}"]
-    if seed is not None:
-        lines.insert(1, f".options seed={seed:d}")
-    return "\n".join(lines)
+    return (ngspice.header_text(process, passives, point.temp, seed)
+            + f"\n.param vdd={point.vdd:g}")
 
 
 def slice_die(netlist, process, passives, folder, point=disturb.TEST, seed=None):
@@ -135,8 +132,10 @@ def track_corner(netlist, corner, folder, points):
     """The procedure, then every point's window and VPC per code on the same die."""
     name, process, passives = corner
     die = slice_die(netlist, process, passives, Path(folder) / name)
-    windows, taps = disturb.windows_and_taps(die, [disturb.TEST] + points, disturb.TEST)
-    levels = disturb.tap_levels(die, points)
+    with disturb.opened(die) as session:
+        windows, taps = disturb.windows_and_taps(die, [disturb.TEST] + points, disturb.TEST,
+                                                 session)
+        levels = disturb.tap_levels(die, points, session)
     return name, disturb.procedure_result(windows[0], taps), windows[1:], levels
 
 

@@ -120,26 +120,28 @@ def model_text(section, passives=None, title="models"):
             else section_text(library, section, passives))
 
 
+def header_text(section, passives=None, temp=25.0, seed=None, title="models"):
+    """Models, temperature and seed of a deck."""
+    lines = [model_text(section, passives, title), f".temp {temp:g}"]
+    # ngspice-45 takes the seed of parse-time draws (agauss in the kit's .param lines)
+    # from this option; set rndseed in .spiceinit leaves them unrepeatable
+    if seed is not None:
+        lines.append(f".options seed={seed:d}")
+    return "\n".join(lines)
+
+
+# every deck and session starts with these
+SETTINGS = ["set num_threads=1", "set numdgt=9", "set wr_singlescale", "set wr_vecnames"]
+
+
 def deck(job):
-    if job.header is not None:
-        lines = [f"* {job.title}", job.header.rstrip(), job.netlist.rstrip()]
-        return "\n".join(lines + _control(job)) + "\n"
-    models = model_text(job.section or job.corner, job.passives, job.title)
-    lines = [
-        f"* {job.title}",
-        models,
-        f".temp {job.temp:g}",
-        # ngspice-45 takes the seed of parse-time draws (agauss in the kit's .param lines)
-        # from this option; set rndseed in .spiceinit leaves them unrepeatable
-        *([f".options seed={job.seed:d}"] if job.seed is not None else []),
-        job.netlist.rstrip(),
-    ]
-    return "\n".join(lines + _control(job)) + "\n"
-
-
-def _control(job):
-    return [".control", "set num_threads=1", "set numdgt=9", "set wr_singlescale",
-            "set wr_vecnames", job.commands.rstrip(), ".endc", ".end"]
+    header = job.header
+    if header is None:
+        header = header_text(job.section or job.corner, job.passives, job.temp, job.seed,
+                             job.title)
+    lines = [f"* {job.title}", header.rstrip(), job.netlist.rstrip(), ".control", *SETTINGS,
+             job.commands.rstrip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def parse_values(log, names):
@@ -245,8 +247,7 @@ class Session:
                                         env=environment, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
-        self.send(["set num_threads=1", "set numdgt=9", "set wr_singlescale", "set wr_vecnames",
-                   "set noaskquit"])
+        self.send(SETTINGS + ["set noaskquit"])
 
     def __enter__(self):
         return self

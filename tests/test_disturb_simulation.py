@@ -267,9 +267,10 @@ def one_strong_device(netlist, row, kind, w, l):
 
 
 @pytest.mark.parametrize("kind, w, l, failure", [
-    # N1 far stronger than the access device: Q stays at 85 mV with BL at VDD
+    # N1 far stronger than the access device; a DC sweep of this one cell from 0 V to VDD
+    # left Q at 85 mV
     ("n1", 4, 0.15, "write 1 fails in row 5: its stored 0 is kept with BL at VDD"),
-    # P1 far stronger: Q stays at 1.70 V with BL at 0 V
+    # P1 far stronger; the same sweep from VDD down to 0 V left Q at 1.70 V
     ("p1", 20, 0.35, "write 0 fails in row 5: its stored 1 is kept with BL at 0 V"),
 ])
 def test_a_cell_that_can_not_be_written_is_a_write_failure(tmp_path, kind, w, l, failure):

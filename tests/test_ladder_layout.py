@@ -14,18 +14,9 @@ PACKED = (tuple(58000 - 400 * c for c in range(TAPS)), 50000, 51000)  # right en
 LEFT = (tuple(1100 + 400 * c for c in range(TAPS)), 8000, 520)
 
 
-def _net(node, count, first):
-    if node == 0:
-        return "VSS"
-    if node == count:
-        return "VDD"
-    if first <= node < first + TAPS:
-        return f"T{node - first}"
-    return f"L{node}"
-
-
 def _ladder(count=244, first=62, l=0.55, missing=(), w=2.85):
-    units = [Resistor(f"R{k}", w, l, _net(k, count, first), _net(k + 1, count, first), "VSS")
+    units = [Resistor(f"R{k}", w, l, cells.ladder_net(k, count, first),
+                      cells.ladder_net(k + 1, count, first), "VSS")
              for k in range(count) if k not in missing]
     ports = [Port(f"T{c}", "output") for c in range(TAPS)]
     ports += [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")]

@@ -19,7 +19,7 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 
 - A triangle sweep of the clamp from 0 V to VDD and back in 20 mV steps brackets the first fold on each leg.
 - A second sweep writes at the far rail, steps to two coarse steps short of the fold and crosses it in 1 mV steps. The edge is placed half a step past the last level at which every cell held. This agrees with a DC continuation in 0.5 mV steps within 0.25 mV at tt, 1.80 V, 25 C (`tests/test_disturb_simulation.py`).
-- Write failures are found at the rails. An operating point at BL = VDD that starts from a stored 0 keeps the 0 only where write 1 fails, and one step from there to 0 V keeps a 1 only where write 0 fails. The triangle alone can't show them, because once the first cell folds, the solution at that step can flip the other cells too, and every cell then appears to fold at the same level. The first fold, which sets the edge, is not affected. `tests/test_disturb_simulation.py` plants a strong N1 and a strong P1 in one cell of the extracted slice and finds each failure.
+- Write failures are found at the rails. An operating point at BL = VDD that starts from a stored 0 keeps the 0 only where write 1 fails, and one step from there to 0 V keeps a 1 only where write 0 fails. The triangle alone can't show them, because once the first cell folds, the solution at that step can flip the other cells too, and every cell then appears to fold at the same level. The first fold, which sets the edge, is not affected. `tests/test_disturb_simulation.py` plants a strong N1 and a strong P1 in one cell of the extracted slice and finds each failure. The write 0 check can still miss a failing cell if ngspice falls back to a fresh solve after its one step, and only these two planted cases are tested.
 - VPC is read in one sweep that steps TRIM through the 16 codes, solved at a relative tolerance of 1e-6. With ngspice's default of 1e-3, one such sweep read the code 8 tap 0.4 mV low, so the loaded VPC is solved at the same tolerance.
 
 ## Calibration
@@ -34,7 +34,7 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 | sf | 6 | 390.5 | 625.5 | 504.0 | 113.5 | 121.5 | -4.0 |
 | fs | 9 | 333.5 | 720.5 | 531.0 | 197.5 | 189.5 | 4.0 |
 
-These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (50 + 8) / 200 x 1.80 V = 522.0 mV. The sizing study had chosen codes 7, 10, 5, 7 and 7 from schematic-level centres over the sign-off points (`designs/sram5t.trim.toml`). The calibration view replaces them for the tile's views.
+These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (50 + 8) / 200 x 1.80 V = 522.0 mV. The sizing study had chosen codes 7, 10, 5, 7 and 7 from schematic-level centres over the sign-off points (`designs/sram5t.trim.toml`). The calibration view replaces them for the tile's views. The settling benches of `jambit.precharge` still use the sizing's codes, because that file was not regenerated.
 
 ## Disturb bench
 
