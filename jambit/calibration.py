@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jambit import disturb, ngspice, vpc
+from jambit import disturb, ngspice, trim_view, vpc
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sram5t_tile.limits.toml"
@@ -55,8 +55,7 @@ def slice_die(netlist, process, passives, folder, point=disturb.TEST, seed=None)
 def calibrate_corner(netlist, corner, folder):
     name, process, passives = corner
     die = slice_die(netlist, process, passives, Path(folder) / name)
-    windows, vpc = disturb.windows_and_taps(die, [disturb.TEST], disturb.TEST)
-    return name, disturb.procedure_result(windows[0], vpc)
+    return name, disturb.tested(die)
 
 
 def _mv(volts):
@@ -93,23 +92,10 @@ def view(results, netlist):
 
 def read_view(path):
     """Corner tables of a calibration view; raise when missing or garbled."""
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CalibrationError(f"{path}: {error}") from None
-    tables = data.get("corner")
-    if not tables:
-        raise CalibrationError(f"{path}: no [[corner]] tables")
-    for table in tables:
-        if "name" not in table or not isinstance(table.get("code"), int):
-            raise CalibrationError(f"{path}: a corner without a name or an integer code")
-        if table["code"] >= 0:
-            for key in ("v_lo_mv", "v_hi_mv", "vpc_mv", "margin_low_mv", "margin_high_mv",
-                        "offset_mv", "reached"):
-                if key not in table:
-                    raise CalibrationError(f"{path}: corner {table['name']} has no {key}")
-    return tables
+        return trim_view.read_view(path)
+    except trim_view.ViewError as error:
+        raise CalibrationError(str(error)) from None
 
 
 def sign_off_points(path=LIMITS, row="read_margin"):

@@ -1,16 +1,11 @@
-"""Read-disturb thresholds, the production trim procedure and the disturb bench."""
-
-import argparse
 import contextlib
 import math
-import os
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from jambit import ngspice
+from jambit import bench, ngspice
 from jambit.cells import LEVELS, ROWS
 
 CODES = 2 ** LEVELS
@@ -26,7 +21,7 @@ DEFAULT_RELTOL = 1e-3  # ngspice's own
 SLEW = 0.100  # clamp step from the far rail to a fine sweep's start, V
 
 
-class DisturbError(RuntimeError):
+class DisturbError(bench.BenchError):
     """A disturb run whose result can't be used."""
 
 
@@ -130,7 +125,7 @@ def circuit(die):
     return "\n".join(lines)
 
 
-def _controls(**values):
+def controls(**values):
     merged = dict(CONTROLS)
     for name, value in values.items():
         if name.upper() not in merged:
@@ -139,7 +134,7 @@ def _controls(**values):
     return [f"alter v{name.lower()} dc={value:.9g}" for name, value in merged.items()]
 
 
-def _condition(point):
+def condition(point):
     return [f"alter vdd dc={point.vdd:.6g}", f"option temp={point.temp:.6g}", "alter iload dc=0"]
 
 
@@ -194,8 +189,8 @@ def triangle_commands(point, file, nodes):
     """Clamp from 0 V up to VDD and back: each stored 0 is lost on the way up, then the 1."""
     count = _steps(point.vdd, COARSE)
     step = point.vdd / count
-    commands = _condition(point)
-    commands += _controls(a=0, c=step, k=count, b=point.vdd, f=-step)
+    commands = condition(point)
+    commands += controls(a=0, c=step, k=count, b=point.vdd, f=-step)
     return commands + [f"dc vs 0 {2 * count} 1", f"wrdata {file} {_probes(nodes)}"]
 
 
@@ -206,7 +201,7 @@ def rail_commands(point, file, nodes):
     that survives at 0 V is kept through the step in the test with a strong P1, but a solve
     that falls back after the step could still lose it.
     """
-    commands = _condition(point) + _controls(a=point.vdd, c=-point.vdd)
+    commands = condition(point) + controls(a=point.vdd, c=-point.vdd)
     return commands + ["dc vs 0 1 1", f"wrdata {file} {_probes(nodes)}"]
 
 
@@ -227,8 +222,8 @@ def fine_commands(point, file, nodes, start, stop):
     rail = 0.0 if rising else point.vdd
     count = _steps(abs(start - rail), SLEW)
     fine = round(abs(stop - start) / FINE)
-    commands = _condition(point)
-    commands += _controls(a=rail, c=(start - rail) / count, k=count, b=start,
+    commands = condition(point)
+    commands += controls(a=rail, c=(start - rail) / count, k=count, b=start,
                           f=FINE if rising else -FINE)
     return commands + [f"dc vs 0 {count + fine} 1", f"wrdata {file} {_probes(nodes)}"]
 
@@ -317,7 +312,7 @@ def coarse_legs(table, nodes, vdd):
 
 def tap_commands(point, prefix="vpc"):
     """VPC read at the pin as TRIM steps through the codes: word lines, clamp and precharge off."""
-    commands = _condition(point) + _controls(wloff=-1, clampoff=-1, codestep=1)
+    commands = condition(point) + controls(wloff=-1, clampoff=-1, codestep=1)
     # ngspice stops a sweep point at its default reltol, 0.5 mV at VPC, so the taps and the
     # loaded VPC are solved tighter and the default is restored after
     commands += [f"option reltol={VPC_RELTOL:g}", f"dc vs 0 {CODES - 1} 1",
@@ -350,11 +345,11 @@ def load_commands(point, code, nodes):
     for data in (0, 1):
         rail = point.vdd if data else 0.0
         name = f"{data}_{code}"
-        commands += _condition(point) + _controls(code=code, a=rail, follow=2, wloff=1)
+        commands += condition(point) + controls(code=code, a=rail, follow=2, wloff=1)
         commands += ["dc vs 0 2 1", f"wrdata hold{data} {probes}",
                      f"let column{name} = vsense#branch[2]", f"print column{name}",
                      f"let extra = {OTHER_COLUMNS} * column{name}", "alter iload dc=$&extra"]
-        commands += _controls(code=code, a=rail, follow=2, wloff=1, clampoff=3, preon=3)
+        commands += controls(code=code, a=rail, follow=2, wloff=1, clampoff=3, preon=3)
         commands += ["dc vs 0 3 1", f"wrdata precharged{data} {probes}",
                      f"let loaded{name} = v(vpc)[3]", f"print loaded{name}"]
     return commands + [f"option reltol={DEFAULT_RELTOL:g}"]
@@ -429,7 +424,7 @@ def loaded_vpc(die, point, code, again=None, session=None):
     files = {f"{stage}{data}": columns for stage in ("hold", "precharged") for data in (0, 1)}
     if again is not None:
         before, volts = again
-        commands += _condition(before) + _controls(code=code, wloff=-1, clampoff=-1)
+        commands += condition(before) + controls(code=code, wloff=-1, clampoff=-1)
         commands += ["alter vs dc=0", "op", "let again = v(vpc)", "print again"]
         names.append("again")
     with opened(die, session) as run:
@@ -502,13 +497,10 @@ def figures(window, loaded):
     return Figures(worst[0], max(case[1] for case in cases), worst[2], worst[3])
 
 
-def bench(die, point):
+def measure(die, point):
     """One die at one point: the procedure at the test condition, then the point's figures."""
-    started = _cpu()
     with opened(die) as session:
-        lines, trimmed, result = _bench(die, point, session)
-    lines.append(f"cpu_s = {_cpu() - started:.1f}")
-    return lines, trimmed, result
+        return _bench(die, point, session)
 
 
 def _bench(die, point, session):
@@ -542,66 +534,25 @@ def _bench(die, point, session):
     return lines, trimmed, result
 
 
-def _cpu():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def tested(die, session=None):
+    """The production procedure on a die at the test condition: its Trimmed result."""
+    windows, vpc = windows_and_taps(die, [TEST], TEST, session)
+    return procedure_result(windows[0], vpc)
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DisturbError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
-# BUDGET
-
-def budget(folder):
-    """CPU seconds of every disturb run under a signoff spec folder: (runs, total, least, most)."""
-    logs = sorted(Path(folder).glob("*/command.log"))
-    if not logs:
-        raise DisturbError(f"no disturb runs under {folder}")
-    seconds = []
-    for log in logs:
-        found = re.findall(r"^cpu_s = (\S+)$", log.read_text(), re.MULTILINE)
-        if len(found) != 1:
-            raise DisturbError(f"{log}: {len(found)} cpu_s lines, expected one")
-        try:
-            seconds.append(float(found[0]))
-        except ValueError:
-            raise DisturbError(f"{log}: garbled cpu_s {found[0]!r}") from None
-    return len(seconds), sum(seconds), min(seconds), max(seconds)
+def signoff_die(run, title):
+    """The die that a signoff run simulates: its header, netlist and folder."""
+    nodes = storage_nodes(run.netlist.read_text())
+    return Die(f".include {run.header}", f".include {run.netlist}", tuple(nodes), run.folder,
+               title)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--budget", metavar="FOLDER",
-                        help="sum the CPU time of the runs in a signoff spec folder")
-    args = parser.parse_args(argv)
-    if args.budget:
-        try:
-            runs, total, least, most = budget(args.budget)
-        except DisturbError as error:
-            print(f"disturb: {error}", file=sys.stderr)
-            return 1
-        print(f"disturb: {runs} runs, {total:.0f} s of CPU, {least:.1f} to {most:.1f} s each")
-        return 0
-    try:
-        header = Path(_environment("SIGNOFF_HEADER"))
-        netlist = Path(_environment("SIGNOFF_NETLIST"))
-        folder = Path(_environment("SIGNOFF_DIR"))
-        point = Point(float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP")))
-        for path in (header, netlist):
-            if not path.is_file():
-                raise DisturbError(f"{path} is missing")
-        nodes = storage_nodes(netlist.read_text())
-        die = Die(f".include {header}", f".include {netlist}", tuple(nodes), folder)
-        lines, _, _ = bench(die, point)
-    except (DisturbError, ValueError) as error:
-        print(f"disturb: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    def run_bench(run):
+        lines, _, _ = measure(signoff_die(run, "disturb"), Point(run.vdd, run.temp))
+        return lines
+
+    return bench.command("disturb", run_bench, argv)
 
 
 if __name__ == "__main__":

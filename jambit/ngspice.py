@@ -87,13 +87,15 @@ def sections(library):
 PASSIVES = ("high", "low")
 
 
-def section_text(library, section, passives):
-    """A kit library section with its resistor and capacitor corner moved to passives.
+def section_text(library, section, passives=None):
+    """A kit library section written out, with its resistor and capacitor corner moved to
+    passives when given.
 
     The kit pairs its passive corners with typical transistors only, so the section's own
-    includes are rewritten, with paths made absolute.
+    includes are rewritten, with paths made absolute. ngspice took about 10 s to load the
+    extracted slice under `.lib FILE tt` against under 1 s with the same includes written out.
     """
-    if passives not in PASSIVES:
+    if passives is not None and passives not in PASSIVES:
         raise SimulationError(f"passive corner {passives!r} is not one of {', '.join(PASSIVES)}")
     text = Path(library).read_text()
     found = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text,
@@ -101,8 +103,10 @@ def section_text(library, section, passives):
     if not found:
         raise SimulationError(f"the kit library has no section {section!r}")
     body = found.group(1)
-    for old, new in (("res_nom", f"res_{passives}"), ("cap_nom", f"cap_{passives}"),
-                     ("res_typical__cap_typical", f"res_{passives}__cap_{passives}")):
+    moves = () if passives is None else (
+        ("res_nom", f"res_{passives}"), ("cap_nom", f"cap_{passives}"),
+        ("res_typical__cap_typical", f"res_{passives}__cap_{passives}"))
+    for old, new in moves:
         if old not in body:
             raise SimulationError(f"section {section!r} names no {old} to move to {passives}")
         body = body.replace(old, new)
@@ -116,8 +120,7 @@ def model_text(section, passives=None, title="models"):
     library = kit.model_library()
     if section.lower() not in sections(library):
         raise SimulationError(f"{title}: the kit library has no section {section!r}")
-    return (f".lib {library} {section}" if passives is None
-            else section_text(library, section, passives))
+    return section_text(library, section, passives)
 
 
 def header_text(section, passives=None, temp=25.0, seed=None, title="models"):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from jambit import devices, equations, kit, sizing, vpc
+from jambit import devices, equations, kit, sizing, trim_view, vpc
 from jambit import description as descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -610,14 +610,12 @@ def write_trim(path, trim, command):
                                      if isinstance(value, float) else f"{value}"))
     lines.append(f"inverter_n = [{trim.inverter_n[0]:g}, {trim.inverter_n[1]:g}]  # w, l in um")
     lines.append(f"inverter_p = [{trim.inverter_p[0]:g}, {trim.inverter_p[1]:g}]")
-    lines += ["", "[codes]  # trim code of each process corner, until calibration replaces them"]
-    lines += [f"{corner} = {code}" for corner, code in trim.codes.items()]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
 
 
-def read_trim(path):
-    """The sized periphery; raise ValueError naming what is missing or wrong."""
+def read_trim(path, view=trim_view.VIEW):
+    """The sized periphery at the view's codes; raise ValueError naming what is missing or wrong."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no sized periphery (run {COMMAND} DESIGN)")
@@ -644,14 +642,18 @@ def read_trim(path):
                 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
             raise ValueError(f"{path}: {name} must be [w, l] in um, got {pair!r}")
         values[name] = (float(pair[0]), float(pair[1]))
-    codes = data.get("codes")
-    if not isinstance(codes, dict) or not codes:
-        raise ValueError(f"{path}: needs a [codes] table")
+    if "codes" in data:
+        raise ValueError(f"{path}: has a [codes] table, but the codes come from the calibration "
+                         f"view {view}")
+    try:
+        codes = trim_view.codes(view)
+    except trim_view.ViewError as error:
+        raise ValueError(f"no trim codes for {path}: {error}") from None
     for corner, code in codes.items():
-        if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code < vpc.TAPS:
-            raise ValueError(f"{path}: codes.{corner} must be a whole number from 0 to "
-                             f"{vpc.TAPS - 1}, got {code!r}")
-    trim = Trim(codes=dict(codes), **values)
+        if not 0 <= code < vpc.TAPS:
+            raise ValueError(f"{view}: the code of {corner} must be from 0 to {vpc.TAPS - 1}, "
+                             f"got {code}")
+    trim = Trim(codes=codes, **values)
     if trim.strings < 1 or trim.mux_fingers < 1:
         raise ValueError(f"{path}: strings and mux_fingers must be at least 1")
     if not 0 <= trim.first <= trim.units - vpc.TAPS + 1 or trim.units < vpc.TAPS:
@@ -879,7 +881,10 @@ def write_sizing_record(path, command, description, trim, tried, ladders, rows, 
                          f"{1e3 * residual:.1f} | {vdd:.2f} V, {temp:g} C |")
     lines += ["", "The residual is VPC at the corner's code against the window centre of the "
               "equations, over the three supplies and both temperature extremes, as in the VPC "
-              "study."]
+              "study. These codes, and those of the equation figures below, are the sizing's "
+              "estimates for its candidates. The committed codes come from the calibration view "
+              f"`{trim_view.VIEW.relative_to(ROOT)}`, and `runs/sram5t_precharge_extracted.md` "
+              "gives the settling at them."]
     lines += [""] + search_table(tried, ladders)
     lines += ["", "## Equation figures", "",
               "| corner | supply (V) | temp (C) | resistors | code | settling (ns) | "
@@ -897,7 +902,8 @@ def write_extracted_record(path, command, description, trim, rows, measured, tap
     par = description.precharge
     lines = ["# Precharge path of sram5t_tile on the extracted slice", "",
              f"Written by `{command}` in {seconds / 60:.0f} min, on the netlists that "
-             f"`signoff extract` wrote for `designs/sram5t.trim.toml`.", ""]
+             f"`signoff extract` wrote for `designs/sram5t.trim.toml`, at the codes of the "
+             f"calibration view `{trim_view.VIEW.relative_to(ROOT)}`.", ""]
     lines += sizes_table(trim)
     lines += ["", "## Settling and ladder current", "",
               f"Every bitline of a 16-column tile starts at VDD, as after a write of all ones, "

@@ -23,3 +23,17 @@ def cell_description():
 def sized(cell_description):
     """The committed result of the sizing study."""
     return Sized(*sizing.read_sized(sizing.sized_path(cell_description), cell_description))
+
+
+@pytest.fixture
+def signoff_environment(monkeypatch, tmp_path):
+    """The environment of a signoff command run, with an empty header and netlist."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "slice.spice"
+    header.write_text("")
+    netlist.write_text("")
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path,
+              "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": 1.62, "SIGNOFF_TEMP": 125,
+              "SIGNOFF_SEED": ""}
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+    return monkeypatch

@@ -4,6 +4,8 @@ import pytest
 from jambit import calibration, disturb, ngspice
 from jambit.disturb import Choice, DisturbError, Edge, Leg, Window
 
+from fake_session import FakeSession
+
 VDD = 1.8
 NODES = [(f"xdut.xxcolumn_xx{row}_q", f"xdut.xxcolumn_xx{row}_qb") for row in range(16)]
 
@@ -238,46 +240,6 @@ def test_storage_nodes_refuse_a_column_short_of_a_cell():
         disturb.storage_nodes(flat)
 
 
-def test_bench_fails_outside_signoff_and_without_its_netlist(tmp_path, monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        monkeypatch.delenv(name, raising=False)
-    assert disturb.main([]) == 1
-    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    assert disturb.main([]) == 1
-    assert "cells.spice is missing" in capsys.readouterr().err
-    monkeypatch.setenv("SIGNOFF_VDD", "low")
-    assert disturb.main([]) == 1
-
-
-class FakeSession:
-    """Stands in for ngspice.Session; answer(commands, names) gives values and tables."""
-
-    answer = None
-
-    def __init__(self, title, header, netlist, folder, continuation=True):
-        self.folder = folder
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        pass
-
-    def send(self, commands, names=(), vectors=None):
-        values, tables = type(self).answer(commands, names)
-        return ngspice.Result(values, tables, self.folder, "")
-
-    def close(self):
-        pass
-
-
 def test_a_failed_or_garbled_ngspice_run_fails_the_bench(tmp_path, monkeypatch):
     die = disturb.Die("* header", "* netlist", tuple(NODES), tmp_path)
 
@@ -377,29 +339,14 @@ def test_committed_view_has_every_corner_and_the_tt_tap_by_hand():
     view = calibration.ROOT / "calibration" / "sram5t_tile_trim.toml"
     tables = {table["name"]: table for table in calibration.read_view(view)}
     assert sorted(tables) == sorted(name for name, _, _ in calibration.corners())
-    trim = precharge.read_trim(calibration.ROOT / "designs" / "sram5t.trim.toml")
+    trim = precharge.read_trim(calibration.ROOT / "designs" / "sram5t.trim.toml", view)
+    assert trim.codes == {name: table["code"] for name, table in tables.items()}
     tt = tables["tt"]
     # typical resistors divide exactly, so VPC = (first + code) / units x VDD
-    by_hand = 1000 * (trim.first + tt["code"]) / trim.units * disturb.TEST_VDD
+    by_hand = 1000 * (trim.first + trim.codes["tt"]) / trim.units * disturb.TEST_VDD
     assert tt["vpc_mv"] == pytest.approx(by_hand, abs=0.1)
     assert tt["offset_mv"] == pytest.approx(tt["vpc_mv"] - (tt["v_lo_mv"] + tt["v_hi_mv"]) / 2,
                                             abs=0.1)
-
-
-def test_budget_sums_each_run_and_fails_on_a_missing_or_garbled_line(tmp_path, capsys):
-    for name, seconds in (("tt_a", "8.5"), ("ss_b", "12.0"), ("ff_c", "7.5")):
-        (tmp_path / name).mkdir()
-        (tmp_path / name / "command.log").write_text(f"margin_mv = 120\ncpu_s = {seconds}\n")
-    assert disturb.budget(tmp_path) == (3, 28.0, 7.5, 12.0)
-    assert disturb.main(["--budget", str(tmp_path)]) == 0
-    assert "3 runs, 28 s of CPU, 7.5 to 12.0 s each" in capsys.readouterr().out
-    (tmp_path / "ff_c" / "command.log").write_text("margin_mv = 0\n")
-    with pytest.raises(DisturbError, match="0 cpu_s lines"):
-        disturb.budget(tmp_path)
-    (tmp_path / "ff_c" / "command.log").write_text("cpu_s = fast\n")
-    with pytest.raises(DisturbError, match="garbled"):
-        disturb.budget(tmp_path)
-    assert disturb.main(["--budget", str(tmp_path / "none")]) == 1
 
 
 def test_a_write_failure_prints_a_zero_margin_and_no_offset(tmp_path, monkeypatch):

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy
 import pytest
 
-from jambit import devices, equations, ngspice, precharge, vpc
+from jambit import devices, equations, ngspice, precharge, trim_view, vpc
 
 TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers=3, mux_w=2.0,
                       mux_l=0.15, mux_flavour="low", pull_up_w=0.84, pull_up_l=0.15,
@@ -121,29 +121,84 @@ def test_bitline_level_is_the_tap_at_no_current():
 
 # SIZED FILE
 
-def test_trim_file_round_trip(tmp_path):
+def _view(path, codes):
+    lines = []
+    for corner, code in codes.items():
+        lines += ["[[corner]]", f'name = "{corner}"', f"code = {code}"]
+        lines += [f"{key} = 0.0" for key in trim_view.FIGURES if key != "reached"]
+        lines += ["reached = true", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_trim_file_round_trip_takes_the_codes_of_the_view(tmp_path):
+    view = _view(tmp_path / "view.toml", TRIM.codes)
     path = precharge.write_trim(tmp_path / "x.trim.toml", TRIM, "test")
-    assert precharge.read_trim(path) == TRIM
+    assert "codes" not in path.read_text()
+    assert precharge.read_trim(path, view) == TRIM
+
+
+def test_committed_trim_file_takes_the_codes_of_the_committed_view(tmp_path):
+    path = precharge.write_trim(tmp_path / "x.trim.toml", TRIM, "test")
+    assert precharge.read_trim(path).codes == trim_view.codes()
+
+
+def test_committed_trim_file_is_what_its_command_writes(tmp_path):
+    committed = precharge.ROOT / "designs" / "sram5t.trim.toml"
+    trim = precharge.read_trim(committed)
+    written = precharge.write_trim(tmp_path / "x.trim.toml", trim,
+                                   "python -m jambit.precharge designs/sram5t.toml")
+    assert written.read_text() == committed.read_text()
 
 
 @pytest.mark.parametrize("edit", [
     ("units = 244", "units = 244.5"),
     ("strings = 1", "strings = 0"),
     ("mux_fingers = 3", 'mux_fingers = "3"'),
-    ("ss = 11", "ss = 16"),
-    ("ss = 11", "ss = -1"),
     ("first = 62", "first = 230"),
     ("inverter_n = [0.42, 0.15]", "inverter_n = [0.42]"),
     ("unit_l = 0.82\n", ""),
-    ("[codes]", "[codes"),
+    ("unit_w = 5.73", "unit_w = [5.73"),
+    ("inverter_p = [0.84, 0.15]", "inverter_p = [0.84, 0.15]\n\n[codes]\ntt = 8"),
 ])
 def test_garbled_trim_file_is_refused(tmp_path, edit):
+    view = _view(tmp_path / "view.toml", TRIM.codes)
     path = precharge.write_trim(tmp_path / "x.trim.toml", TRIM, "test")
     text = path.read_text()
     assert edit[0] in text
     path.write_text(text.replace(edit[0], edit[1]))
     with pytest.raises(ValueError):
-        precharge.read_trim(path)
+        precharge.read_trim(path, view)
+
+
+@pytest.mark.parametrize("edit", [
+    ("code = 11", "code = 16"),
+    ("code = 11", 'code = "11"'),
+    ('name = "ss"\n', ""),
+    ("[[corner]]", "[[corner]"),
+])
+def test_trim_file_with_a_garbled_view_is_refused(tmp_path, edit):
+    view = _view(tmp_path / "view.toml", TRIM.codes)
+    text = view.read_text()
+    assert edit[0] in text
+    view.write_text(text.replace(edit[0], edit[1]))
+    path = precharge.write_trim(tmp_path / "x.trim.toml", TRIM, "test")
+    with pytest.raises(ValueError) as refused:
+        precharge.read_trim(path, view)
+    assert not isinstance(refused.value, trim_view.ViewError)
+
+
+def test_trim_file_is_refused_when_a_die_of_the_view_failed_its_trim_test(tmp_path):
+    view = _view(tmp_path / "view.toml", dict(TRIM.codes, ss=-1))
+    path = precharge.write_trim(tmp_path / "x.trim.toml", TRIM, "test")
+    with pytest.raises(ValueError, match="ss die failed its trim test"):
+        precharge.read_trim(path, view)
+
+
+def test_trim_file_without_its_view_is_refused(tmp_path):
+    path = precharge.write_trim(tmp_path / "x.trim.toml", TRIM, "test")
+    with pytest.raises(ValueError, match="none.toml"):
+        precharge.read_trim(path, tmp_path / "none.toml")
 
 
 def test_missing_trim_file_is_refused(tmp_path):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jambit import description, devices, precharge, vpc
+from jambit import description, devices, precharge, trim_view, vpc
 
 DESIGN = description.load("designs/sram5t.toml")
 TRIM = precharge.read_trim(precharge.trim_path(DESIGN))
@@ -11,6 +11,12 @@ TRIM = precharge.read_trim(precharge.trim_path(DESIGN))
 @pytest.fixture(scope="module")
 def texts():
     return precharge.extracted_texts()
+
+
+# CODES
+
+def test_benches_take_the_codes_of_the_calibration_view():
+    assert TRIM.codes == trim_view.codes()
 
 
 # LADDER FIGURE
@@ -40,6 +46,9 @@ def test_extracted_tap_levels_at_tt_by_hand(texts):
         hand = 1.8 * (TRIM.first + tap) / TRIM.units
         assert values[f"tap{tap}"] == pytest.approx(hand, abs=0.5e-3)
     assert values["vpc"] == pytest.approx(values[f"tap{TRIM.codes['tt']}"], abs=0.1e-3)
+    # the open trim neighbour gives the VPC that the tester read with the precharge on
+    tested = next(t for t in trim_view.read_view() if t["name"] == "tt")["vpc_mv"]
+    assert 1e3 * values["vpc"] == pytest.approx(tested, abs=0.5)
     # the ladder current by hand: VDD over the ladder's resistance
     assert values["ladder_ua"] == pytest.approx(1.8 / TRIM.ladder_ohm(25.0) * 1e6, rel=0.02)
 

@@ -266,8 +266,11 @@ def test_unknown_corner_fails(cell_description):
 def test_seed_takes_the_mismatch_section():
     job = ngspice.Job("sample", "r1 a 0 1k", "op", corner="ss", section="ss_mm", seed=7)
     text = ngspice.deck(job)
-    assert " ss_mm\n" in text
+    # the section is written out: the mismatch switch on, the ss parameters included
+    assert ".param MC_MM_SWITCH=1\n" in text and "parameters_fet_ss.spice" in text
     assert ".options seed=7\n" in text
+    nominal = ngspice.deck(ngspice.Job("nominal", "r1 a 0 1k", "op", corner="ss"))
+    assert ".param MC_MM_SWITCH=0\n" in nominal
 
 
 def test_swapped_run_keeps_the_netlist(cell_description):

@@ -9,7 +9,7 @@ Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A ty
 | `sram5t_trim` | the VPC ratio ladder of res_high_po units in a p-tap guard ring, the 4-level transmission-gate mux and the TRIM inverters |
 | `sram5t_slice` | one column on top of the trim neighbour, as in the tile |
 
-The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The ladder, mux and precharge devices are sized for the bitline settling after a write (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`).
+The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The ladder, mux and precharge devices are sized for the bitline settling after a write (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view (`doc/benches.md`).
 
 ## Commands
 
@@ -45,18 +45,18 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 
 The build needs Python 3.11 or newer, ngspice, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` installs the Python packages numpy, klayout and pytest from PyPI into build/venv.
 
-Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (KLayout and Magic), Magic extraction, Netgen LVS and the specification's benches. `make` also runs `signoff extract` for the column, the trim neighbour and the slice, whose netlists in build/extracted/ the precharge and disturb tests and the calibration simulate. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and no release is cut while that list holds a row.
+Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (KLayout and Magic), Magic extraction, Netgen LVS and the specification's benches. `make` also runs `signoff extract` for the column, the trim neighbour and the slice, whose netlists in build/extracted/ the precharge, disturb, hold, write and read tests and the calibration simulate. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and no release is cut while that list holds a row.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| jambit/ | the tool: description, kit, devices, equations, sizing, verify, vpc, precharge, circuit, cells, netlist, layout (bit cell), column_layout, trim_layout, ladder_layout, mux_layout, lef, wells, disturb (the read-disturb bench), calibration, ngspice, cli |
+| jambit/ | the tool: description, kit, devices, equations, sizing, verify, vpc, precharge, circuit, cells, netlist, layout (bit cell), column_layout, trim_layout, ladder_layout, mux_layout, lef, wells, bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration, trim_view (the calibration view's reader), ngspice, cli |
 | designs/ | typed cell descriptions (TOML) and the study's sized cell |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views, compared with the rebuilt ones by signoff |
 | calibration/ | the committed calibration view (trim code, window and VPC per corner), compared with the rebuilt one by signoff |
-| doc/ | sizing study, trim neighbour, calibration and the disturb bench, design review table |
+| doc/ | sizing study, trim neighbour, calibration and the disturb bench, the hold, write and read benches, design review table |
 | runs/ | records of ngspice runs that documents cite |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 

@@ -34,7 +34,7 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 | sf | 6 | 390.5 | 625.5 | 504.0 | 113.5 | 121.5 | -4.0 |
 | fs | 9 | 333.5 | 720.5 | 531.0 | 197.5 | 189.5 | 4.0 |
 
-These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (50 + 8) / 200 x 1.80 V = 522.0 mV. The sizing study had chosen codes 7, 10, 5, 7 and 7 from schematic-level centres over the sign-off points (`designs/sram5t.trim.toml`). The calibration view replaces them for the tile's views. The settling benches of `jambit.precharge` still use the sizing's codes, because that file was not regenerated.
+These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (50 + 8) / 200 x 1.80 V = 522.0 mV. The sizing study had chosen codes 7, 10, 5, 7 and 7 from schematic-level centres over the sign-off points (`python -m jambit.precharge designs/sram5t.toml`, `runs/sram5t_precharge.md`). The calibration view replaces them for every bench and view. `designs/sram5t.trim.toml` holds no codes, and the settling benches of `jambit.precharge` read theirs from the view (`runs/sram5t_precharge_extracted.md`).
 
 ## Disturb bench
 

@@ -34,19 +34,19 @@ The search chose 200 units in two strings, each unit 5.73 x 1.09 um, 13.4 kOhm f
 
 ## Figures on the extracted slice
 
-`python -m jambit.precharge designs/sram5t.toml --extracted` simulates the slice that `signoff extract` writes, with 15 more extracted columns on its VPC net (`runs/sram5t_precharge_extracted.md`).
+`python -m jambit.precharge designs/sram5t.toml --extracted` simulates the slice that `signoff extract` writes, with 15 more extracted columns on its VPC net (`runs/sram5t_precharge_extracted.md`). It runs each corner at its code in the calibration view `calibration/sram5t_tile_trim.toml`. At ss that code is 10, the same as the sizing's, so the two rows that the 40 ns rule applies to are at the code the sizing used.
 
-| corner | supply (V) | temp (C) | settling, equations (ns) | settling, ngspice (ns) | ladder current, hand (uA) | ladder current, ngspice (uA) | VPC (mV) |
-|---|---|---|---|---|---|---|---|
-| ss, high R and C | 1.62 | -40 | 34.0 | 36.2 | 108.1 | 108.3 | 486.0 |
-| ss, high R and C | 1.62 | 125 | 34.9 | 38.8 | 102.8 | 103.0 | 486.0 |
-| tt | 1.80 | 25 | 27.0 | 27.8 | 133.9 | 133.9 | 513.0 |
-| ff, low R and C | 1.98 | -40 | 21.5 | 21.0 | 173.5 | 173.2 | 544.5 |
-| ff, low R and C | 1.98 | 125 | 23.0 | 23.3 | 165.1 | 165.1 | 544.5 |
+| corner | code | supply (V) | temp (C) | settling, equations (ns) | settling, ngspice (ns) | ladder current, hand (uA) | ladder current, ngspice (uA) | VPC (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss, high R and C | 10 | 1.62 | -40 | 34.0 | 36.2 | 108.1 | 108.3 | 486.0 |
+| ss, high R and C | 10 | 1.62 | 125 | 34.9 | 38.8 | 102.8 | 103.0 | 486.0 |
+| tt | 8 | 1.80 | 25 | 27.2 | 28.0 | 133.9 | 133.9 | 522.0 |
+| ff, low R and C | 6 | 1.98 | -40 | 21.7 | 21.2 | 173.5 | 173.2 | 554.4 |
+| ff, low R and C | 6 | 1.98 | 125 | 23.2 | 23.5 | 165.1 | 165.1 | 554.4 |
 
 The extracted bitline is 37.4 fF from its admittance at 1 MHz and 36.6 fF from its slope under a 10 uA step.
 
-The ladder current is the supply current of the extracted trim neighbour at DC, and the hand figure is VDD over the ladder's resistance from the kit's model. The tap levels at tt, 1.80 V agree with (50 + c) / 200 x VDD to the 0.01 mV that the record prints, and the taps in the extracted netlist sit at the unit counts of the hand calculation (`tests/test_trim.py`).
+The ladder current is the supply current of the extracted trim neighbour at DC, and the hand figure is VDD over the ladder's resistance from the kit's model. The tap levels at tt, 1.80 V and code 8 agree with (50 + c) / 200 x VDD to the 0.01 mV that the record prints, and VPC at code 8 is 522.0 mV (`runs/sram5t_precharge_extracted.md`). That is the tt figure of the calibration view, which `python -m jambit.calibration build/extracted/sram5t_slice.spice` wrote with the precharge on. The taps in the extracted netlist sit at the unit counts of the hand calculation (`tests/test_trim.py`).
 
 ## Layout
 
@@ -69,4 +69,4 @@ The column stacks 16 bit cells, odd rows mirrored so that neighbours share their
 - The static current is large for a 256-bit tile. It is the price of the 40 ns rule with a passive ladder. A relaxed settling time, or a ladder switched off between reads, would cut it, and neither is part of this release.
 - The trim neighbour is far larger than the array it serves, again because of the ladder's strings.
 - The extracted wiring of a ladder node (about 3.5 fF per unit) covers the contact heads' poly, li and metal, while the kit's resistor model carries its own capacitance for the heads. We have not separated the two. The sizing follows the extracted netlist, because sign-off characterises it.
-- The codes in `designs/sram5t.trim.toml` are the VPC study's, from the equations. Calibration on the extracted column replaces them.
+- The trim codes of every bench and view come from the calibration view `calibration/sram5t_tile_trim.toml`. The codes in the sizing record are the sizing's own estimates for its candidates.

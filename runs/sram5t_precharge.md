@@ -30,7 +30,7 @@ Each candidate gets its longest unit that settles in time, and so its least curr
 | 200 | 50 | sf | 7 | 15.5 | 1.62 V, 125 C |
 | 200 | 50 | fs | 7 | 25.0 | 1.80 V, -40 C |
 
-The residual is VPC at the corner's code against the window centre of the equations, over the three supplies and both temperature extremes, as in the VPC study.
+The residual is VPC at the corner's code against the window centre of the equations, over the three supplies and both temperature extremes, as in the VPC study. These codes, and those of the equation figures below, are the sizing's estimates for its candidates. The committed codes come from the calibration view `calibration/sram5t_tile_trim.toml`, and `runs/sram5t_precharge_extracted.md` gives the settling at them.
 
 | units | strings | mux fingers | precharge W (um) | longest unit L (um) | ladder at 25 C (kOhm) |
 |---|---|---|---|---|---|

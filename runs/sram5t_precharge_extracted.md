@@ -1,6 +1,6 @@
 # Precharge path of sram5t_tile on the extracted slice
 
-Written by `python -m jambit.precharge designs/sram5t.toml --extracted` in 5 min, on the netlists that `signoff extract` wrote for `designs/sram5t.trim.toml`.
+Written by `python -m jambit.precharge designs/sram5t.toml --extracted` in 9 min, on the netlists that `signoff extract` wrote for `designs/sram5t.trim.toml`, at the codes of the calibration view `calibration/sram5t_tile_trim.toml`.
 
 | part | device | W (um) | L (um) | count |
 |---|---|---|---|---|
@@ -19,9 +19,9 @@ Every bitline of a 16-column tile starts at VDD, as after a write of all ones, a
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss | 1.62 | -40 | high | 10 | 34.0 | 36.2 | 108.1 | 108.3 | 486.0 | 486.0 |
 | ss | 1.62 | 125 | high | 10 | 34.9 | 38.8 | 102.8 | 103.0 | 486.0 | 486.0 |
-| tt | 1.80 | 25 | typical | 7 | 27.0 | 27.8 | 133.9 | 133.9 | 513.0 | 513.0 |
-| ff | 1.98 | -40 | low | 5 | 21.5 | 21.0 | 173.5 | 173.2 | 544.5 | 544.5 |
-| ff | 1.98 | 125 | low | 5 | 23.0 | 23.3 | 165.1 | 165.1 | 544.5 | 544.5 |
+| tt | 1.80 | 25 | typical | 8 | 27.2 | 28.0 | 133.9 | 133.9 | 522.0 | 522.0 |
+| ff | 1.98 | -40 | low | 6 | 21.7 | 21.2 | 173.5 | 173.2 | 554.4 | 554.4 |
+| ff | 1.98 | 125 | low | 6 | 23.2 | 23.5 | 165.1 | 165.1 | 554.4 | 554.4 |
 
 ## Capacitances
 
@@ -37,7 +37,7 @@ The bitline is one extracted column with PRE and the word lines low, at 0.5 V. T
 
 ## Taps at tt, 1.80 V, 25 C
 
-DC levels of the extracted trim neighbour at code 7, against (first + code) / units of VDD by hand.
+DC levels of the extracted trim neighbour at code 8, against (first + code) / units of VDD by hand.
 
 | tap | units below | hand (mV) | ngspice (mV) | difference (mV) |
 |---|---|---|---|---|
