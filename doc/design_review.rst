@@ -16,7 +16,7 @@ The design review of the plan raised twelve findings against the specification. 
      - Write 1 slows sharply at low temperature and at fs. The plan's starting cell took 9.2 ns at fs and 25 C and stalled at fs and -40 C, so a 3 ns word line lost the 1.
      - serious
      - The sizing study holds both writes at 1.62 V, at -40 and 125 C and at every corner as hard constraints of its search: the time to 90 % of the swing through 1 kOhm within 2 ns by the equations, and the static overdrive of Q past the N2-P2 trip point of 60 mV plus 3.2 sigma of its mismatch. ``doc/sizing.md`` gives the figures beside ngspice.
-     - ``tests/test_sizing.py`` (``test_every_write_slack_is_met_at_every_point``, ``test_write_1_at_fs_and_cold_meets_its_bound``), ``tests/test_equations.py`` at fs, 1.62 V and -40 C, ``tests/test_study_equations.py`` (write times against ngspice), and the runs ``runs/sram5t_cell_study_check.md`` and ``runs/sram5t_cell_write_mismatch.md``. Later: the write0 and write1 rows on the slice.
+     - ``tests/test_sizing.py`` (``test_every_write_slack_is_met_at_every_point``, ``test_write_1_at_fs_and_cold_meets_its_bound``), ``tests/test_equations.py`` at fs, 1.62 V and -40 C, ``tests/test_study_equations.py`` (write times against ngspice), and the runs ``runs/sram5t_cell_study_check.md`` and ``runs/sram5t_cell_write_mismatch.md``. The write0 and write1 rows on the extracted slice are met, at most 2.706 and 2.734 ns at fs, 1.62 V, -40 C (``doc/benches.md``), and the fault ``access_half_width`` (N3 at half width) makes write 1 miss.
    * - 2
      - Centring is lost to the tap step and to the supply slope of the window centre, which a fixed ratio ladder can't follow (17 mV at tt, 60 mV at fs before quantisation).
      - serious
@@ -91,7 +91,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - The write figure stops at Q past 90 %, before the cell has latched, so a write that is lost when the word line falls can still pass.
      - Held for a cell sized on static write levels alone: at 125 C its write 0 put Q past 90 % between 2.73 and 3.00 ns of a 3 ns word line, and at every corner the cell then returned to 1. The plan's starting cell kept its 0 at ss, 1.62 V and -40 C (QB at 1.18 V when the word line fell).
      - The sizing now bounds the time until QB crosses the N1-P1 trip point, after which the new value holds, and checks it against an ngspice transient. The write bench must end the word line at 3 ns and require both nodes to hold.
-     - Sizing fixed. Write bench not built yet, rule on the write0 and write1 rows.
+     - Built. The write bench ends each word line 3 ns after its 50 % point and requires Q and QB to hold the new value 2 ns after the last word line falls (``doc/benches.md``).
    * - 2
      - The slice carries one column of bitline leakage where the tile carries sixteen, so a data-dependent drop of VPC is hidden.
      - Each cell storing 0 draws 0.2 nA from BL at 0.62 V at ff, 125 C and 1.98 V, not 10 nA. A tile of zeros draws about 52 nA and drops VPC by 0.7 mV through 13 kOhm.

@@ -1,5 +1,3 @@
-"""Trim codes per process corner by the production procedure, on the extracted slice."""
-
 import argparse
 import sys
 import time
@@ -7,7 +5,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jambit import disturb, ngspice, trim_view, vpc
+from jambit import bench, disturb, ngspice, trim_view, vpc
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sram5t_tile.limits.toml"
@@ -196,7 +194,8 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        prog=GENERATOR, description="Trim codes per process corner by the production procedure.")
     parser.add_argument("netlist", nargs="?", help="the extracted slice")
     parser.add_argument("out", nargs="?", help="the calibration view to write")
     parser.add_argument("--record", metavar="MARKDOWN",
@@ -230,7 +229,7 @@ def main(argv=None):
             if trimmed.choice is None:
                 print(f"calibration: {name}: " + "; ".join(trimmed.window.write_failures))
         print(f"calibration: wrote {out}")
-    except (CalibrationError, disturb.DisturbError, ngspice.SimulationError) as error:
+    except (CalibrationError, bench.BenchError, ngspice.SimulationError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1
     return 0

@@ -159,18 +159,8 @@ def opened(die, session=None):
     if session is not None:
         yield session
         return
-    try:
-        new = ngspice.Session(die.title, die.header, circuit(die), die.folder)
-    except OSError as error:
-        raise DisturbError(f"ngspice can't be started: {error}") from None
-    except ngspice.SimulationError as error:
-        raise DisturbError(str(error)) from None
-    with new:
+    with bench.opened(die.title, die.header, circuit(die), die.folder) as new:
         yield new
-        try:
-            new.close()
-        except ngspice.SimulationError as error:
-            raise DisturbError(str(error)) from None
 
 
 # THRESHOLDS

@@ -6,9 +6,10 @@ import numpy
 
 from jambit import bench, disturb, trim_view, verify
 
-# At tt, 1.62 V, 25 C a 10 mV step put the least square 0.4 mV under a 1 mV step, at about a
-# fifth of the CPU time (tests/test_hold.py holds it to the schematic cell's 1 mV sweep).
-STEP = 0.010  # V, forced-node step of the butterfly
+# At tt, 1.62 V, 25 C a 20 mV step put the least square 0.5 mV under a 1 mV step, and 0.15 mV
+# under a 10 mV step that took two thirds more CPU (tests/test_hold.py holds it to the
+# schematic cell's 1 mV sweep).
+STEP = 0.020  # V, forced-node step of the butterfly
 OVERRUN = 0.1  # V past both rails, so both stable points lie inside the sweep
 
 

@@ -1,5 +1,3 @@
-"""Batch ngspice runs in their own folders, with checked results."""
-
 import functools
 import math
 import os

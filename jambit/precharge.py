@@ -1,5 +1,3 @@
-"""Precharge path of the tile: the VPC ladder, the transmission-gate mux and the precharge devices."""
-
 import argparse
 import re
 import sys

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from jambit import calibration, disturb, ngspice
+from jambit import bench, calibration, disturb, ngspice
 from jambit.disturb import Choice, DisturbError, Edge, Leg, Window
 
 from fake_session import FakeSession
@@ -254,7 +254,7 @@ def test_a_failed_or_garbled_ngspice_run_fails_the_bench(tmp_path, monkeypatch):
 
 def test_ngspice_that_reads_no_circuit_fails_the_bench(tmp_path):
     die = disturb.Die("* header", "* no slice here", tuple(NODES), tmp_path)
-    with pytest.raises(DisturbError, match="unknown subckt"):
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
         disturb.windows_and_taps(die, [disturb.TEST], disturb.TEST)
 
 

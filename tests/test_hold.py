@@ -18,9 +18,15 @@ SAME_SNM = 0.002  # V, slice against the schematic cell
 
 # SYNTHETIC BUTTERFLIES
 
+def midway(volts):
+    """The point midway between two of the bench's forced levels nearest to volts."""
+    index = round((volts + hold.OVERRUN) / hold.STEP - 0.5)
+    return round(-hold.OVERRUN + (index + 0.5) * hold.STEP, 6)
+
+
 def sampled(trip, vdd=VDD):
-    """An ideal inverter on the bench's forced grid: falls from VDD to 0 V at trip, which is
-    placed midway between two grid points so that the drawn fall is centred on it."""
+    """An ideal inverter on the bench's forced grid: falls from VDD to 0 V at trip, which lies
+    midway between two grid points, so that the drawn fall is centred on it."""
     forced = numpy.round(numpy.arange(-hold.OVERRUN, vdd + hold.OVERRUN + hold.STEP / 2,
                                       hold.STEP), 6)
     # a slight slope keeps the curve falling everywhere
@@ -38,36 +44,37 @@ def tables(trips, vdd=VDD, bitline="vpc"):
     return {f"{bitline}_q": q_side, f"{bitline}_qb": qb_side}
 
 
-@pytest.mark.parametrize("trip_a, trip_b, lobes", [
-    (0.805, 0.805, (0.805, 0.805)),  # symmetric, each lobe VDD / 2
-    (0.495, 1.005, (0.495, 1.005)),  # stored 0 min(0.495, 1.62 - 1.005), stored 1 min(1.125, 1.005)
-    (1.005, 0.495, (1.005, 0.495)),  # the same lobes swapped
-])
-def test_lobes_of_ideal_inverters_by_hand(trip_a, trip_b, lobes):
+# Ideal inverters with trip points A (N2-P2, read at QB) and B (N1-P1, read at Q): the stored 0
+# lobe is min(A, VDD - B) and the stored 1 lobe min(VDD - A, B).
+@pytest.mark.parametrize("trip_a, trip_b", [(0.81, 0.81), (0.49, 1.01), (1.01, 0.49)])
+def test_lobes_of_ideal_inverters_by_hand(trip_a, trip_b):
+    trip_a, trip_b = midway(trip_a), midway(trip_b)
+    lobes = (min(trip_a, VDD - trip_b), min(VDD - trip_a, trip_b))
     cells = hold.butterflies(tables([(trip_a, trip_b)] * 16), NODES, VDD, "vpc")
-    assert (cells[0].zero, cells[0].one) == pytest.approx(lobes, abs=hold.STEP / 2)
-    assert cells[0].snm == pytest.approx(min(lobes), abs=hold.STEP / 2)
+    # the drawn falls take one step, which the square may lose
+    assert (cells[0].zero, cells[0].one) == pytest.approx(lobes, abs=hold.STEP)
+    assert cells[0].snm == pytest.approx(min(lobes), abs=hold.STEP)
 
 
 def test_weakest_cell_in_both_orders():
-    trips = [(0.805, 0.805)] * 16
-    trips[3] = (0.495, 1.005)
-    trips[11] = (1.005, 0.605)
+    trips = [(midway(0.81), midway(0.81))] * 16
+    trips[3] = (midway(0.49), midway(1.01))
+    trips[11] = (midway(1.01), midway(0.61))
     cells = hold.butterflies(tables(trips), NODES, VDD, "vpc")
     assert hold.weakest(cells).row == 3
     assert hold.weakest(list(reversed(cells))).row == 3
-    assert hold.weakest(cells).snm == pytest.approx(0.495, abs=hold.STEP / 2)
+    assert hold.weakest(cells).snm == pytest.approx(midway(0.49), abs=hold.STEP)
     assert hold.weakest([cells[11], cells[0]]).row == 11
     assert hold.weakest([cells[0], cells[11]]).row == 11
 
 
 def test_a_cell_with_one_stable_state_holds_nothing():
-    cells = hold.butterflies(tables([(0.805, 5.0)] * 16), NODES, VDD, "vpc")
+    cells = hold.butterflies(tables([(midway(0.81), 5.0)] * 16), NODES, VDD, "vpc")
     assert cells[0].snm == 0.0
 
 
 def test_a_short_one_sided_or_garbled_curve_fails():
-    good = tables([(0.805, 0.805)] * 16)
+    good = tables([(midway(0.81), midway(0.81))] * 16)
     short = {name: {column: values[:-5] for column, values in table.items()}
              for name, table in good.items()}
     with pytest.raises(BenchError, match="points"):
@@ -85,7 +92,8 @@ def test_a_short_one_sided_or_garbled_curve_fails():
         hold.butterflies(garbled, NODES, VDD, "vpc")
     turning = {name: dict(table) for name, table in good.items()}
     turning["vpc_q"]["v(xdut.qb0)"] = good["vpc_q"]["v(xdut.qb0)"].copy()
-    turning["vpc_q"]["v(xdut.qb0)"][150:] = 1.0  # rises again past its fall
+    late = 3 * len(turning["vpc_q"]["v(xdut.qb0)"]) // 4
+    turning["vpc_q"]["v(xdut.qb0)"][late:] = 1.0  # rises again past its fall
     with pytest.raises(BenchError, match="row 0: butterfly"):
         hold.butterflies(turning, NODES, VDD, "vpc")
 

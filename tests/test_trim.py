@@ -1,5 +1,7 @@
 """The trim neighbour and the slice as signoff extracted them; make writes build/extracted."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from jambit import description, devices, precharge, trim_view, vpc
@@ -55,9 +57,21 @@ def test_extracted_tap_levels_at_tt_by_hand(texts):
 
 # SETTLING
 
-@pytest.mark.parametrize("temp", [-40.0, 125.0])
-def test_extracted_slice_settles_in_time(texts, temp):
-    found = precharge.run_point(*texts, TRIM, "ss", 1.62, temp, "high")
+SETTLE_TEMPS = (-40.0, 125.0)
+
+
+@pytest.fixture(scope="module")
+def settled(texts):
+    """Both points at once: each is a transient of 16 extracted columns of over a minute."""
+    with ThreadPoolExecutor(max_workers=len(SETTLE_TEMPS)) as pool:
+        found = pool.map(lambda temp: precharge.run_point(*texts, TRIM, "ss", 1.62, temp, "high"),
+                         SETTLE_TEMPS)
+        return dict(zip(SETTLE_TEMPS, found))
+
+
+@pytest.mark.parametrize("temp", SETTLE_TEMPS)
+def test_extracted_slice_settles_in_time(settled, temp):
+    found = settled[temp]
     assert found["settle_ns"] <= precharge.SETTLE_NS
 
     # the equations on the description's capacitances, within the factor they were sized with
