@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from jambit import bench, ngspice
+from jambit import bench, ngspice, trim_view
 from jambit.cells import LEVELS, ROWS
 
 CODES = 2 ** LEVELS
@@ -356,7 +356,7 @@ def held(table, nodes, vdd, data, rows):
 
 
 def windows_and_taps(die, points, taps_at, session=None):
-    """Windows at each point and VPC per code at taps_at."""
+    """Windows at each point and VPC per code at taps_at; no taps when taps_at is None."""
     nodes = die.nodes
     coarse_run, files = [], {}
     for index, point in enumerate(points):
@@ -380,8 +380,10 @@ def windows_and_taps(die, points, taps_at, session=None):
                     fine_run += fine_commands(point, file, nodes, *limits)
                     fine_files[file] = _columns(nodes)
             found.append(sides)
-        fine_run += tap_commands(taps_at)
-        names = [f"vpc{code}" for code in range(CODES)]
+        names = []
+        if taps_at is not None:
+            fine_run += tap_commands(taps_at)
+            names = [f"vpc{code}" for code in range(CODES)]
         fine = _send(run, fine_run, names, fine_files)
 
     windows = []
@@ -398,7 +400,7 @@ def windows_and_taps(die, points, taps_at, session=None):
             edges[side] = edge(leg(table, nodes, point.vdd, data, start), ignored)
             edges[side] = Edge(edges[side].level, edges[side].row, failed)
         windows.append(Window(edges["lo"], edges["hi"]))
-    vpc = [fine.values[f"vpc{code}"] for code in range(CODES)]
+    vpc = [fine.values[name] for name in names] or None
     return windows, vpc
 
 
@@ -487,32 +489,39 @@ def figures(window, loaded):
     return Figures(worst[0], max(case[1] for case in cases), worst[2], worst[3])
 
 
-def measure(die, point):
-    """One die at one point: the procedure at the test condition, then the point's figures."""
+def measure(die, point, code=None):
+    """One die at one point: its code, given or found by the procedure at the test condition,
+    then the point's figures."""
     with opened(die) as session:
-        return _bench(die, point, session)
+        return _bench(die, point, session, code)
 
 
-def _bench(die, point, session):
-    windows, vpc = windows_and_taps(die, [TEST, point], TEST, session)
-    trimmed = procedure_result(windows[0], vpc)
-    lines = []
-    if trimmed.choice is None:
-        lines += [f"disturb: {line} at the test condition" for line in windows[0].write_failures]
-        lines.append("disturb: the die fails its trim test, so no code is chosen")
-        lines.append("margin_mv = 0")
-        return lines, trimmed, None
-    choice = trimmed.choice
-    lines.append(f"disturb: code {choice.code} at the test condition, {TEST_VDD:.2f} V and "
-                 f"{TEST_TEMP:g} C: V_lo {1000 * windows[0].low.level:.1f} mV, V_hi "
-                 f"{1000 * windows[0].high.level:.1f} mV, VPC {1000 * choice.vpc:.1f} mV"
-                 + ("" if choice.reached else ", short of the procedure's margin"))
-    window = windows[1]
+def _bench(die, point, session, code=None):
+    lines, trimmed = [], None
+    if code is None:
+        windows, vpc = windows_and_taps(die, [TEST, point], TEST, session)
+        trimmed = procedure_result(windows[0], vpc)
+        if trimmed.choice is None:
+            lines += [f"disturb: {line} at the test condition"
+                      for line in windows[0].write_failures]
+            lines.append("disturb: the die fails its trim test, so no code is chosen")
+            lines.append("margin_mv = 0")
+            return lines, trimmed, None
+        choice = trimmed.choice
+        code = choice.code
+        lines.append(f"disturb: code {code} at the test condition, {TEST_VDD:.2f} V and "
+                     f"{TEST_TEMP:g} C: V_lo {1000 * windows[0].low.level:.1f} mV, V_hi "
+                     f"{1000 * windows[0].high.level:.1f} mV, VPC {1000 * choice.vpc:.1f} mV"
+                     + ("" if choice.reached else ", short of the procedure's margin"))
+        window = windows[1]
+    else:
+        lines.append(f"disturb: code {code} from the calibration view")
+        window = windows_and_taps(die, [point], None, session)[0][0]
     if window.write_failures:
         lines += [f"disturb: {line}" for line in window.write_failures]
         lines.append("margin_mv = 0")
         return lines, trimmed, None
-    loaded, drawn = loaded_vpc(die, point, choice.code, session=session)
+    loaded, drawn = loaded_vpc(die, point, code, session=session)
     result = figures(window, loaded)
     lines += [f"disturb: V_lo {1000 * window.low.level:.1f} mV, V_hi "
               f"{1000 * window.high.level:.1f} mV, VPC "
@@ -520,8 +529,23 @@ def _bench(die, point, session):
               f"ones, each column drawing {1e9 * drawn[0]:.4f} and {1e9 * drawn[1]:.4f} nA",
               f"margin_mv = {1000 * result.margin:.2f}",
               f"vpc_offset_mv = {1000 * result.offset:.2f}",
-              f"code = {choice.code}"]
+              f"code = {code}"]
     return lines, trimmed, result
+
+
+def calibrated(corner, bench_name, view=trim_view.VIEW):
+    """(code, lines) of a nominal die from the calibration view; the code is None, with lines
+    that say why, when the view's die failed its trim test."""
+    try:
+        table = trim_view.corner_table(corner, view)
+    except trim_view.ViewError as error:
+        raise DisturbError(str(error)) from None
+    if table["code"] >= 0:
+        return table["code"], []
+    lines = [f"{bench_name}: {line} at the test condition (calibration view)"
+             for line in table.get("write_failures", [])]
+    return None, lines + [f"{bench_name}: the {corner} die fails its trim test, so the "
+                          "calibration view has no code"]
 
 
 def tested(die, session=None):
@@ -539,7 +563,14 @@ def signoff_die(run, title):
 
 def main(argv=None):
     def run_bench(run):
-        lines, _, _ = measure(signoff_die(run, "disturb"), Point(run.vdd, run.temp))
+        die = signoff_die(run, "disturb")
+        if run.seed is not None:
+            lines, _, _ = measure(die, Point(run.vdd, run.temp))
+            return lines
+        code, lines = calibrated(run.corner, "disturb")
+        if code is None:
+            return lines + ["margin_mv = 0"]
+        lines, _, _ = measure(die, Point(run.vdd, run.temp), code)
         return lines
 
     return bench.command("disturb", run_bench, argv)

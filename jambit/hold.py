@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from jambit import bench, disturb, trim_view, verify
+from jambit import bench, disturb, verify
 
 # At tt, 1.62 V, 25 C a 20 mV step put the least square 0.5 mV under a 1 mV step, and 0.15 mV
 # under a 10 mV step that took two thirds more CPU (tests/test_hold.py holds it to the
@@ -113,13 +113,10 @@ def weakest(cells):
 def die_code(run, die, session):
     """(code, lines): the corner's calibrated code, or the procedure's for a mismatch sample.
 
-    code is None when the sample fails its trim test.
+    code is None when the die fails its trim test.
     """
     if run.seed is None:
-        try:
-            return trim_view.code_of(run.corner), []
-        except trim_view.ViewError as error:
-            raise bench.BenchError(str(error)) from None
+        return disturb.calibrated(run.corner, "hold")
     trimmed = disturb.tested(die, session)
     if trimmed.choice is None:
         lines = [f"hold: {line} at the test condition" for line in trimmed.window.write_failures]

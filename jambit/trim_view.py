@@ -53,6 +53,16 @@ def codes(path=VIEW):
     return found
 
 
+def corner_table(corner, path=VIEW):
+    """One corner's table, its code -1 where the die failed its trim test."""
+    tables = read_view(path)
+    for table in tables:
+        if table["name"] == corner:
+            return table
+    raise ViewError(f"{path}: no corner {corner!r} (have "
+                    f"{', '.join(table['name'] for table in tables)})")
+
+
 def code_of(corner, path=VIEW):
     found = codes(path)
     if corner not in found:

@@ -371,3 +371,39 @@ def test_a_write_failure_prints_a_zero_margin_and_no_offset(tmp_path, monkeypatc
     lines, trimmed, result = disturb._bench(die, disturb.Point(1.62, -40), None)
     assert trimmed.choice is None
     assert "disturb: the die fails its trim test, so no code is chosen" in lines
+
+
+def test_a_nominal_die_at_its_calibrated_code_skips_the_procedure(tmp_path, monkeypatch):
+    die = disturb.Die("* header", "* netlist", tuple(NODES), tmp_path)
+    point = disturb.Point(1.62, -40)
+    good = Window(Edge(0.3645, 0), Edge(0.6735, 0))
+
+    def windows(die, points, taps_at, session=None):
+        assert points == [point] and taps_at is None
+        return [good], None
+
+    def loaded(die, at, code, again=None, session=None):
+        assert code == 8
+        return {0: 0.5200, 1: 0.5210}, {0: 2e-9, 1: 0.4e-9}
+
+    monkeypatch.setattr(disturb, "windows_and_taps", windows)
+    monkeypatch.setattr(disturb, "loaded_vpc", loaded)
+    lines, trimmed, result = disturb._bench(die, point, None, 8)
+    assert trimmed is None and lines[0] == "disturb: code 8 from the calibration view"
+    # 521.0 mV under ones leaves 152.5 mV to V_hi, less than 520.0 mV under zeros leaves; the
+    # centre is 519.0 mV
+    assert "margin_mv = 152.50" in lines and "vpc_offset_mv = 2.00" in lines
+    assert "code = 8" in lines
+
+
+def test_calibrated_code_of_a_corner_and_of_a_die_that_failed_its_test(tmp_path):
+    assert disturb.calibrated("tt", "disturb") == (8, [])
+    view = tmp_path / "trim.toml"
+    failed = disturb.Trimmed(Window(Edge(0.35, 0), Edge(None, None, (4,))), tuple(taps()), None)
+    view.write_text(calibration.view([("tt", failed)], "slice.spice"))
+    code, lines = disturb.calibrated("tt", "hold", view)
+    assert code is None
+    assert lines[0] == ("hold: write 1 fails in row 4: its stored 0 is kept with BL at VDD at "
+                        "the test condition (calibration view)")
+    with pytest.raises(bench.BenchError, match="no corner 'nokit'"):
+        disturb.calibrated("nokit", "disturb", view)

@@ -12,9 +12,9 @@ Stored nodes are reached by their flat extracted names (`xdut.xxcolumn_xx{row}_q
 
 ## Hold
 
-The word lines are off. The bench sweeps a source that a switch puts on every Q at once and reads every QB, then puts it on every QB and reads every Q, from 0.1 V below VSS to 0.1 V above VDD in 10 mV steps. Each cell's butterfly gives the largest square in each lobe (Seevinck's construction, `verify.butterfly_squares`), the cell's SNM is the smaller lobe, and the bench keeps the least of the 16 cells. This is done twice, once with the precharge on and the bitline on the trimmed tap, and once with the bitline clamped to 0 V and the precharge off. The second is the standby state that a ladder switched off will bring. `snm_mv` is the worse of the two.
+The word lines are off. The bench sweeps a source that a switch puts on every Q at once and reads every QB, then puts it on every QB and reads every Q, from 0.1 V below VSS to 0.1 V above VDD in 20 mV steps. Each cell's butterfly gives the largest square in each lobe (Seevinck's construction, `verify.butterfly_squares`), the cell's SNM is the smaller lobe, and the bench keeps the least of the 16 cells. This is done twice, once with the precharge on and the bitline on the trimmed tap, and once with the bitline clamped to 0 V and the precharge off. The second is the standby state that a ladder switched off will bring. `snm_mv` is the worse of the two.
 
-A 10 mV step put the least square 0.4 mV under a 1 mV step at tt, 1.62 V, 25 C, at about a fifth of the CPU time. At that point the slice gives 433.0 mV against 433.4 mV for one schematic cell with its bitline on the same tap on verify's 1 mV sweep (`tests/test_hold.py`).
+In a one-off comparison of steps on one die at tt, 1.62 V, 25 C (`hold.sweep_commands` at 1, 10 and 20 mV in one session, not kept as a test), a 20 mV step put the least square 0.5 mV under a 1 mV step and 0.15 mV under a 10 mV step that took two thirds more CPU. At that point the slice gives 432.9 mV against 433.4 mV for one schematic cell with its bitline on the same tap on verify's 1 mV sweep, and `tests/test_hold.py` holds the two within 2 mV.
 
 ## Write
 
@@ -24,24 +24,24 @@ A write that does not complete, because a node never crosses or the cell does no
 
 Rows 1 to 14 are not written, because each further row costs about 1.6 s of CPU. Writing all 16 rows one after the other at fs, 1.62 V, -40 C (`write.simulate` with rows 0 to 15, on the extracted slice) gave 2.731 to 2.734 ns for write 1 and 2.703 to 2.706 ns for write 0, with row 0 the slowest of each. A neighbour that loses its value is only seen at the end of the run, not while the writes happen.
 
-The transient step is 0.1 ns. Half that step made the figures 0.5 % slower at fs and up to 0.9 % slower at ss, 1.62 V, -40 C, and a quarter of it up to 1.3 % slower, so the figures lean about 1 % fast. On the extracted slice at fs, 1.62 V, -40 C write 1 takes 1.32 times as long as the schematic cell bench (2.734 against 2.066 ns). The extraction adds about 2 fF of wiring to each storage node, and the schematic cell has no junction areas. The same bench on the schematic slice gives 2.050 ns, within 0.8 % of the cell bench (`tests/test_write.py`).
+The transient step is 0.1 ns. In one-off runs at two points (not kept as a test), half that step made the figures 0.5 % slower at fs and up to 0.9 % slower at ss, 1.62 V, -40 C, and a quarter of it up to 1.3 % slower, so the figures lean about 1 % fast. On the extracted slice at fs, 1.62 V, -40 C write 1 takes 1.32 times as long as the schematic cell bench (2.734 against 2.066 ns). The extraction adds about 2 fF of wiring to each storage node, and the schematic cell has no junction areas. The same bench on the schematic slice gives 2.050 ns, within 0.8 % of the cell bench (`tests/test_write.py`).
 
 ## Read
 
 PRE is high from the start, so the operating point holds the bitline at VPC, and stays high for the sized precharge time of 40 ns. PRE then falls, and 0.5 ns after it is down one word line rises for 5 ns. The swing is the bitline's move from the VPC pin 5 ns after the word line's rising 50 % point, in the direction that the stored value drives it (VPC less BL for a 0, BL less VPC for a 1), so a move the wrong way is negative. The word line then falls, PRE rises 0.5 ns later, and the run goes on for 3 ns. The bench reads 0 and 1 in rows 0 and 15, each with the other 15 cells holding the opposite value, and `swing_mv` is the least of the four. A read that flips any cell, the read cell or another, during the read or by the end of the run, counts as 0 mV with a line that names the cell.
 
-The bitline starts each read exactly at VPC, not from a write's rail after 40 ns, so the up to 2 mV that the settling bench leaves is not in the figure. PRE falling pulls the bitline about 31 mV below VPC at tt before the word line rises, and the word line's rise pushes it up about 45 mV. Both are extracted couplings, and the swing is still counted from the VPC pin. A flip is looked for at the points that ngspice solved, which lie up to 1 ns apart in the quiet stretches, so a node that crosses VDD/2 and comes back between two of them is missed. A 20 ps step in place of the bench's 1 ns moved the swing by 0.06 % for a read 0 and 0.27 % for a read 1 at tt, 1.80 V, 25 C.
+The bitline starts each read exactly at VPC, not from a write's rail after 40 ns, so the up to 2 mV that the settling bench leaves is not in the figure. In the bench's waveforms at tt, 1.80 V, 25 C, PRE falling pulls the bitline about 31 mV below VPC before the word line rises, and the word line's rise pushes it up about 45 mV. Both are extracted couplings, and the swing is still counted from the VPC pin. A flip is looked for at the points that ngspice solved, which lie up to 1 ns apart in the quiet stretches, so a node that crosses VDD/2 and comes back between two of them is missed. In a one-off run at tt, 1.80 V, 25 C (not kept as a test), a 20 ps step in place of the bench's 1 ns moved the swing by 0.06 % for a read 0 and 0.27 % for a read 1.
 
 The swing saturates well inside 5 ns. The read currents on the extracted slice at tt, 1.80 V, 25 C are 44.5 uA for a 0 and 143.2 uA for a 1 with BL held at VPC, which would move 37.4 fF by 6 and 19 V in 5 ns. The bitline instead stops at VSS for a 0 and near VDD less the access device's threshold for a 1. The row therefore measures where the bitline ends, and only a read current many times weaker would bring it near 100 mV. The hand calculation of the swing from the read current over 5 ns fails for this reason and stays in `tests/test_read.py` as a listed miss. So does the time of the first 50 mV of a read 0, because the read cell's Q node, with the gates of N2 and P2, charges from the bitline first. The first 50 mV of a read 1 (14.0 ps against 13.1 ps by hand) and the slope of a read 0 once Q has peaked (1.18 times the hand figure) hold within a factor 1.3.
 
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice. All five rows are met at every point.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice (the CI run of the budget below). All five rows are met at every point.
 
 | row | limit | result | worst point |
 |---|---|---|---|
-| hold_snm | at least 150 mV | met, 312.4 mV | fs, 1.62 V, 125 C |
-| hold_snm_mismatch | at least 150 mV, 40 samples | met, 416.8 mV | tt, 1.62 V, 25 C, sample 27 |
+| hold_snm | at least 150 mV | met, 312.2 mV | fs, 1.62 V, 125 C |
+| hold_snm_mismatch | at least 150 mV, 40 samples | met, 415.9 mV | tt, 1.62 V, 25 C, sample 27 |
 | write0 | at most 3 ns | met, 2.706 ns | fs, 1.62 V, -40 C |
 | write1 | at most 3 ns | met, 2.734 ns | fs, 1.62 V, -40 C |
 | bitline_swing | at least 100 mV | met, 445.3 mV | ff, 1.62 V, 125 C |
@@ -50,13 +50,13 @@ Least hold SNM per corner, over 1.62, 1.80 and 1.98 V at -40 and 125 C, and the 
 
 | corner | hold SNM (mV) | at | write 1 at -40 C (ns) | write 1 at 125 C (ns) | write 0 at -40 C (ns) | write 0 at 125 C (ns) |
 |---|---|---|---|---|---|---|
-| tt | 356.5 | 1.62 V, 125 C | 1.855 | 1.314 | 2.306 | 1.837 |
-| ss | 394.1 | 1.62 V, 125 C | 2.475 | 1.537 | 2.139 | 1.795 |
-| ff | 320.9 | 1.62 V, 125 C | 1.435 | 1.138 | 2.485 | 1.907 |
-| sf | 391.8 | 1.62 V, 125 C | 1.404 | 1.173 | 2.073 | 1.703 |
-| fs | 312.4 | 1.62 V, 125 C | 2.734 | 1.532 | 2.706 | 2.020 |
+| tt | 356.4 | 1.62 V, 125 C | 1.855 | 1.314 | 2.306 | 1.837 |
+| ss | 394.0 | 1.62 V, 125 C | 2.475 | 1.537 | 2.139 | 1.795 |
+| ff | 320.4 | 1.62 V, 125 C | 1.435 | 1.138 | 2.485 | 1.907 |
+| sf | 391.7 | 1.62 V, 125 C | 1.404 | 1.173 | 2.073 | 1.703 |
+| fs | 312.2 | 1.62 V, 125 C | 2.734 | 1.532 | 2.706 | 2.020 |
 
-In every one of the 70 runs the least SNM is that of the stored 0 lobe. The two bitline states differ by at most 0.1 mV (at sf, 1.62 V, 125 C and ss, 1.98 V, 125 C), because only the access device's leakage sees the bitline. The mismatch samples span 416.8 to 428.2 mV. Each sample's production procedure, run in the hold bench's own session, chose the same code as the disturb bench's for the same sample at 1.62 V in that run (31 samples at code 8, 9 at code 7). Rows 0 and 15 write within 3 ps of each other at every point.
+In every one of the 70 runs the least SNM is that of the stored 0 lobe, and the two bitline states give the same figure to the 0.1 mV printed, because only the access device's leakage sees the bitline. The mismatch samples span 415.9 to 427.1 mV. Each sample's production procedure, run in the hold bench's own session, chose the same code as the disturb bench's for the same sample at 1.62 V in that run (31 samples at code 8, 9 at code 7). Rows 0 and 15 write within 3 ps of each other at every point.
 
 The least swing per corner is 464.1 mV at tt, 463.0 mV at ss (1.62 V, -40 C, a read 1), 445.3 mV at ff, 451.1 mV at sf and 457.0 mV at fs, all at 1.62 V and all reads of 0 except at ss. Rows 0 and 15 agree within 0.1 mV, and no read flipped a cell.
 

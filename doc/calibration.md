@@ -38,7 +38,7 @@ These are the figures at the test condition, from the committed view. The tt cod
 
 ## Disturb bench
 
-The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. It runs the procedure at the test condition, then measures the window of the 16 cells and VPC at the chosen code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
+The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. A nominal die takes its corner's code from the committed calibration view, which the procedure wrote for that same die, and a mismatch sample runs the procedure at the test condition first. The run then measures the window of the 16 cells and VPC at that code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
 
 In the sign-off run at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.34 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.15 mV below VPC under ones. On the schematic slice the load model moves VPC by -153.8 uV under all zeros, against -154.1 uV in a one-off simulation of 16 schematic columns on the schematic trim neighbour (`test_column_load_against_sixteen_schematic_columns`). Under all ones both shifts are below 3 uV, but they differ: -0.3 uV from the model against -2.4 uV from the 16 columns. We have not traced that difference, and it is under 2 % of the zeros shift.
 
@@ -58,7 +58,7 @@ The tester's code is the best fixed code at tt, ss and ff and one step off at sf
 
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice. Each die of a corner is trimmed at 1.80 V and 25 C and judged at the six points.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice. Each die of a corner is trimmed at 1.80 V and 25 C (its code taken from the calibration view) and judged at the six points.
 
 | corner | code | least margin (mV) | at | worst offset (mV) | at |
 |---|---|---|---|---|---|
