@@ -32,7 +32,7 @@ PRE is high from the start, so the operating point holds the bitline at VPC, and
 
 The bitline starts each read exactly at VPC, not from a write's rail after 40 ns, so the up to 2 mV that the settling bench leaves is not in the figure. In the bench's waveforms at tt, 1.80 V, 25 C, PRE falling pulls the bitline about 31 mV below VPC before the word line rises, and the word line's rise pushes it up about 45 mV. Both are extracted couplings, and the swing is still counted from the VPC pin. A flip is looked for at the points that ngspice solved, which lie up to 1 ns apart in the quiet stretches, so a node that crosses VDD/2 and comes back between two of them is missed. In a one-off run at tt, 1.80 V, 25 C (not kept as a test), a 20 ps step in place of the bench's 1 ns moved the swing by 0.06 % for a read 0 and 0.27 % for a read 1.
 
-The swing saturates well inside 5 ns. The read currents on the extracted slice at tt, 1.80 V, 25 C are 44.5 uA for a 0 and 143.2 uA for a 1 with BL held at VPC, which would move 37.4 fF by 6 and 19 V in 5 ns. The bitline instead stops at VSS for a 0 and near VDD less the access device's threshold for a 1. The row therefore measures where the bitline ends, and only a read current many times weaker would bring it near 100 mV. The hand calculation of the swing from the read current over 5 ns fails for this reason and stays in `tests/test_read.py` as a listed miss. So does the time of the first 50 mV of a read 0, because the read cell's Q node, with the gates of N2 and P2, charges from the bitline first. The first 50 mV of a read 1 (14.0 ps against 13.1 ps by hand) and the slope of a read 0 once Q has peaked (1.18 times the hand figure) hold within a factor 1.3.
+The swing saturates well inside 5 ns. The read currents on the extracted slice at tt, 1.80 V, 25 C are 44.5 uA for a 0 and 143.2 uA for a 1 with BL held at VPC, which would move 37.4 fF by 6 and 19 V in 5 ns. The bitline instead stops at VSS for a 0 and near VDD less the access device's threshold for a 1. The row therefore measures where the bitline ends, and only a read current many times weaker would bring it near 100 mV. The hand calculation of the swing from the read current over 5 ns fails for this reason and stays in `tests/test_read.py` as a listed miss. So does the time of the first 50 mV of a read 0, because the read cell's Q node, with the gates of N2 and P2, charges from the bitline first. The first 50 mV of a read 1 (14.0 ps against 13.1 ps from the hand calculation) and the slope of a read 0 once Q has peaked (1.18 times the hand figure) hold within a factor 1.3.
 
 ## Sign-off figures
 
@@ -61,3 +61,27 @@ In every one of the 70 runs the least SNM is that of the stored 0 lobe, and the 
 The least swing per corner is 464.1 mV at tt, 463.0 mV at ss (1.62 V, -40 C, a read 1), 445.3 mV at ff, 451.1 mV at sf and 457.0 mV at fs, all at 1.62 V and all reads of 0 except at ss. Rows 0 and 15 agree within 0.1 mV, and no read flipped a cell.
 
 Write 1 and write 0 at fs, 1.62 V, -40 C leave only about 9 % of the 3 ns. That point also bounded the sizing study, whose equations held writes to 2.0 ns against a 1.5 factor for ngspice, and the extraction takes most of that factor (1.32 times the schematic cell).
+
+## Budget
+
+Every run prints `cpu_s`, and `python -m jambit.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write and read) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit f7ccf9a, pinned to 2 cores (`taskset -c 0,1`).
+
+| bench | runs | CPU (s) | per run (s) | mean, nominal (s) | mean, sample (s) |
+|---|---|---|---|---|---|
+| disturb | 110 | 1492 | 7.5 to 25.4 | 10.7 | 14.6 |
+| hold | 70 | 741 | 5.1 to 19.1 | 6.7 | 13.5 |
+| write | 10 | 51 | 4.6 to 5.5 | 5.1 | - |
+| read | 30 | 213 | 6.0 to 9.4 | 7.1 | - |
+| all | 220 | 2497 | | | |
+
+The spec check took 1299 s of wall time, the faults check 330 s and pytest 422 s, and the whole `.ci/run` 2111 s (35.2 minutes) against the 40 minutes budgeted. This host is slower than the one of the budget in `doc/calibration.md`. An earlier CI run here (commit a24e157), with the disturb bench's method as it was there, spent 1884 s of CPU on the 110 disturb runs against 1093 s there. Two CI runs here also differed by a fifth in pytest's time (354 and 422 s).
+
+Five changes made the budget close, and no row, corner or sample was dropped:
+
+- Each run is one ngspice session, and each sweep or transient holds all 16 cells at once (hold) or both written rows (write).
+- The hold butterfly is swept in 20 mV steps. In the one-off comparison of the hold section, a pair of sweeps took 1.7 s against 2.8 s at 10 mV.
+- A nominal die takes its code from the calibration view, so only mismatch samples run the production procedure in the disturb and hold benches.
+- The kit's library section is written out into every deck that jambit builds itself, in place of `.lib FILE SECTION`. In one-off runs here ngspice took about 10 s to load the extracted slice under `.lib` against about 3 s with the same includes written out, which is how signoff's own header gives them. This speeds up the calibration in `make` and the simulations in pytest, and the calibration view came out the same.
+- The trim test's two settling points run at once.
+
+Two forms were tried and dropped. ngspice's KLU solver looked faster on the hold sweeps, but in the mismatch samples' tap sweep it fell back to gmin and source stepping and one run took 114 s. A larger transient step for the read bench was not tried, because its 40 ns of precharge already runs in 1 ns steps.

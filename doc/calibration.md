@@ -84,12 +84,14 @@ Under mismatch, 31 of the 40 dies take code 8 and 9 take code 7. The least margi
 
 ## Ladder-open fault
 
-The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the sign-off run, the patched copy gave read_margin below 100 mV at all 30 points, from -109.5 mV at sf, 1.62 V, -40 C to 11.6 mV at fs, 1.62 V, 125 C. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -94.5 mV at sf and 0.5 mV at fs).
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the sign-off run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -157.0 mV at sf, 1.98 V, -40 C to -46.8 mV at fs, 1.62 V, 125 C (CI run of `doc/benches.md`). At sf the code puts VPC at 839.5 mV at 1.98 V, above V_hi. While the bench still ran the procedure on every die, the patched copy gave -109.5 to 11.6 mV. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -94.5 mV at sf and 0.5 mV at fs).
 
 signoff counts a catch only on a row that passes without the fault. read_margin misses at sf and -40 C on the design, so the entry `ladder_segment_open` stays in `signoff/pending`. The second entry, `ladder_segment_open_trim_test`, rebuilds the calibration view in the patched copy and runs `--check`, which fails as a tester's trim test would.
 
 ## Budget
 
 Each disturb run prints its CPU time as `cpu_s`. `python -m jambit.disturb --budget build/signoff/sram5t_tile/spec/disturb` sums them after a sign-off run. In a CI run on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of the commit that made each die one ngspice session), the 110 runs of the three rows (30 points, and 40 samples at two supplies) took 1093 s of CPU, 7.5 to 17.3 s each, and the spec check 569 s of wall time. The faults check, which simulates read_margin once more on the patched copy and rebuilds the calibration view there, took 267 s. The whole `.ci/run` took 1229 s, against 45 minutes.
+
+Since then, a nominal die takes its code from the calibration view and only the 80 mismatch samples run the procedure. In the CI run of `doc/benches.md` on a slower host, the 110 runs took 1492 s of CPU, 10.7 s on average for a nominal die and 14.6 s for a sample, and `doc/benches.md` gives the budget with the hold, write and read benches.
 
 The bench has one form, and CI runs all of it. Two changes made it fit. Each die is one ngspice session, because expanding the slice's kit devices takes about 3 s and the first version paid it three times per run. TRIM is stepped in one sweep instead of 16 operating points. Together they took a run from 14.5 to 25.3 s of CPU (2083 s for the 110 runs, 1068 s of wall time) down to the figures above.
