@@ -64,13 +64,13 @@ def cpu():
 
 # SLICE DECK
 
-def slice_instance(word_lines=None, bitline="BL", pre="PRE", vpc="VPC"):
+def slice_instance(word_lines=None):
     """The slice as xdut; word_lines names the net of each row, WL0 to WL15 by default."""
     word_lines = word_lines or [f"WL{row}" for row in range(ROWS)]
     if len(word_lines) != ROWS:
         raise BenchError(f"{len(word_lines)} word lines for {ROWS} rows")
     trims = " ".join(f"TRIM{bit}" for bit in range(LEVELS))
-    return f"xdut {bitline} {' '.join(word_lines)} {pre} {trims} {vpc} VDD VSS sram5t_slice"
+    return f"xdut BL {' '.join(word_lines)} PRE {trims} VPC VDD VSS sram5t_slice"
 
 
 def trim_sources(code, vdd):
@@ -125,16 +125,13 @@ def budget(folder):
 
 # COMMAND
 
-def command(name, measure, argv=None, errors=()):
-    """The command line of a bench: measure(run) gives its lines, or --budget sums a folder.
-
-    errors lists further exception types that fail the run with their message.
-    """
+def command(name, measure, argv=None):
+    """The command line of a bench: measure(run) gives its lines, or --budget sums a folder."""
     parser = argparse.ArgumentParser(prog=f"python -m jambit.{name}")
     parser.add_argument("--budget", metavar="FOLDER",
                         help="sum the CPU time of the runs in a signoff bench folder")
     args = parser.parse_args(argv)
-    failures = (BenchError, ngspice.SimulationError, ValueError, *errors)
+    failures = (BenchError, ngspice.SimulationError, ValueError)
     if args.budget:
         try:
             runs, total, least, most = budget(args.budget)

@@ -22,7 +22,7 @@ A 1 kOhm driver on BL writes row 0 and then row 15 with PRE low, while the other
 
 A write that does not complete, because a node never crosses or the cell does not hold the new value at the end of the run, prints the simulated window from its word line's 50 % point to the end as its figure, with a line naming the row and the write. A cell that was not written and has lost its value at the end fails its step the same way. The row then fails with a readable reason and the run is not voided.
 
-Rows 1 to 14 are not written, because each further row costs about 1.6 s of CPU. Writing all 16 rows one after the other at fs, 1.62 V, -40 C (`write.simulate` with rows 0 to 15, on the extracted slice) gave 2.731 to 2.734 ns for write 1 and 2.703 to 2.706 ns for write 0, with row 0 the slowest of each. A neighbour that loses its value is only seen at the end of the run, not while the writes happen.
+Rows 1 to 14 are not written, because each further row cost about 1.6 s of CPU in one-off runs. Writing all 16 rows one after the other at fs, 1.62 V, -40 C (`write.simulate` with rows 0 to 15, on the extracted slice) gave 2.731 to 2.734 ns for write 1 and 2.703 to 2.706 ns for write 0, with row 0 the slowest of each. A neighbour that loses its value is only seen at the end of the run, not while the writes happen.
 
 The transient step is 0.1 ns. In one-off runs at two points (not kept as a test), half that step made the figures 0.5 % slower at fs and up to 0.9 % slower at ss, 1.62 V, -40 C, and a quarter of it up to 1.3 % slower, so the figures lean about 1 % fast. On the extracted slice at fs, 1.62 V, -40 C write 1 takes 1.32 times as long as the schematic cell bench (2.734 against 2.066 ns). The extraction adds about 2 fF of wiring to each storage node, and the schematic cell has no junction areas. The same bench on the schematic slice gives 2.050 ns, within 0.8 % of the cell bench (`tests/test_write.py`).
 
