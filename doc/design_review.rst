@@ -112,3 +112,48 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - Simulated on the extracted slice at every corner (``calibration/sram5t_tile_trim.toml``). At 1.80 V and 25 C every corner's die is trimmed into the window with at least 113.5 mV to each edge.
      - The sign-off codes come from a production trim procedure that uses the tile's pins only, simulated at every corner.
      - Built: ``jambit.calibration`` and the disturb bench, which trims each die, mismatch samples included, by the same procedure (``doc/calibration.md``).
+
+Tracking VPC source, EN and the package folders
+-----------------------------------------------
+
+The second reading of the changed plan (option 4 of the VPC source, the EN input and the package folders) raised findings 13 to 18. The study of the source is schematic level: the cell's window edges are ngspice clamp sweeps, and every source is judged on drawn res_high_po units as the tester trims it (``runs/sram5t_vpc_source.md``, written by ``python -m jambit.vpc designs/sram5t.toml``). Drawing and sign-off of the chosen source come with the trim neighbour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - The probe's residuals leave no room for quantisation: a die midway between taps adds half a step to its tracking residual.
+     - serious
+     - Every option is judged by its worst quantised offset, each die trimmed at 1.80 V and 25 C by the production rule on the drawn taps, and by the bound that half the die's largest step adds to its unquantised offset. The section leaves 18.1 mV on its taps and at most 21.3 mV on any placement of them, against 15 mV and against 25.6 mV for the drawn ratio ladder, so vpc_centring stays open with the four attempts named in ``signoff/pending``.
+     - ``runs/sram5t_vpc_source.md`` (options side by side, every die); ``tests/test_tracking.py`` (the tester's code and offset against a hand calculation, the worst die and the bound in both orders, the option choice in both orders and within 1 mV). Later: row vpc_centring on the extracted slice with the drawn source.
+   * - 14
+     - The probe's resistor was one long body, not the drawn unit with its heads.
+     - serious
+     - The ladder is the drawn unit, whose resistance ngspice gives at each resistor corner and temperature, heads included. The study's table solve agrees with the drawn ladder simulated unit by unit within 0.25 mV at every die and point.
+     - ``tests/test_tracking.py`` (option 4's tap levels against a hand calculation from the simulated current and the unit count within 1 mV, the table solve against the drawn ladder); the drawn-ladder check in ``runs/sram5t_vpc_source.md``. Later: calibration and the disturb bench on the extracted trim neighbour.
+   * - 15
+     - The resistor corner crosses the device corner, so the section's share of the drop moves with both.
+     - serious
+     - Each device corner is crossed with typical, high and low resistors, 15 dies in all. With the chosen taps the worst die is ss with low resistors (18.1 mV at 1.62 V, 125 C). fs alone, with its own best section, still leaves 16.2 mV unquantised.
+     - The table of every die in ``runs/sram5t_vpc_source.md``.
+   * - 16
+     - A section scaled to the drawn ladder slowed the precharge past 40 ns at ss and 1.62 V.
+     - serious
+     - Ladder and section are sized together for 2 mV in 40 ns at ss, 1.62 V, -40 and 125 C with high resistors, unit width included, for the least trim-neighbour area (``doc/trim.md``).
+     - ``runs/sram5t_source_precharge.md`` (equations and a wired schematic deck, ladder current, area, standby and wake), ``tests/test_source_trim.py`` (settling with and without the section, the finger count for a share), ``tests/test_section.py`` (the section's fitted resistance against ngspice at -40 and 125 C). The wired deck settles in 37.4 and 40.3 ns, level with today's ladder in the same deck, whose extracted slice takes 38.8 ns. Later: the settling on the extracted slice with the drawn section.
+   * - 17
+     - The landed taps sit too low for the section.
+     - minor
+     - The taps move with the section. The taps are centred on the dies' ratios, 0.314 to 0.368 of the ladder, with a spare code at each end: code 0 at unit 55 of 183. The finest step that still holds every die (239 units) was weighed and not taken, because its ladder needs 2.5 times the area to settle.
+     - ``tests/test_tracking.py`` (taps of the finest step that hold every die, and the fall-back when the dies spread too far); the taps section of ``runs/sram5t_vpc_source.md``.
+   * - 18
+     - The folder rule could not be met as written, because the command line and the precharge module reach across layers.
+     - minor
+     - Layers core, cells, study, benches and views, with the command line above them and the netlist writer in the core.
+     - Later: the import-order test with the package move.

@@ -99,6 +99,15 @@ class Study:
 
 
 @dataclass(frozen=True)
+class SectionSpace:
+    """Candidates of the triode pfet section at the ladder's top (VPC source option 4)."""
+
+    flavours: tuple
+    finger_w: float  # um, one finger
+    lengths: tuple  # um
+
+
+@dataclass(frozen=True)
 class Description:
     name: str
     kind: str
@@ -109,6 +118,7 @@ class Description:
     source: Path
     study: Study = None  # the corner study's bounds, where the description gives them
     precharge: "Parasitics" = None  # wiring of the precharge path, from the extracted slice
+    section: SectionSpace = None  # search space of the VPC source's triode section
 
     def device(self, name):
         for device in self.devices:
@@ -219,6 +229,27 @@ def _optional_table(data, name, kind, value_type):
     return kind(**{key: _get(table, key, value_type(key), name) for key in known})
 
 
+def _section(data):
+    table = data.get("section")
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise DescriptionError("section: expected a table")
+    for key in table:
+        if key not in ("flavours", "finger_w", "l"):
+            raise DescriptionError(f"section.{key}: unknown key")
+    flavours = table.get("flavours")
+    if (not isinstance(flavours, list) or not flavours
+            or any(("pfet", f) not in kit.FLAVOURS for f in flavours)):
+        raise DescriptionError(f"section.flavours: expected pfet flavours from high, standard "
+                               f"and low, got {flavours!r}")
+    finger_w = _get(table, "finger_w", float, "section")
+    lengths = _numbers(table, "l", "section")
+    if finger_w <= 0 or any(length <= 0 for length in lengths):
+        raise DescriptionError("section: finger_w and l must be above zero")
+    return SectionSpace(tuple(flavours), finger_w, lengths)
+
+
 def load(path):
     """Read and check a description; raise DescriptionError naming the field."""
     path = Path(path)
@@ -280,4 +311,4 @@ def load(path):
         raise DescriptionError(f"device.{duplicate}: given twice")
     devices.sort(key=lambda d: list(topology).index(d.name))
     return Description(name, kind, kit_name, corners, targets, tuple(devices), path, study,
-                       precharge)
+                       precharge, _section(data))

@@ -10,6 +10,7 @@ import numpy
 
 from jambit import devices, equations, kit, sizing, trim_view, vpc
 from jambit import description as descriptions
+from jambit import section as sections
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = 4
@@ -93,6 +94,7 @@ class Trim:
     inverter_p: tuple
     strings: int  # identical ladders in parallel, joined at VSS, the taps and VDD
     codes: dict  # process corner -> trim code
+    spacing: int = 1  # units between neighbouring taps
 
     @property
     def unit(self):
@@ -104,7 +106,7 @@ class Trim:
     def position(self, code):
         if not 0 <= code < vpc.TAPS:
             raise ValueError(f"trim code {code} is outside 0 to {vpc.TAPS - 1}")
-        return self.first + code
+        return self.first + self.spacing * code
 
 
 # PATH EQUATIONS
@@ -125,9 +127,14 @@ class Discharge:
     unit_ohm: float = 0.0
     unit_ff: float = 0.0  # the unit's own capacitance to the substrate, half at each end
     strings: int = 1  # parallel ladders, counted into unit_ohm and unit_ff
+    section: equations.Transistor = None  # every finger of the pfet above the ladder's top
+    section_ff: float = 0.0  # on the ladder's top node
+    top: float = None  # V, the ladder's top node at DC, VDD without a section
 
 
-def path_at(trim, models, vdd, temp, code, passives=None, columns=COLUMNS):
+def path_at(trim, models, vdd, temp, code, passives=None, columns=COLUMNS, section=None):
+    """The discharge path at one point; section (jambit.section.Section) puts a triode pfet
+    between VDD and the ladder's top, gate at VSS."""
     nfet = kit.model_for("nfet", trim.mux_flavour)
     pfet = kit.model_for("pfet", "standard")
     pre = kit.model_for("nfet", trim.precharge_flavour)
@@ -136,16 +143,24 @@ def path_at(trim, models, vdd, temp, code, passives=None, columns=COLUMNS):
             raise KeyError(f"no fitted model for {model}")
     ratio = trim.position(code) / trim.units
     total = trim.ladder_ohm(temp, passives)
+    top, source_ohm, extra = float(vdd), float(total) * ratio * (1 - ratio), {}
+    if section is not None:
+        device = section.transistor(models)
+        top = float(sections.top_level(section, models, vdd, total))
+        lower = float(total) * ratio
+        upper = float(total) * (1 - ratio) + float(sections.slope_ohm(section, models, vdd, top))
+        source_ohm = lower * upper / (lower + upper)
+        extra = {"section": device, "section_ff": equations.drain_ff(device), "top": top}
     return Discharge(
         precharge=equations.Transistor("nfet", models[pre], trim.precharge_w, trim.precharge_l),
         mux_n=equations.Transistor("nfet", models[nfet], trim.mux_w * trim.mux_fingers,
                                    trim.mux_l),
         mux_p=equations.Transistor("pfet", models[pfet], trim.pull_up_w * trim.mux_fingers,
                                    trim.pull_up_l),
-        vdd=float(vdd), tap=float(vdd) * ratio, source_ohm=float(total) * ratio * (1 - ratio),
+        vdd=float(vdd), tap=top * ratio, source_ohm=source_ohm,
         columns=int(columns), units=trim.units, position=trim.position(code),
         unit_ohm=float(total) / trim.units, unit_ff=unit_ff(trim.unit, passives) * trim.strings,
-        strings=trim.strings)
+        strings=trim.strings, **extra)
 
 
 def gate_current(p, high, low):
@@ -230,6 +245,12 @@ def _branch(table, bitline, tap, step=1e-4):
     return value, slope, -slope + tilt
 
 
+def _section_current(p, top, step=1e-4):
+    """Current from VDD into the ladder's top node through the section, and its slope."""
+    low, value, high = p.section.flow(0.0, p.vdd, top + numpy.array([-step, 0.0, step]), p.vdd)
+    return float(value), float((high - low) / (2 * step))
+
+
 def _segments(units, most):
     """Unit counts of at most `most` near-equal segments that make up units."""
     count = max(1, min(units, most))
@@ -238,13 +259,17 @@ def _segments(units, most):
 
 
 def settling_ns(p, bitline_ff, start=None, band=SETTLE_V, tap_ff=0.0, path_ff=0.0,
-                node_ff=0.0):
+                node_ff=0.0, give_up_ns=None):
     """Time for every bitline to fall from start (VDD) to within band of its final level.
 
     The ladder is simulated in segments of a few units with its own capacitance (implicit
     Euler), the mux and precharge devices as a quasi-static branch into the tap node, which
     carries tap_ff more for its wiring, as every ladder node carries node_ff per string. All
-    columns move together, and path_ff (the mux and VPC nodes) moves with them.
+    columns move together, and path_ff (the mux and VPC nodes) moves with them. With a section
+    in the path, the ladder's top is a node of its own, fed from VDD through the section.
+
+    With give_up_ns the run stops once a bitline is still outside the band after that time,
+    and returns that time, which only says that the path settles later.
     """
     if p.units < 2 or not 0 < p.position < p.units:
         raise ValueError("the path has no ladder to simulate")
@@ -266,6 +291,20 @@ def settling_ns(p, bitline_ff, start=None, band=SETTLE_V, tap_ff=0.0, path_ff=0.
     drive = numpy.zeros(nodes)
     drive[-1] = conductances[-1] * p.vdd
     ladder = p.vdd * numpy.cumsum(lengths)[:-1] / p.units
+
+    # TOP NODE BELOW THE SECTION
+    # the last segment ends on the top node instead of VDD; the section's current into it is
+    # linearised about each iterate, as the branch is at the tap
+    if p.section is not None:
+        last = conductances[-1]
+        conductance = numpy.pad(conductance, ((0, 1), (0, 1)))
+        conductance[nodes, nodes] = last
+        conductance[nodes - 1, nodes] = conductance[nodes, nodes - 1] = -last
+        drive = numpy.zeros(nodes + 1)
+        ladder_c = numpy.append(ladder_c, 0.5 * unit_c * lengths[-1] + p.section_ff * 1e-15)
+        ladder = p.top * numpy.cumsum(lengths) / p.units
+        nodes += 1
+
     bitline = start
     table = _branch_table(p)
 
@@ -289,11 +328,18 @@ def settling_ns(p, bitline_ff, start=None, band=SETTLE_V, tap_ff=0.0, path_ff=0.
             matrix[nodes, nodes] = bitline_c / dt + by_bitline
             matrix[nodes, k] = by_tap
             right[nodes] = bitline_c / dt * old_bitline - base
+            if p.section is not None:
+                top = ladder[-1]
+                feed, slope = _section_current(p, top)
+                matrix[nodes - 1, nodes - 1] -= slope
+                right[nodes - 1] += feed - slope * top
             solution = numpy.linalg.solve(matrix, right)
             ladder, bitline = solution[:nodes], float(solution[nodes])
         time_ns += dt * 1e9
         if abs(bitline - final) > band:
             last_outside = time_ns
+            if give_up_ns is not None and time_ns > give_up_ns:
+                return time_ns
     if abs(bitline - final) > band / 4:
         raise ValueError(f"the bitline ends {1e3 * (bitline - final):.1f} mV from its level "
                          f"after {RUN_NS:g} ns")
@@ -420,21 +466,55 @@ PRE_RISE_NS = 1.0  # PRE high from here
 PRE_EDGE_NS = 0.1
 
 
-def settle_deck(slice_text, column_text, vdd, code, columns=COLUMNS):
-    """Slice plus columns - 1 more columns on its VPC, every bitline starting at VDD.
+def tile_lines(slice_text, column_text, vdd, code, pre, columns, enable=None):
+    """Sources and instances of a tile cut to its slice and columns - 1 more columns.
 
-    slice_text and column_text hold the subcircuits sram5t_slice and sram5t_column (schematic
-    or extracted). Returns the netlist and the names it prints.
+    pre is the source of PRE. enable, the source of EN, is for the study slice of the section,
+    whose trim neighbour takes EN and its own supply VDDT, fed through VTRIMSUPPLY.
     """
     bits = [(code >> bit) & 1 for bit in range(LEVELS)]
     rows = " ".join("0" for _ in range(16))
     lines = [slice_text.rstrip(), column_text.rstrip() if column_text else "",
-             f"VDD vdd 0 {vdd:g}",
-             f"VPRE pre 0 PWL(0 0 {PRE_RISE_NS:g}n 0 {PRE_RISE_NS + PRE_EDGE_NS:g}n {vdd:g})"]
+             f"VDD vdd 0 {vdd:g}", f"VPRE pre 0 {pre}"]
     lines += [f"VTRIM{bit} trim{bit} 0 {vdd * value:g}" for bit, value in enumerate(bits)]
-    lines.append(f"XSLICE bl0 {rows} pre trim0 trim1 trim2 trim3 vpc vdd 0 sram5t_slice")
+    supplies = "vdd 0" if enable is None else "vdd 0 en vddt"
+    lines.append(f"XSLICE bl0 {rows} pre trim0 trim1 trim2 trim3 vpc {supplies} sram5t_slice")
+    if enable is not None:
+        lines += [f"VEN en 0 {enable}", "VTRIMSUPPLY vdd vddt 0"]
     for column in range(1, columns):
         lines.append(f"XCOLUMN{column} bl{column} {rows} pre vpc vdd 0 sram5t_column")
+    return lines
+
+
+def band_commands(watched, start_ns, name):
+    """The last time any watched node is outside the band around vpc_final, from start_ns.
+
+    watched holds (suffix, node) pairs; prints name in ns.
+    """
+    commands = []
+    for suffix, node in watched:
+        commands += [f"let above{suffix} = v({node}) - vpc_final - {SETTLE_V:g}",
+                     f"let below{suffix} = vpc_final - {SETTLE_V:g} - v({node})",
+                     f"let outside{suffix} = (above{suffix} gt 0) or (below{suffix} gt 0)"]
+    commands.append("let outside = " + " or ".join(f"outside{s}" for s, _ in watched))
+    commands += ["let last = vecmax(outside * time)",
+                 f"let {name} = (last - {start_ns:g}e-9) * 1e9",
+                 f"print {name}"]
+    return commands
+
+
+def _pre_rising(vdd):
+    return f"PWL(0 0 {PRE_RISE_NS:g}n 0 {PRE_RISE_NS + PRE_EDGE_NS:g}n {vdd:g})"
+
+
+def settle_deck(slice_text, column_text, vdd, code, columns=COLUMNS, enable=None):
+    """Slice plus columns - 1 more columns on its VPC, every bitline starting at VDD.
+
+    slice_text and column_text hold the subcircuits sram5t_slice and sram5t_column (schematic
+    or extracted); enable (the EN source) is for the study slice of the section. Returns the
+    netlist and the names it prints.
+    """
+    lines = tile_lines(slice_text, column_text, vdd, code, _pre_rising(vdd), columns, enable)
     lines.append(".ic " + " ".join(f"v(bl{column})={vdd:g}" for column in range(columns)))
     names = ["vpc_final", "supply_ua"]
     commands = [f"tran 0.1n {SETTLE_RUN_NS:g}n",
@@ -442,15 +522,9 @@ def settle_deck(slice_text, column_text, vdd, code, columns=COLUMNS):
                 f"meas tran supply_current FIND i(VDD) AT={SETTLE_RUN_NS:g}n",
                 "let supply_ua = -supply_current * 1e6",
                 "print supply_ua"]
-    for column in range(columns):
-        # the last time each bitline is outside the 2 mV band around the final level
-        commands += [f"let above{column} = v(bl{column}) - vpc_final - {SETTLE_V:g}",
-                     f"let below{column} = vpc_final - {SETTLE_V:g} - v(bl{column})",
-                     f"let outside{column} = (above{column} gt 0) or (below{column} gt 0)"]
-    commands.append("let outside = " + " or ".join(f"outside{c}" for c in range(columns)))
-    commands += ["let last = vecmax(outside * time)",
-                 f"let settle_ns = (last - {PRE_RISE_NS:g}e-9) * 1e9",
-                 "print settle_ns"]
+    # the last time each bitline is outside the 2 mV band around the final level
+    commands += band_commands([(str(c), f"bl{c}") for c in range(columns)], PRE_RISE_NS,
+                               "settle_ns")
     names.append("settle_ns")
     return "\n".join(lines), "\n".join(commands), tuple(names)
 

@@ -1,9 +1,8 @@
-"""Sizing study of the 5T cell over every corner, supply and temperature."""
-
 import argparse
 import itertools
 import math
 import multiprocessing
+import sys
 import time
 import tomllib
 from dataclasses import dataclass
@@ -189,15 +188,21 @@ def point_figures(description, sizes, flavours, point, writes=True, sigmas=True,
 
 # BUDGET
 
-def fixed_budget_mv(study):
-    """Terms of the read-window budget on each side that do not depend on the cell."""
-    return {"read margin": study.read_margin_mv, "quantisation": study.quantisation_mv,
-            "tracking": study.tracking_mv, "extraction": study.extraction_mv}
+def fixed_budget_mv(study, offset=None):
+    """Terms of the read-window budget on each side that do not depend on the cell.
+
+    offset is a VPC source's own offset at the point in mV, quantisation included, which takes
+    the place of the quantisation and tracking allowances."""
+    if offset is None:
+        return {"read margin": study.read_margin_mv, "quantisation": study.quantisation_mv,
+                "tracking": study.tracking_mv, "extraction": study.extraction_mv}
+    return {"read margin": study.read_margin_mv, "source offset": offset,
+            "extraction": study.extraction_mv}
 
 
-def window_budget_mv(study, sigma_lo, sigma_hi):
+def window_budget_mv(study, sigma_lo, sigma_hi, offset=None):
     """Every term that one side of the window must cover, the mismatch term from the worse edge."""
-    terms = fixed_budget_mv(study)
+    terms = fixed_budget_mv(study, offset)
     terms["mismatch"] = study.mismatch_sigmas * numpy.maximum(sigma_lo, sigma_hi)
     return terms
 
@@ -211,12 +216,13 @@ HARD = ("write1_ns", "write0_ns", "write1_overdrive", "write0_margin")
 HARD_PENALTY_MV = -1e4
 
 
-def point_slacks(study, found, reference_sigma=None, write=True):
+def point_slacks(study, found, reference_sigma=None, write=True, offset=None):
     """(label, slack) pairs at one point; reference_sigma stands in for sigmas not computed."""
     sigmas = reference_sigma if reference_sigma is not None else found
     half = numpy.asarray(found["half_window_mv"], dtype=float)
     edges = numpy.isfinite(found["v_lo_mv"]) & numpy.isfinite(found["v_hi_mv"])
-    budget = sum(window_budget_mv(study, sigmas["sigma_v_lo_mv"], sigmas["sigma_v_hi_mv"]).values())
+    budget = sum(window_budget_mv(study, sigmas["sigma_v_lo_mv"], sigmas["sigma_v_hi_mv"],
+                                  offset).values())
     with numpy.errstate(invalid="ignore"):
         pairs = [("window", numpy.where(edges, half - budget, OPEN_EDGE_MV))]
     if "hold_snm_mv" in found:
@@ -263,8 +269,9 @@ class Evaluator:
     candidate about ten times cheaper than the full set.
     """
 
-    def __init__(self, description, flavours, box, coarse):
+    def __init__(self, description, flavours, box, coarse, offsets=None):
         self.description = description
+        self.offsets = offsets or {}
         self.flavours = flavours
         self.space = box
         self.coarse = coarse
@@ -285,7 +292,8 @@ class Evaluator:
             write = point in self.writes
             found = point_figures(self.description, sizes, self.flavours, point, writes=write,
                                   sigmas=not self.coarse, extras=not self.coarse)
-            for name, value in point_slacks(study, found, reference, write):
+            for name, value in point_slacks(study, found, reference, write,
+                                            self.offsets.get(point)):
                 labels.append((point, name))
                 value = numpy.broadcast_to(numpy.asarray(value, dtype=float), (count, 1))[:, 0]
                 columns.append(finite_slack(value))
@@ -388,10 +396,10 @@ def _outcome(evaluator, flavours):
                    f"{name} at {point.label}")
 
 
-def screen(description, flavours, sample=SAMPLE):
+def screen(description, flavours, sample=SAMPLE, offsets=None):
     """Best of the strategy start and a fixed-seed sample, on the coarse figures."""
     box = space(description, flavours)
-    evaluator = Evaluator(description, flavours, box, coarse=True)
+    evaluator = Evaluator(description, flavours, box, coarse=True, offsets=offsets)
     generator = numpy.random.default_rng(SEED)
     rows = numpy.stack([generator.integers(0, len(values), sample) for _, _, values in box.axes],
                        axis=-1)
@@ -399,27 +407,29 @@ def screen(description, flavours, sample=SAMPLE):
     return _outcome(evaluator, flavours)
 
 
-def refine(description, flavours, start, coarse, moves, sweeps):
+def refine(description, flavours, start, coarse, moves, sweeps, offsets=None):
     """Coordinate descent from start, on the coarse or the full figures."""
     box = space(description, flavours)
-    evaluator = Evaluator(description, flavours, box, coarse)
+    evaluator = Evaluator(description, flavours, box, coarse, offsets)
     descend(evaluator, box.row_of(start), moves, sweeps)
     return _outcome(evaluator, flavours)
 
 
 def _screen_job(arguments):
-    path, flavours = arguments
-    return screen(descriptions.load(path), flavours)
+    path, flavours, offsets = arguments
+    return screen(descriptions.load(path), flavours, offsets=offsets)
 
 
 def _coarse_job(arguments):
-    path, flavours, start = arguments
-    return refine(descriptions.load(path), flavours, start, True, COARSE_MOVES, COARSE_SWEEPS)
+    path, flavours, start, offsets = arguments
+    return refine(descriptions.load(path), flavours, start, True, COARSE_MOVES, COARSE_SWEEPS,
+                  offsets)
 
 
 def _fine_job(arguments):
-    path, flavours, start = arguments
-    return refine(descriptions.load(path), flavours, start, False, FINE_MOVES, FINE_SWEEPS)
+    path, flavours, start, offsets = arguments
+    return refine(descriptions.load(path), flavours, start, False, FINE_MOVES, FINE_SWEEPS,
+                  offsets)
 
 
 @dataclass
@@ -431,7 +441,7 @@ class StudyResult:
     seconds: float
 
 
-def study(description, workers=WORKERS, progress=print):
+def study(description, workers=WORKERS, progress=print, offsets=None):
     """Screen every flavour assignment, descend on the best on the coarse figures, then on the
     finalists over every point in full."""
     started = time.perf_counter()
@@ -446,11 +456,12 @@ def study(description, workers=WORKERS, progress=print):
         return sorted(done, key=lambda o: -o.score)
 
     with multiprocessing.get_context("spawn").Pool(workers) as pool:
-        screened = stage("screen", _screen_job, [(path, f) for f in combinations(description)], pool)
+        screened = stage("screen", _screen_job,
+                         [(path, f, offsets) for f in combinations(description)], pool)
         coarse = stage("coarse", _coarse_job,
-                       [(path, o.flavours, o.sizes) for o in screened[:DESCENDED]], pool)
+                       [(path, o.flavours, o.sizes, offsets) for o in screened[:DESCENDED]], pool)
         fine = stage("full", _fine_job,
-                     [(path, o.flavours, o.sizes) for o in coarse[:FINALISTS]], pool)
+                     [(path, o.flavours, o.sizes, offsets) for o in coarse[:FINALISTS]], pool)
     return StudyResult(fine[0], screened, coarse, fine, time.perf_counter() - started)
 
 
@@ -502,8 +513,9 @@ def read_sized(path, description=None):
 
 # ONE CELL AT EVERY POINT
 
-def evaluate(description, sizes, flavours):
+def evaluate(description, sizes, flavours, offsets=None):
     """Full equation figures of one cell at every point, and every slack as (point, name, mV)."""
+    offsets = offsets or {}
     study = description.study
     writes = set(write_points(description))
     table, found_slacks = {}, []
@@ -511,7 +523,8 @@ def evaluate(description, sizes, flavours):
         found = point_figures(description, sizes, flavours, point, writes=point in writes)
         found = {name: float(numpy.asarray(value).reshape(-1)[0]) for name, value in found.items()}
         table[point] = found
-        for name, value in point_slacks(study, found, None, point in writes):
+        for name, value in point_slacks(study, found, None, point in writes,
+                                        offsets.get(point)):
             found_slacks.append((point, name, float(finite_slack(value).reshape(-1)[0])))
     return table, found_slacks
 
@@ -563,23 +576,26 @@ def write_sized(description, result, path, command):
     return path
 
 
-def budget_rows(description, table):
+def budget_rows(description, table, offsets=None):
     """Each term of the window budget at the point where the half-window's slack is least."""
     study = description.study
+    offsets = offsets or {}
     worst = None
     for point, found in table.items():
-        terms = window_budget_mv(study, found["sigma_v_lo_mv"], found["sigma_v_hi_mv"])
+        terms = window_budget_mv(study, found["sigma_v_lo_mv"], found["sigma_v_hi_mv"],
+                                 offsets.get(point))
         slack = found["half_window_mv"] - sum(terms.values())
         if worst is None or slack < worst[2]:
             worst = (point, terms, slack)
     return worst
 
 
-def write_study_record(description, result, table, found_slacks, path, command):
+def write_study_record(description, result, table, found_slacks, path, command, offsets=None,
+                       source=None, sized=None):
     study = description.study
     best = result.best
     soft, hard = limit(found_slacks)
-    point, terms, slack = budget_rows(description, table)
+    point, terms, slack = budget_rows(description, table, offsets)
     lines = [f"# Sizing study of {description.name}", "",
              f"Written by `{command}` in {result.seconds / 60:.1f} minutes. Equations from "
              f"`jambit.equations` on the fits `jambit/fits/sky130_*C.toml`, at {len(table)} points "
@@ -587,6 +603,10 @@ def write_study_record(description, result, table, found_slacks, path, command):
              f"{', '.join(f'{v:.2f}' for v in description.corners.vdd)} V; "
              f"{min(description.corners.temp):g} and {max(description.corners.temp):g} C). "
              f"Write figures at {study.write_vdd:.2f} V only. Objective: {OBJECTIVE}.", "",
+             *([f"The quantisation and tracking allowances are replaced at each point by the "
+                f"VPC source's own worst offset there, quantisation included, from `{source}` "
+                f"({min(offsets.values()):.1f} to {max(offsets.values()):.1f} mV). The cell is "
+                f"written to `{sized}`.", ""] if offsets else []),
              "## Chosen cell", "",
              "| device | flavour | model | W (um) | L (um) |", "|---|---|---|---|---|"]
     for spec in description.devices:
@@ -705,6 +725,30 @@ def write_check_record(description, sizes, flavours, rows, seconds, path, comman
     return path
 
 
+def read_offsets(path, description):
+    """The VPC source's worst offset in mV at every study point, from its [offset_mv] table."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such source file")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not valid TOML ({error})")
+    table = data.get("offset_mv")
+    if not isinstance(table, dict):
+        raise ValueError(f"{path}: no [offset_mv] table")
+    found = {}
+    for point in study_points(description):
+        key = f"{point.corner} {point.vdd:.2f} {point.temp:g}"
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{path}: offset_mv.{key!r} missing or not a number")
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{path}: offset_mv.{key!r} must be a finite offset of at least 0")
+        found[point] = float(value)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jambit.sizing")
     parser.add_argument("description")
@@ -712,22 +756,28 @@ def main(argv=None):
                         help="search every flavour assignment and rewrite the sized cell and its record")
     parser.add_argument("--check", action="store_true",
                         help="simulate the sized cell at every point and write equations beside ngspice")
+    parser.add_argument("--source", help="VPC source file whose offsets replace the quantisation "
+                        "and tracking allowances (designs/<design>.source.toml)")
+    parser.add_argument("--out", help="sized cell written by --study (default: the committed one)")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     description = descriptions.load(args.description)
+    offsets = read_offsets(args.source, description) if args.source else None
+    sized = Path(args.out) if args.out else sized_path(description)
     if args.study:
-        command = f"python -m jambit.sizing {args.description} --study"
-        result = study(description, workers=args.workers)
-        out = write_sized(description, result, sized_path(description), command)
+        command = "python -m jambit.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
+        result = study(description, workers=args.workers, offsets=offsets)
+        out = write_sized(description, result, sized, command)
         print(f"wrote {out}")
         sizes, flavours = result.best.sizes, result.best.flavours
     else:
-        sizes, flavours = read_sized(sized_path(description), description)
-    table, found_slacks = evaluate(description, sizes, flavours)
+        sizes, flavours = read_sized(sized, description)
+    table, found_slacks = evaluate(description, sizes, flavours, offsets)
     print_table(table, found_slacks)
     if args.study:
         record = ROOT / "runs" / f"{description.name}_study.md"
-        write_study_record(description, result, table, found_slacks, record, command)
+        write_study_record(description, result, table, found_slacks, record, command, offsets,
+                           args.source, sized)
         print(f"wrote {record.relative_to(ROOT)}")
     if args.check:
         from jambit import verify

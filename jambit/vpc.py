@@ -1,22 +1,20 @@
-"""VPC source of the 5T read: a tapped res_high_po ladder on a replica, diodes or the supply."""
-
 import argparse
-import csv
 import math
 import sys
 import time
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
 
-from jambit import devices, equations, kit, ngspice, sizing
+from jambit import devices, equations, kit, ngspice, sizing, tracking
 from jambit import description as descriptions
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TAPS = 16
-STEP_LIMIT = 0.005  # tap step as a share of VDD
+TAPS = tracking.TAPS
+STEP_LIMIT = tracking.STEP_LIMIT
 UNIT_SPAN = 2  # unit counts searched, from the least that meets the step limit to this multiple
 DESIGN_TIE_V = 0.1e-3  # ladders this close go to the next rule
 CODE_TIE_V = 1e-9  # codes this close count as equal
@@ -26,10 +24,6 @@ COPIES = 8  # replica or diode devices in parallel
 WORKERS = 3
 CHECK_TOLERANCE_V = 5e-3  # ngspice VPC against the equations
 SLOPE_STEP_V = 1e-4  # for the small-signal resistance of a source end
-
-# SWEEP OF THE RECORD
-SWEEP_OHM = (20e3, 50e3, 100e3, 200e3)
-SWEEP_COPIES = (4, 8, 16, 32)
 
 OPTIONS = ("replica", "diode", "ratio")
 VARIANTS = {
@@ -509,43 +503,6 @@ def write_failures(description, sizes, flavours, points, models=devices.load_poi
     return found
 
 
-CENTRE_COLUMNS = ("corner", "vdd", "temp", "centre_mv")
-
-
-def read_centres(path):
-    """Window centres from a CSV file with the header corner,vdd,temp,centre_mv; V by point."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such centres file")
-    rows = list(csv.reader(text.splitlines()))
-    if not rows or tuple(c.strip() for c in rows[0]) != CENTRE_COLUMNS:
-        raise ValueError(f"{path}: the first line must be {','.join(CENTRE_COLUMNS)}")
-    centres = {}
-    for number, row in enumerate(rows[1:], start=2):
-        if not row or not any(cell.strip() for cell in row):
-            continue
-        if len(row) != 4:
-            raise ValueError(f"{path}:{number}: expected 4 fields, got {len(row)}")
-        corner = row[0].strip()
-        if corner not in descriptions.PROCESSES:
-            raise ValueError(f"{path}:{number}: unknown process corner {corner!r}")
-        try:
-            vdd, temp, centre_mv = (float(cell) for cell in row[1:])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: garbled number in {','.join(row)!r}")
-        if not all(math.isfinite(v) for v in (vdd, temp, centre_mv)):
-            raise ValueError(f"{path}:{number}: values must be finite")
-        key = (corner, vdd, temp)
-        if key in centres:
-            raise ValueError(f"{path}:{number}: {corner} {vdd:g} V {temp:g} C given twice")
-        centres[key] = centre_mv / 1e3
-    if not centres:
-        raise ValueError(f"{path}: no centres")
-    return centres
-
-
 # NGSPICE CHECK
 
 def _device(name, model, drain, gate, source, body, w, l):
@@ -605,362 +562,441 @@ def check_job(description, sizes, flavours, variant, corner, vdd, temp):
                        "\n".join(commands), names=names, corner=corner, temp=temp)
 
 
-def check(description, sizes, flavours, variant, workers=WORKERS):
-    """ngspice figures of the variant at its code, by (corner, vdd, temp)."""
-    points = [(corner, vdd, temp) for corner, fit in variant.corners.items()
-              for vdd, temp in fit.points]
-    jobs = [check_job(description, sizes, flavours, variant, *point) for point in points]
-    return {point: result.values for point, result in zip(points, ngspice.run_many(jobs, workers))}
+# OPTIONS AS A TESTER TRIMS THEM
+# Every option is judged on drawn units under the production procedure's rule: each die, a
+# device corner crossed with a resistor corner, takes its code at 1.80 V and 25 C and is then
+# judged at every supply and temperature against the schematic cell's window in ngspice.
+
+SOURCE_OPTIONS = ("replica", "diode", "ratio", "section")  # the plan's order
+SOURCE_LABELS = {
+    "replica": "1, replica of N2-P2 at the top",
+    "diode": "2, diodes at both ends",
+    "ratio": "3, ratio ladder (drawn today)",
+    "section": "4, ratio ladder under a triode pfet section",
+}
+FIXED_SOURCE_OHM = LADDER_OHM  # options 1 and 2, as their equation study chose
+SOURCE_SUFFIX = ".source.toml"
+MOST_FINGERS = 400
+SHORTEST_NFET_UM = 0.15
 
 
-def compare(variant, simulated):
-    """Rows of equation against ngspice VPC and ladder current at every point."""
-    rows = []
-    for corner, fit in variant.corners.items():
-        for index, (vdd, temp) in enumerate(fit.points):
-            values = simulated[(corner, vdd, temp)]
-            rows.append({
-                "corner": corner, "vdd": vdd, "temp": temp,
-                "vpc": float(fit.vpc[index]), "vpc_ngspice": values["vpc"],
-                "current": float(fit.current[index]), "current_ngspice": values["ladder_current"],
-                "supply": float(fit.supply[index]), "supply_ngspice": values["supply_current"],
-                "centre": float(fit.centre[index]),
-            })
-    return rows
+@dataclass
+class SourceStudy:
+    windows: dict  # (corner, vdd, temp) -> (V_lo, V_hi) in V
+    evaluations: dict  # option -> tracking.Evaluation
+    chosen: str
+    singles: list  # tracking.Candidate per section element, on today's ladder
+    seconds: list  # (label, Candidate or None)
+    alone: dict  # corner -> Candidate of that corner's own best section
+    taps: dict  # option -> (least units, finest units, ratios)
+    check: tuple  # (largest difference in V, simulated)
+    samples: list  # tracking.Sample
+    today: dict  # the drawn ladder
+    finer: object  # tracking.Evaluation of option 4 on the finest taps that hold every die
+    share: float  # of the supply taken by the chosen section at tt, 1.80 V, 25 C
+    minutes: float = 0.0
 
 
-# RECORD
+def today_ladder(description):
+    """Units, strings, first tap and unit of the drawn ladder, from designs/<name>.trim.toml."""
+    path = Path(description.source).with_name(Path(description.source).stem + ".trim.toml")
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no trim sizes")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not valid TOML ({error})")
+    try:
+        found = {key: data[key] for key in ("units", "first", "strings", "unit_w", "unit_l")}
+    except KeyError as missing:
+        raise ValueError(f"{path}: {missing.args[0]} missing")
+    found["unit"] = Unit(float(found["unit_w"]), float(found["unit_l"]))
+    return found
+
+
+def unit_of_width(width, ohm):
+    """The unit of a given width and resistance at 25 C, on the length grid."""
+    shortest = Unit(width, LEAST_LENGTH)
+    if shortest.ohm(25.0) > ohm:
+        raise ValueError(f"a {width} um res_high_po unit of {ohm:.0f} Ohm is shorter than "
+                         f"{LEAST_LENGTH} um")
+    per_um = Unit(width, LEAST_LENGTH + 1).ohm(25.0) - shortest.ohm(25.0)
+    length = LEAST_LENGTH + (ohm - shortest.ohm(25.0)) / per_um
+    return Unit(width, round(round(length / LENGTH_GRID) * LENGTH_GRID, 4))
+
+
+def section_elements(description):
+    space = description.section
+    if space is None:
+        raise ValueError(f"{description.name}: the description has no [section] table")
+    found = []
+    for flavour in space.flavours:
+        least = kit.MIN_LENGTH_UM.get(kit.model_for("pfet", flavour), 0.0)
+        found += [tracking.section_element(flavour, space.finger_w, l)
+                  for l in space.lengths if l >= least]
+    return found
+
+
+def second_elements(description, first):
+    """A parallel pfet of every other flavour and length, and an nfet section at the bottom."""
+    space = description.section
+    found = [e for e in section_elements(description) if e != first]
+    for flavour in ("standard", "low"):
+        found += [tracking.nsection_element(flavour, space.finger_w, l)
+                  for l in (SHORTEST_NFET_UM,) + space.lengths]
+    return found
+
+
+def with_taps(source, ladder_ohm, study_args, workers, finer=False):
+    """The source on taps of the least units that meet the step limit (the finest step that
+    still holds every die when finer), on a unit that keeps the ladder's resistance."""
+    tables, ohms, windows, corners, vdds, temps = study_args
+    _, least, finest, ratios = tracking.place_taps(source, tables, ohms, windows, corners, vdds,
+                                                   temps)
+    units = finest if finer else least
+    unit = unit_of_width(source.unit.w, ladder_ohm * source.strings / units)
+    ohms = tracking.unit_ohms(unit, temps, workers)
+    # the ratios must come from the new ladder, units and unit together
+    ladder = replace(source, unit=unit, units=units, first=0)
+    placed, _, _, ratios = tracking.place_taps(ladder, tables, ohms, windows, corners, vdds, temps,
+                                               units=units)
+    return placed, ohms, (least, finest, ratios)
+
+
+def source_study(description, sizes, flavours, workers=WORKERS, samples=tracking.MISMATCH_SAMPLES,
+                 progress=print):
+    started = time.perf_counter()
+    corners = tuple(description.corners.process)
+    vdds = tuple(description.corners.vdd)
+    temps = tuple(sorted(set(description.corners.temp) | {tracking.TEST_TEMP}))
+    today = today_ladder(description)
+
+    progress("window edges of the schematic cell")
+    windows = tracking.window_edges(description, sizes, flavours, corners, vdds, temps, workers)
+    cell = tracking.cell_elements(description, sizes, flavours)
+    sections = section_elements(description)
+    progress("one-port tables")
+    elements = list(cell.values()) + sections
+    elements += [e for s in sections for e in second_elements(description, s) if e not in elements]
+    tables = tracking.tabulate(list(dict.fromkeys(elements)), corners, temps, vdds, workers)
+    today_ohms = tracking.unit_ohms(today["unit"], temps, workers)
+    today_ohm = today["units"] * today_ohms[(None, 25.0)] / today["strings"]
+
+    def args(ohms):
+        return tables, ohms, windows, corners, vdds, temps
+
+    evaluations, taps = {}, {}
+
+    # option 3, the ladder as drawn
+    ratio = tracking.Source("ratio", (), (), today["unit"], today["units"], today["strings"],
+                            today["first"])
+    evaluations["ratio"] = tracking.evaluate(ratio, *args(today_ohms))
+
+    # options 1 and 2 at their equation study's ladder and copies
+    one_string = tracking.Source("x", (), (), today["unit"],
+                                 max(TAPS, round(FIXED_SOURCE_OHM / today_ohms[(None, 25.0)])),
+                                 1, 0)
+    for option, top, bottom in (("replica", ((cell["replica-top"], COPIES),), ()),
+                                ("diode", ((cell["pdiode"], COPIES),), ((cell["ndiode"], COPIES),))):
+        progress(f"option {option}")
+        source = replace(one_string, option=option, top=top, bottom=bottom)
+        placed, ohms, taps[option] = with_taps(source, FIXED_SOURCE_OHM, args(today_ohms), workers)
+        evaluations[option] = tracking.evaluate(placed, *args(ohms))
+
+    # option 4: each section on the drawn ladder, then a second element on the best
+    progress("option 4 search")
+    base = replace(ratio, option="section")
+    counts = tracking.finger_counts(MOST_FINGERS)
+    singles = [tracking.search_counts(base, "top", e, counts, *args(today_ohms)) for e in sections]
+    singles = [c for c in singles if c is not None]
+    if not singles:
+        raise ValueError("no section keeps the ladder's ends inside the supply")
+    best = min(singles, key=lambda c: c.worst)
+    element, copies = best.source.top[0]
+    seconds = []
+    for other in second_elements(description, element):
+        role = "top" if other.end == "top" else "bottom"
+        found = None
+        for scale in (0.75, 0.9, 1.0, 1.1, 1.25):
+            start = replace(base, top=((element, max(1, round(copies * scale))),))
+            candidate = tracking.search_counts(start, role, other, counts, *args(today_ohms))
+            if candidate is not None and (found is None or candidate.worst < found.worst):
+                found = candidate
+        seconds.append((other, found))
+    better = [c for _, c in seconds
+              if c is not None and c.worst < best.worst - tracking.SECOND_GAIN_V]
+    design = min(better, key=lambda c: c.worst) if better else best
+    alone = {}
+    for corner in corners:
+        own = [tracking.search_counts(base, "top", e, counts, tables, today_ohms, windows,
+                                      (corner,), vdds, temps) for e in sections]
+        alone[corner] = min((c for c in own if c is not None), key=lambda c: c.worst)
+    placed, ohms, taps["section"] = with_taps(design.source, today_ohm, args(today_ohms), workers)
+    evaluations["section"] = tracking.evaluate(placed, *args(ohms))
+    finer, finer_ohms, _ = with_taps(design.source, today_ohm, args(today_ohms), workers, True)
+    finer = tracking.evaluate(finer, *args(finer_ohms))
+    share = tracking.share(placed, tables, ohms)
+    chosen = tracking.choose(evaluations, SOURCE_OPTIONS)
+
+    progress("drawn ladder in ngspice")
+    source = evaluations["section"].source
+    check = tracking.check_ladder(source, tables, ohms, corners, vdds, temps, workers)
+    progress("mismatch samples")
+    drawn = tracking.mismatch(source, windows, vdds, temps, samples, workers)
+    return SourceStudy(windows, evaluations, chosen, singles, seconds, alone, taps, check, drawn,
+                       dict(today, ohm=today_ohm), finer, share,
+                       (time.perf_counter() - started) / 60)
+
+
+# RECORD OF THE SOURCE STUDY
 
 def _mv(value):
     return f"{1e3 * value:.1f}"
 
 
-def _ua(value):
-    return f"{1e6 * value:.1f}"
-
-
-def _and(words):
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+def _signed(value):
+    return f"{1e3 * value:+.1f}"
 
 
 def _point(vdd, temp):
     return f"{vdd:.2f} V {temp:g} C"
 
 
-def residual_table(variant):
-    fits = list(variant.corners.values())
-    heads = [_point(*p) for p in fits[0].points]
-    same = all(f.points == fits[0].points for f in fits)
-    lines = ["| corner | code | tap | " + (" | ".join(heads) if same else "residuals (mV)")
-             + " | worst (mV) | at | unquantised (mV) | ladder current (uA) |",
-             "|---|---|---|" + ("---|" * len(heads) if same else "---|") + "---|---|---|---|"]
-    for f in fits:
-        residuals = [f"{1e3 * r:+.1f}" for r in f.residual]
-        cells = " | ".join(residuals) if same else " ".join(residuals)
-        unquantised = _mv(f.tracking) + ("" if f.in_range else " (outside the taps)")
-        lines.append(f"| {f.corner} | {f.code} | {variant.ladder.first + f.code}/"
-                     f"{variant.ladder.units} | {cells} | {_mv(f.worst)} | "
-                     f"{_point(*f.worst_point)} | {unquantised} | "
-                     f"{_ua(f.current.min())} to {_ua(f.current.max())} |")
-    return "\n".join(lines)
+def source_text(source):
+    parts = []
+    for element, copies in source.top + source.bottom:
+        devices_ = ", ".join(f"{m.removeprefix('sky130_fd_pr__')} {w:g}/{l:g}"
+                             for _, m, w, l in element.devices)
+        parts.append(f"{element.kind} at the {element.end} ({devices_}) x {copies:g}")
+    ends_ = "; ".join(parts) if parts else "VDD at the top, VSS at the bottom"
+    return (f"{ends_}; {source.strings} x {source.units} units of {source.unit.w:g} x "
+            f"{source.unit.l:g} um, code 0 at unit {source.first}")
 
 
-def variant_row(v):
-    steps = numpy.concatenate([f.step for f in v.corners.values()])
-    shifts = numpy.concatenate([f.shift for f in v.corners.values()])
-    supply = max(f.supply.max() for f in v.corners.values())
-    source = max(f.source_ohm.max() for f in v.corners.values())
-    shift = f"{_mv(shifts.min())} to {_mv(shifts.max())}" if numpy.any(shifts) else "-"
-    return (f"| {v.name} | {v.ladder.units} | {v.ladder.first} | {_mv(steps.max())} | "
-            f"{_mv(v.worst)} | {v.worst_at[0]} {_point(*v.worst_at[1:])} | {_mv(v.tracking)} | "
-            f"{_ua(supply)} | {shift} | {source / 1e3:.1f} |")
+def die_label(die):
+    return f"{die.corner}, {tracking.passive_label(die.passives)}"
 
 
-VARIANT_HEAD = ("| variant | units | first tap | largest step (mV) | worst (mV) | at | "
-                "unquantised (mV) | supply current (uA) | replica shift (mV) | "
-                "source at tap (kOhm) |\n|---|---|---|---|---|---|---|---|---|---|")
-
-
-def sweep(description, sizes, flavours, centres, models=devices.load_point,
-          ohms=SWEEP_OHM, copies=SWEEP_COPIES):
-    """Best variant of every option over ladder resistance and copies; a ladder that no
-    res_high_po unit can make is given as its reason instead."""
-    rows = []
-    for ohm in ohms:
-        for count in copies:
-            found = {}
-            for option in OPTIONS:
-                try:
-                    result = study(description, sizes, flavours, centres, options=(option,),
-                                   ladder_ohm=ohm, copies=count, models=models)
-                    found[option] = result.options[option]
-                except ValueError as error:
-                    found[option] = str(error)
-            rows.append((ohm, count, found))
-    return rows
-
-
-def sweep_table(rows):
-    heads = ["ladder (kOhm)", "copies"]
-    for option in OPTIONS:
-        heads += [f"{option} worst (mV)", f"{option} supply (uA)", f"{option} source (kOhm)"]
-        if option == "replica":
-            heads.append("replica shift (mV)")
-    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
-    for ohm, count, found in rows:
-        cells = [f"{ohm / 1e3:g}", str(count)]
-        for option in OPTIONS:
-            v = found[option]
-            width = 4 if option == "replica" else 3
-            if isinstance(v, str):
-                cells += ["no unit"] + ["-"] * (width - 1)
-                continue
-            supply = max(f.supply.max() for f in v.corners.values())
-            source = max(f.source_ohm.max() for f in v.corners.values())
-            cells += [f"{_mv(v.worst)} ({v.name})", _ua(supply), f"{source / 1e3:.1f}"]
-            if option == "replica":
-                shifts = numpy.concatenate([f.shift for f in v.corners.values()])
-                cells.append(f"{_mv(shifts.min())} to {_mv(shifts.max())}")
-        lines.append("| " + " | ".join(cells) + " |")
-    return "\n".join(lines)
-
-
-def open_replica(description, sizes, flavours, centres, models=devices.load_point):
-    """Per corner, the best fixed share of the unloaded replica's trip point and the worst
-    residual it leaves, which no ladder load or quantisation can improve on."""
-    grouped = _group(centres, description.corners.process)
-    points = [(corner, vdd, temp) for corner, rows in grouped.items() for vdd, temp, _ in rows]
-    replicas = replica_devices(description, sizes, flavours, points, models)
-    found = {}
-    for corner, rows in grouped.items():
-        trips = [float(equations.trip_point(*replicas[(corner, temp)], vdd))
-                 for vdd, temp, _ in rows]
-        ratio, worst, index = best_ratio(numpy.zeros(len(rows)), trips,
-                                         [centre for _, _, centre in rows])
-        found[corner] = (ratio, worst, rows[index][:2])
-    return found
-
-
-def option_sections(result, level="##"):
-    lines = []
-    for option in result.options:
-        best = result.options[option]
-        lines += ["", f"{level} Option {OPTIONS.index(option) + 1}: {option}", "",
-                  f"Best variant: {best.label}, {best.ladder.units} units with code 0 at unit "
-                  f"{best.ladder.first}. Residuals in mV, VPC minus centre.", "",
-                  residual_table(best), "", VARIANT_HEAD]
-        lines += [variant_row(other) for other in result.variants[option]]
+def option_rows(study):
+    lines = ["| option | source | worst offset (mV) | at | unquantised (mV) | with half a step "
+             "(mV) | tap step (mV) | ladder current (uA) |", "|---|---|---|---|---|---|---|---|"]
+    for option in SOURCE_OPTIONS:
+        e = study.evaluations[option]
+        die = e.worst
+        (vdd, temp), _ = die.worst
+        steps = [s for d in e.dies for s in d.steps.values()]
+        currents = [c for d in e.dies for c in d.currents.values()]
+        lines.append(f"| {SOURCE_LABELS[option]} | {source_text(e.source)} | "
+                     f"{_mv(e.worst_offset)} | {die_label(die)}, {_point(vdd, temp)} | "
+                     f"{_mv(e.worst_unquantised)} | {_mv(e.bound)} | "
+                     f"{_mv(min(steps))} to {_mv(max(steps))} | "
+                     f"{1e6 * min(currents):.1f} to {1e6 * max(currents):.1f} |")
     return lines
 
 
-def choice_text(result, chosen, budget):
-    v = result.options[chosen]
-    text = (f"option {OPTIONS.index(chosen) + 1}, {chosen} ({v.label}). Its worst residual is "
-            f"{_mv(v.worst)} mV at {v.worst_at[0]} {_point(*v.worst_at[1:])} with quantisation "
-            f"and {_mv(v.tracking)} mV without.")
-    others = [o for o in result.options if o != chosen]
-    if others:
-        text += " The other options leave " + ", ".join(
-            f"{_mv(result.options[o].worst)} mV ({o})" for o in others) + "."
-    text += (f" The budget of quantisation and tracking is {budget:g} mV, which "
-             + ("it meets." if 1e3 * v.worst <= budget else "it misses."))
-    return text
-
-
-def check_section(variant, rows, title):
-    differences = numpy.array([r["vpc_ngspice"] - r["vpc"] for r in rows])
-    spread = max(_spreads(rows).values())
-    lines = ["", f"## ngspice check, {title}", "",
-             f"We ran one operating point per point on the kit's models, with the ladder drawn as "
-             f"{variant.ladder.units} {variant.unit.model} instances (l = {variant.unit.l:g} um, "
-             f"{variant.unit.ohm(25.0):.0f} Ohm at 25 C) and the reference as "
-             f"{variant.copies} repeated kit devices, at each corner's code. The mux carries no "
-             f"DC current, so it is left out. ngspice VPC differs from the equations by "
-             f"{_mv(differences.min())} to {_mv(differences.max())} mV against a tolerance of "
-             f"{1e3 * CHECK_TOLERANCE_V:g} mV, which "
-             + (f"{int(numpy.sum(numpy.abs(differences) > CHECK_TOLERANCE_V))} of "
-                f"{differences.size} points exceed"
-                if numpy.any(numpy.abs(differences) > CHECK_TOLERANCE_V) else "every point meets")
-             + f". Within a corner the difference spreads by at most "
-             f"{_mv(spread)} mV, which is the part a per-corner code cannot absorb.", "",
-             "| corner | point | code | VPC equations (mV) | VPC ngspice (mV) | difference (mV) | "
-             "centre (mV) | ladder equations (uA) | ladder ngspice (uA) |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for r in rows:
-        lines.append(f"| {r['corner']} | {_point(r['vdd'], r['temp'])} | "
-                     f"{variant.corners[r['corner']].code} | {_mv(r['vpc'])} | "
-                     f"{_mv(r['vpc_ngspice'])} | {1e3 * (r['vpc_ngspice'] - r['vpc']):+.1f} | "
-                     f"{_mv(r['centre'])} | {_ua(r['current'])} | {_ua(r['current_ngspice'])} |")
+def crossing_rows(study):
+    heads = [f"option {SOURCE_LABELS[o].split(',')[0]} (mV)" for o in SOURCE_OPTIONS]
+    lines = ["| corner | resistors | " + " | ".join(heads) + " | option 4 code |",
+             "|---|---|" + "---|" * len(heads) + "---|"]
+    dies = study.evaluations["section"].dies
+    for index, die in enumerate(dies):
+        cells = [_mv(abs(study.evaluations[o].dies[index].worst[1])) for o in SOURCE_OPTIONS]
+        lines.append(f"| {die.corner} | {tracking.passive_label(die.passives)} | "
+                     + " | ".join(cells) + f" | {die.code} |")
     return lines
 
 
-def write_record(path, command, description, sizes, flavours, centres_from, studies, checks,
-                 failures, sweep_rows, replica_alone, seconds):
-    """studies: (title, result, chosen) of every point and, where writes fail, of the rest."""
-    budget = description.study.quantisation_mv + description.study.tracking_mv
-    result, chosen = studies[0][1], studies[0][2]
-    lines = [f"# VPC source of {description.name}", "",
-             f"Written by `{command}`. The window centres come from {centres_from}. Every "
-             f"option drives a ladder of {TAPS} taps of identical res_high_po units, with a step "
-             f"of at most {100 * STEP_LIMIT:g} % of VDD, and a transmission-gate mux. One code per "
-             f"process corner is chosen for the least worst |VPC - centre| over that corner's "
-             f"supplies and temperatures. The residual at that code is the tracking residual "
-             f"with quantisation, and the unquantised figure is the least worst residual at any "
-             f"ratio of the ladder's span. The ladder is {result.ladder_ohm / 1e3:g} kOhm at 25 C, "
-             f"and the replica and the diodes are {result.copies} parallel copies of the cell's "
-             f"N2 and P2. The unit count of each ladder is the least that meets the step limit, "
-             f"or up to {UNIT_SPAN} times that where a finer step leaves less residual.", "",
-             "| device | model | W (um) | L (um) |", "|---|---|---|---|"]
-    for name in ("N2", "P2"):
-        spec = description.device(name)
-        w, l = sizes[name]
-        lines.append(f"| {name} | {kit.model_for(spec.type, flavours[name])} | {w:.2f} | {l:.2f} |")
+def offset_rows(evaluation, vdds, temps):
+    points = [(v, t) for t in temps for v in vdds]
+    lines = ["| die | code | " + " | ".join(_point(v, t) for v, t in points) + " | worst (mV) |",
+             "|---|---|" + "---|" * len(points) + "---|"]
+    for die in evaluation.dies:
+        lines.append(f"| {die_label(die)} | {die.code} | "
+                     + " | ".join(_signed(die.offsets[p]) for p in points)
+                     + f" | {_mv(abs(die.worst[1]))} |")
+    return lines
 
-    lines += ["", "## Choice", "",
-              "Over every point we choose " + choice_text(result, chosen, budget)]
-    if failures:
-        named = ", ".join(f"{c} {_point(v, t)}" for c, v, t in failures)
-        reduced, reduced_chosen = studies[1][1], studies[1][2]
-        held = [o for o, v in result.options.items() if v.worst_at in failures]
-        lines += ["", f"The equations find that a write does not carry Q past the N2-P2 trip "
-                  f"point at {named}. The window's upper edge there is set by a write that barely "
-                  f"happens, so its centre is no target for VPC."
-                  + (f" It sets the worst residual of the {_and(held)} option"
-                     + ("s." if len(held) > 1 else ".") if held else "")
-                  + f" Without {'it' if len(failures) == 1 else 'them'} we would choose "
-                  + choice_text(reduced, reduced_chosen, budget)]
 
-    last, scope = studies[-1][1], studies[-1][0].lower()
-    notes = []
-    if "replica" in last.options and replica_alone:
-        replica = last.variants["replica"][0]
-        shifts = numpy.concatenate([f.shift for f in replica.corners.values()])
-        alone = [worst for _, worst, _ in replica_alone.values()]
-        notes.append(f"Option 1 is held back by the load and by the trip point itself. Over "
-                     f"{scope}, the ladder moves the replica's output by {_mv(shifts.min())} to "
-                     f"{_mv(shifts.max())} mV ({replica.name}), and even an unloaded replica "
-                     f"leaves {_mv(min(alone))} to {_mv(max(alone))} mV per corner at the best "
-                     f"fixed share of its output.")
-    if "diode" in last.options:
-        diode = last.options["diode"]
-        current = min(f.current.min() for f in diode.corners.values())
-        source = max(f.source_ohm.max() for f in diode.corners.values())
-        notes.append(f"The best diode variant ({diode.name}) runs its ladder on as little as "
-                     f"{_ua(current)} uA, and the source resistance at its tap reaches "
-                     f"{source / 1e3:.0f} kOhm.")
-    if notes:
-        lines += ["", " ".join(notes)]
+def candidate_row(candidate, label=None):
+    if candidate is None:
+        return f"| {label} | - | - | - | no count keeps the ladder's ends inside the supply |"
+    corner, passives, vdd, temp, _ = candidate.at
+    counts = " + ".join(f"{c:g}" for _, c in candidate.source.top + candidate.source.bottom)
+    return (f"| {label} | {counts} | {candidate.share:.3f} | {_mv(candidate.worst)} | "
+            f"{corner}, {tracking.passive_label(passives)}, {_point(vdd, temp)} |")
 
-    for title, found, _ in studies:
-        lines += ["", f"## {title}"] + option_sections(found, "###")
 
-    lines += ["", "## Replica without load", "",
-              f"An unloaded replica puts out the N2-P2 trip point. The best fixed share of it "
-              f"leaves these residuals over {studies[-1][0].lower()}, before any load or "
-              f"quantisation.", "", "| corner | share of the trip point | worst (mV) | at |",
-              "|---|---|---|---|"]
-    for corner, (ratio, worst, point) in replica_alone.items():
-        lines.append(f"| {corner} | {ratio:.4f} | {_mv(worst)} | {_point(*point)} |")
+def element_label(element):
+    _, model, w, l = element.devices[0]
+    return f"{element.kind} at the {element.end}, {model.removeprefix('sky130_fd_pr__')} {w:g}/{l:g}"
 
-    lines += ["", "## Ladder resistance and copies", "",
-              f"Worst residual over {studies[-1][0].lower()} (best variant in brackets), the "
-              f"largest static current drawn from VDD by reference and ladder, the largest source "
-              f"resistance seen from the chosen tap (ends included), and the range of the "
-              f"replica's shift under the ladder's load. The ratio ladder does not depend on "
-              f"the copies. Where no unit is given, the ladder's resistance over its unit count is "
-              f"below the widest res_high_po class at {LEAST_LENGTH:g} um "
-              f"({Unit(WIDTHS[-1], LEAST_LENGTH).ohm(25.0):.0f} Ohm).", "",
-              sweep_table(sweep_rows)]
 
-    for (title, variant), rows in checks:
-        lines += check_section(variant, rows, title)
-    lines += ["", f"The study took {seconds:.0f} s with the ngspice checks.", ""]
+def write_source_record(path, command, description, sized, study, vdds, temps):
+    s = study.evaluations["section"]
+    chosen = study.evaluations[study.chosen]
+    largest, _ = study.check
+    least, finest, ratios = study.taps["section"]
+    step_test = [d.steps[(1.80, tracking.TEST_TEMP)] for d in s.dies]
+    worst_sample = max(study.samples, key=lambda x: abs(x.worst[1]))
+    codes = sorted({x.code for x in study.samples})
+    window_lines = ["| corner | supply (V) | temp (C) | V_lo (mV) | V_hi (mV) | centre (mV) |",
+                    "|---|---|---|---|---|---|"]
+    for (corner, vdd, temp), (low, high) in study.windows.items():
+        window_lines.append(f"| {corner} | {vdd:.2f} | {temp:g} | {_mv(low)} | {_mv(high)} | "
+                            f"{1e3 * (low + high) / 2:.1f} |")
+    lines = [
+        f"# VPC source of {description.name}", "",
+        f"Written by `{command}` in {study.minutes:.1f} minutes. Schematic level: the window "
+        f"edges of the cell `{sized}` come from the clamp sweeps of `jambit.verify` in ngspice at "
+        f"every corner, supply and temperature. Every element at a ladder end (the section, the "
+        f"replica inverter, the diodes) is tabulated in ngspice on the kit's models as its "
+        f"current against its end's voltage in {1e3 * tracking.GRID_STEP_V:g} mV steps, and the "
+        f"ladder is its drawn res_high_po unit, whose resistance ngspice gives at each resistor "
+        f"corner and temperature. Identical units put each tap at its share of the unit count.",
+        "",
+        "Each die is a device corner crossed with typical, high or low resistors. It is trimmed "
+        "as the tester trims it: at 1.80 V and 25 C the code of least offset from the window "
+        "centre among the codes that leave 100 mV to each edge (`jambit.disturb.choose_code`). "
+        "Its offset, VPC at that code minus the window centre, is then taken at every supply and "
+        "temperature. The unquantised offset is the same with the die's VPC set exactly on its "
+        "centre at the test condition. A die's position between two taps moves with extraction "
+        "and mismatch, so the unquantised offset plus half the die's largest tap step bounds "
+        "what any placement of the same taps can leave.", "",
+        "## Choice", "",
+        f"We choose option {SOURCE_LABELS[study.chosen]}. Its worst offset is "
+        f"{_mv(chosen.worst_offset)} mV on these taps and at most {_mv(chosen.bound)} mV on any "
+        f"placement of them, against 15 mV for the vpc_centring row, so the row is "
+        f"{'met' if chosen.bound <= 15e-3 else 'missed'} at schematic level before extraction "
+        f"and mismatch.", "",
+        *option_rows(study), "",
+        "## Every die", "",
+        "Worst |offset| of each option over the nine points, per die.", "",
+        *crossing_rows(study), "",
+        "## Option 4 in detail", "",
+        f"{source_text(s.source)}. Offsets in mV at the chosen code.", "",
+        *offset_rows(s, vdds, temps), "",
+        "### Section search", "",
+        f"Each section is tried on the drawn ladder ({study.today['strings']} x "
+        f"{study.today['units']} units, {study.today['ohm'] / 1e3:.2f} kOhm at 25 C) with "
+        f"{tracking.finger_counts(MOST_FINGERS)[0]} to {MOST_FINGERS} fingers, and each die on "
+        f"its unquantised ratio. The share is the section's part of the supply at tt, 1.80 V, "
+        f"25 C with typical resistors.", "",
+        "| section | fingers | share | worst unquantised (mV) | at |", "|---|---|---|---|---|",
+        *[candidate_row(c, element_label(c.source.top[0][0])) for c in study.singles], "",
+        f"A second element is added to the best section, with its count and the section's "
+        f"re-searched. It is kept only where it lowers the worst offset by more than "
+        f"{1e3 * tracking.SECOND_GAIN_V:g} mV.", "",
+        "| second element | fingers | share | worst unquantised (mV) | at |",
+        "|---|---|---|---|---|",
+        *[candidate_row(c, element_label(e)) for e, c in study.seconds], "",
+        "Each corner's own best section, judged on that corner's dies alone, shows how much of "
+        "the residual comes from the corners' shapes disagreeing with one another.", "",
+        "| corner | section | fingers | share | worst unquantised (mV) | at |",
+        "|---|---|---|---|---|---|",
+        *[f"| {corner} " + candidate_row(c, element_label(c.source.top[0][0]))
+          for corner, c in study.alone.items()], "",
+        "### Taps", "",
+        f"The dies' unquantised ratios at the test condition span "
+        f"{min(ratios):.4f} to {max(ratios):.4f} of the ladder, and the taps are centred on "
+        f"them with {tracking.SPARE_CODES} code free at each end for extraction and mismatch. "
+        f"They take the least units per string that meet the 0.5 % step limit, {least}, so code "
+        f"0 is at unit {s.source.first} and the step at the test condition is "
+        f"{_mv(min(step_test))} to {_mv(max(step_test))} mV. The unit's length keeps the ladder "
+        f"at {study.today['ohm'] / 1e3:.2f} kOhm. The finest step that still holds every die "
+        f"takes {finest} units (code 0 at unit {study.finer.source.first}). It leaves "
+        f"{_mv(study.finer.worst_offset)} mV on its taps and at most "
+        f"{_mv(study.finer.bound)} mV, against {_mv(s.worst_offset)} and {_mv(s.bound)} mV here, "
+        f"but every unit adds its heads' capacitance to the ladder that the precharge must "
+        f"settle, so the sizing of the trim neighbour weighs the two.", "",
+        "### Drawn ladder in ngspice", "",
+        f"The chosen source was simulated with every unit and finger as a kit instance, the "
+        f"strings joined at the taps, for every die at every point. Its 16 taps differ from the "
+        f"table solve by at most {1e3 * largest:.2f} mV, against a tolerance of "
+        f"{1e3 * tracking.CHECK_TOLERANCE_V:g} mV.", "",
+        "### Mismatch at tt", "",
+        f"{len(study.samples)} samples (seeds 1 to {len(study.samples)}) of the drawn ladder and "
+        f"section on the kit's tt_mm section, each trimmed at the test condition against the "
+        f"nominal tt window. The codes were {', '.join(map(str, codes))}. The worst offset was "
+        f"{_mv(abs(worst_sample.worst[1]))} mV (sample {worst_sample.seed}, "
+        f"{_point(*worst_sample.worst[0])}), against "
+        f"{_mv(max(abs(d.worst[1]) for d in s.dies if d.corner == 'tt' and d.passives is None))}"
+        f" mV for the nominal tt die.", "",
+        "## Window of the schematic cell", "",
+        *window_lines, ""]
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return path
-
-
-def _spreads(rows):
-    found = {}
-    for r in rows:
-        found.setdefault(r["corner"], []).append(r["vpc_ngspice"] - r["vpc"])
-    return {corner: max(d) - min(d) for corner, d in found.items()}
 
 
 def record_path(description):
     return ROOT / "runs" / f"{Path(description.source).stem}_vpc_source.md"
 
 
-def print_study(title, result, chosen):
-    print(title)
-    for option, v in result.options.items():
-        print(f"  {option:8s} {v.name:13s} worst {_mv(v.worst)} mV at {v.worst_at[0]} "
-              f"{_point(*v.worst_at[1:])}, unquantised {_mv(v.tracking)} mV")
-    print(f"  chosen: {chosen}")
+def source_path(description):
+    source = Path(description.source)
+    return source.with_name(source.stem + SOURCE_SUFFIX)
+
+
+def write_source_file(path, command, study):
+    s = study.evaluations["section"]
+    element, copies = s.source.top[0]
+    _, model, w, l = element.devices[0]
+    flavour = next(f for (kind, f), m in kit.FLAVOURS.items() if kind == "pfet" and m == model)
+    lines = [f"# Generated by `{command}`; rerun it rather than editing this file.",
+             f'flavour = "{flavour}"', f"finger_w = {w:g}  # um", f"l = {l:g}  # um",
+             f"fingers = {copies:g}  # on the ladder below",
+             f"share = {study.share:.4f}  # of the supply at tt, 1.80 V, 25 C, typical R",
+             f"units = {s.source.units}  # per string", f"first = {s.source.first}",
+             f"spacing = {s.source.spacing}", f"strings = {s.source.strings}",
+             f"finest_units = {study.finer.source.units}  # the finest step that holds every die",
+             f"finest_first = {study.finer.source.first}",
+             f"unit_w = {s.source.unit.w:g}  # um", f"unit_l = {s.source.unit.l:g}",
+             "", "[codes]  # each device corner with typical resistors, as the tester trims it"]
+    lines += [f"{d.corner} = {d.code}" for d in s.dies if d.passives is None]
+    lines += ["", "# worst unquantised |VPC - centre| plus half a tap step over the resistor corners,",
+              "# per point: what the source leaves on any placement of its taps",
+              "[offset_mv]"]
+    worst = {}
+    for d in s.dies:
+        for (vdd, temp), value in d.unquantised.items():
+            key = f"{d.corner} {vdd:.2f} {temp:g}"
+            worst[key] = max(worst.get(key, 0.0), abs(value) + d.steps[(vdd, temp)] / 2)
+    lines += [f'"{key}" = {1e3 * value:.2f}' for key, value in worst.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m jambit.vpc",
-        description="Study the VPC source options and write runs/<design>_vpc_source.md.")
+        description="Study the VPC sources as a tester trims them and write "
+                    "runs/<design>_vpc_source.md and designs/<design>.source.toml.")
     parser.add_argument("description")
     parser.add_argument("--sized", help="sized cell (default designs/<design>.sized.toml)")
-    parser.add_argument("--centres", help="CSV of window centres with the header "
-                        "corner,vdd,temp,centre_mv (default: jambit.equations at every point)")
-    parser.add_argument("--ladder-ohm", type=float, default=LADDER_OHM)
-    parser.add_argument("--copies", type=int, default=COPIES)
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     command = "python -m jambit.vpc " + " ".join(argv if argv is not None else sys.argv[1:])
 
-    started = time.perf_counter()
     description = descriptions.load(args.description)
     sized = Path(args.sized) if args.sized else sizing.sized_path(description)
     sizes, flavours = sizing.read_sized(sized, description)
-    if args.centres:
-        centres = read_centres(args.centres)
-        centres_from = f"`{args.centres}`"
-    else:
-        centres = window_centres(description, sizes, flavours, study_points(description))
-        centres_from = (f"`jambit.equations.read_window` on the cell `{sized}` with the fits "
-                        f"`jambit/fits/sky130_<corner>_<temp>C.toml`")
-
-    def run(points):
-        found = study(description, sizes, flavours, points, ladder_ohm=args.ladder_ohm,
-                      copies=args.copies)
-        return found, choose(found)
-
-    result, chosen = run(centres)
-    studies = [("Every point", result, chosen)]
-    print_study("every point", result, chosen)
-    failures = write_failures(description, sizes, flavours, list(centres))
-    if failures:
-        rest = {p: c for p, c in centres.items() if p not in failures}
-        studies.append(("Every point but the write failures", *run(rest)))
-        print_study("every point but the write failures", *studies[-1][1:])
-    kept = {p: c for p, c in centres.items() if p not in failures}
-    sweep_rows = sweep(description, sizes, flavours, kept)
-    replica_alone = open_replica(description, sizes, flavours, kept)
-
-    # the replica is checked too, since its figures rest on the fitted models
-    checks = []
-    checked = set()
-    for title, found, option in studies + [(studies[-1][0], studies[-1][1], "replica")]:
-        variant = found.options[option]
-        key = (variant.name, variant.ladder, tuple(f.code for f in variant.corners.values()))
-        if key in checked:
-            continue
-        checked.add(key)
-        rows = compare(variant, check(description, sizes, flavours, variant))
-        worst = max(abs(r["vpc_ngspice"] - r["vpc"]) for r in rows)
-        print(f"ngspice VPC of {variant.name} ({title.lower()}) within {1e3 * worst:.1f} mV "
-              f"of the equations")
-        checks.append(((f"{option}, {title.lower()}", variant), rows))
-
-    path = write_record(record_path(description), command, description, sizes, flavours,
-                        centres_from, studies, checks, failures, sweep_rows, replica_alone,
-                        time.perf_counter() - started)
-    print(f"wrote {path.relative_to(ROOT)}")
+    study = source_study(description, sizes, flavours, workers=args.workers)
+    vdds = tuple(description.corners.vdd)
+    temps = tuple(sorted(set(description.corners.temp) | {tracking.TEST_TEMP}))
+    for option in SOURCE_OPTIONS:
+        e = study.evaluations[option]
+        print(f"option {SOURCE_LABELS[option]}: worst offset {_mv(e.worst_offset)} mV, "
+              f"unquantised {_mv(e.worst_unquantised)} mV, with half a step {_mv(e.bound)} mV")
+    print(f"chosen: {study.chosen}")
+    shown = sized.relative_to(ROOT) if sized.is_absolute() else sized
+    record = write_source_record(record_path(description), command,
+                                 description, shown, study, vdds, temps)
+    path = write_source_file(source_path(description), command, study)
+    print(f"wrote {record.relative_to(ROOT)} and {path}")
+    largest = study.check[0]
+    if largest > tracking.CHECK_TOLERANCE_V:
+        raise SystemExit(f"the drawn ladder's taps differ from the table solve by "
+                         f"{1e3 * largest:.2f} mV, more than {1e3 * tracking.CHECK_TOLERANCE_V:g} mV")
 
 
 if __name__ == "__main__":

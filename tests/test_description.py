@@ -115,3 +115,34 @@ def test_precharge_table_loads(tmp_path):
 def test_bad_precharge_table_names_its_field(tmp_path, edit, field):
     with pytest.raises(DescriptionError, match=field):
         description.load(_with_precharge(tmp_path, PRECHARGE.replace(*edit)))
+
+
+SECTION = """
+[section]
+flavours = ["low", "standard"]
+finger_w = 2.0
+l = [0.5, 1.0]
+"""
+
+
+def test_section_table_loads(tmp_path):
+    path = tmp_path / "with_section.toml"
+    path.write_text((CASES / "good.toml").read_text() + SECTION)
+    found = description.load(path).section
+    assert found == description.SectionSpace(("low", "standard"), 2.0, (0.5, 1.0))
+    assert description.load(CASES / "good.toml").section is None
+
+
+@pytest.mark.parametrize("edit, field", [
+    (('flavours = ["low", "standard"]', 'flavours = ["low", "fast"]'), "section.flavours"),
+    (('flavours = ["low", "standard"]\n', ""), "section.flavours"),
+    (("finger_w = 2.0", "finger_w = -2.0"), "section"),
+    (("finger_w = 2.0", 'finger_w = "2"'), "section.finger_w"),
+    (("l = [0.5, 1.0]", "l = []"), "section.l"),
+    (("l = [0.5, 1.0]", "l = [0.5, 1.0]\nw = 3"), "section.w"),
+])
+def test_bad_section_table_names_its_field(tmp_path, edit, field):
+    path = tmp_path / "with_section.toml"
+    path.write_text((CASES / "good.toml").read_text() + SECTION.replace(*edit))
+    with pytest.raises(DescriptionError, match=field):
+        description.load(path)

@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from jambit import devices, equations, ngspice, precharge, trim_view, vpc
+from jambit import section as section_module
 
 TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers=3, mux_w=2.0,
                       mux_l=0.15, mux_flavour="low", pull_up_w=0.84, pull_up_l=0.15,
@@ -317,3 +318,8 @@ def test_chains_refuse_strings_of_unlike_length():
         ".ends", "XB3 b2 t0 VSS sky130_fd_pr__res_high_po_5p73 l=0.7\n.ends")
     with pytest.raises(ValueError):
         precharge.ladder_chains(text)
+
+
+def test_settling_gives_up_past_its_limit():
+    p = _path(3, 1.68)
+    assert precharge.settling_ns(p, 30.0, give_up_ns=5.0) == pytest.approx(5.0, abs=0.06)

@@ -7,7 +7,6 @@ import pytest
 from jambit import devices, equations, vpc
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "vpc"
 SUPPLIES = (1.62, 1.80, 1.98)
 
 
@@ -234,22 +233,6 @@ def test_options_within_a_millivolt_go_by_the_plan():
 def test_option_choice_needs_an_option():
     with pytest.raises(ValueError):
         vpc.choose(_result())
-
-
-# CENTRES FILE
-
-def test_centres_file_in_volts():
-    centres = vpc.read_centres(CASES / "centres.csv")
-    assert len(centres) == 6
-    assert centres[("tt", 1.62, -40.0)] == pytest.approx(0.5591)
-
-
-@pytest.mark.parametrize("name", ["garbled_number.csv", "wrong_header.csv", "twice.csv",
-                                  "unknown_corner.csv", "not_finite.csv", "header_only.csv",
-                                  "missing.csv"])
-def test_bad_centres_file_is_refused(name):
-    with pytest.raises(ValueError):
-        vpc.read_centres(CASES / name)
 
 
 # NGSPICE

@@ -61,7 +61,17 @@ What was tried:
 2. A first run of this study, on fits that were being rewritten while it ran, ended at -50.4 mV at the same point with nearly the same cell. That record was replaced and is not committed.
 3. This study (`runs/sram5t_cell_study.md`, 12.8 minutes on 8 workers). Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. The 13 descended assignments that met the writes all end on the window at the same point, with scores between -50.5 and -92.5 mV. The other three, each with an lvt P2, missed a write.
 
-The plan's earlier search had reached a smallest half-window of 47 mV with write 1 held (architecture, section "Earlier search"), and this study agrees that the cell cannot hold both over the whole range. The levers left are outside the cell's sizes: a narrower operating range at cold, a write assist (word line or bitline boost) that would free the write-1 constraint at fs, or a different cell.
+4. This study again, with the quantisation and tracking allowances replaced at each point by the chosen VPC source's own offset there (the ladder under the triode section, below), its worst unquantised offset plus half a tap step over the resistor corners, 6.2 to 21.1 mV (`python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml`, `runs/sram5t_cell_study.md`, 50.8 minutes on 4 workers while other runs shared the machine). Every write and hold bound is unchanged. It ends on the same cell, so `designs/sram5t.sized.toml` changed only in its first line and the drawn cell is unchanged.
+
+| figure of the re-run, equations | value |
+|---|---|
+| half-window at sf, 1.62 V, -40 C (mV) | 80.8 (ngspice 93.0) |
+| source offset at that point (mV) | 13.5 |
+| read margin left there, half-window less the offset (mV) | 67.3 (ngspice 79.5) |
+| budget on each side, slack (mV) | 130.5, -49.7 |
+| write-1 overdrive at fs, 1.62 V, -40 C, and its bound (mV) | 78.5 against 77.5 (60 plus 3.2 sigma) |
+
+The plan's earlier search had reached a smallest half-window of 47 mV with write 1 held (architecture, section "Earlier search"), and this study agrees that the cell cannot hold both over the whole range. The levers left are outside the cell's sizes: a narrower operating range at cold, a write assist (word line or bitline boost) that would free the write-1 constraint at fs, or a different cell. To put a number on the write assist, the same study was run once more as a probe, on a copy of the description with the write-1 overdrive bound removed and the write times still held at 2 ns (the record was not committed). It chose N2 1.89/0.67, P2 1.90/0.41 and N3 1.91/0.71 um with N1 and P1 nearly unchanged, and reached a half-window of 104.0 mV at sf, 1.62 V, -40 C, 23 mV more, before the write-1 time at fs bound it in turn. Against its budget of 135.6 mV (the mismatch term grows to 17.7 mV with the smaller devices) that still leaves -31.6 mV. After the source's 12.9 mV offset at that point the probe leaves 91.1 mV of read margin by the equations, so a write assist of that strength would not reach the 100 mV row at sf and -40 C on its own, and it does nothing for the vpc_centring row, whose limit is the source.
 
 ## Every point, equations beside ngspice
 
@@ -131,17 +141,24 @@ Every sample completed both writes within the 3 ns word line and held the new va
 
 ## VPC source
 
-The plan's three VPC sources were evaluated on the chosen cell with `python -m jambit.vpc designs/sram5t.toml` (`runs/sram5t_vpc_source.md`). The window centres are the equation centres at each point. Each corner gets one code, chosen for the least worst |VPC - centre| over its three supplies and two temperatures. The ladder is 16 taps of identical res_high_po units with a step of at most 0.5 % of VDD.
+The four VPC sources of the plan were judged on this cell with `python -m jambit.vpc designs/sram5t.toml` (`runs/sram5t_vpc_source.md`), as a tester trims them. Each die, one of the five device corners crossed with typical, high or low resistors, takes its code at 1.80 V and 25 C by the production rule (least offset among the codes with 100 mV to each edge), and its offset from the window centre is then taken at 1.62, 1.80 and 1.98 V and -40, 25 and 125 C. The window edges are ngspice clamp sweeps of the schematic cell at those 45 points. The ladders are drawn res_high_po units, heads included, at the kit's resistance of each resistor corner and temperature. Every element at a ladder end is tabulated in ngspice on the kit's models, and the drawn ladder of the chosen source, simulated unit by unit, agrees with that solve within 0.25 mV.
 
-| option | best variant | worst residual (mV) | at |
-|---|---|---|---|
-| 1, ladder on a self-biased replica of N2-P2 | replica at the top, VSS at the bottom, 8 copies, 50 kOhm | 76.6 | ss, 1.62 V, -40 C |
-| 2, ladder ends offset by diodes | diodes at both ends | 43.6 | fs, 1.62 V, -40 C |
-| 3, plain ratio ladder | VDD to VSS, 244 units, code 0 at unit 62 | 21.7 | fs, 1.98 V, 125 C |
+| option | source | worst offset (mV) | at | unquantised (mV) | with half a step (mV) |
+|---|---|---|---|---|---|
+| 1 | replica of N2-P2 at the top, 8 copies, 50 kOhm | 93.0 | ss, low R, 1.62 V, -40 C | 93.3 | 98.0 |
+| 2 | diodes at both ends, 8 copies, 50 kOhm | 53.3 | fs, high R, 1.98 V, 125 C | 56.5 | 60.9 |
+| 3 | ratio ladder as drawn (2 x 200 units, code 0 at unit 50) | 25.6 | fs, 1.98 V, 125 C | 21.2 | 26.1 |
+| 4 | ratio ladder under a pfet_01v8_lvt section, 4 fingers of 2.0/1.5 um | 18.1 | ss, low R, 1.62 V, 125 C | 16.4 | 21.3 |
 
-We choose the plain ratio ladder. Its residual at the chosen code is 18.1 mV at tt, 15.7 mV at ss, 20.5 mV at ff, 13.3 mV at sf and 21.7 mV at fs, quantisation included. Of the unit counts that come within 0.1 mV of the least worst residual, the study takes the fewest, because every unit is a res_high_po with two 2 um contact heads. Most of it is temperature. At a fixed supply the window centre of this cell moves by 11 to 39 mV between -40 and 125 C (equations), and a ratio of VDD does not move. The replica follows the N2-P2 trip point, but it is a weak source: the ladder current pulls its output down by 11 to 97 mV, and even an unloaded replica leaves 27 to 35 mV per corner, because the trip point and the window centre drift apart over temperature. The best diode variant runs its ladder on as little as 0.9 uA and puts up to 28 kOhm behind the tap, which would slow the bitline settling that the trim neighbour must meet. In the ngspice check the ratio ladder agrees with the equations within 0.1 mV, and the replica within 5.7 mV.
+The last column adds half of each die's largest tap step to its unquantised offset. Where a die falls between two taps moves with extraction and mismatch, so that column is the figure to hold against the row. Option 3 gives 25.6 mV here, the same as the disturb bench on the extracted slice.
 
-The vpc_centring row (15 mV) is therefore missed at schematic level with this source at tt, ss, ff and fs, before the ladder's own mismatch, and the 13 mV of quantisation and tracking that the window budget allows is missed at every corner. The trim neighbour then trades centring for ladder current: its ladder has the 200 units that just meet the step limit, which leave 25.0 mV (`doc/trim.md`).
+We choose option 4. The section takes 14 % of the supply at tt, 1.80 V, 25 C, so the ladder's ratio follows temperature and supply as the cell's devices do, and it leaves 7.6 to 18.1 mV per die against 16.0 to 25.6 mV for the ratio ladder. The search tried pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at 0.35 to 1.5 um in 2 um fingers on the drawn ladder. Only the lvt device helps: the other two flavours are best made so wide that they vanish. No second element helped. A parallel pfet of another flavour or length, or an nfet section at the bottom, left 16.6 to 25.5 mV unquantised against 16.2 mV for the section alone.
+
+The vpc_centring row (15 mV) stays out of reach. The limit of this source is the fs corner and not a compromise between corners: fs on its own, with its own best section, still leaves 16.2 mV unquantised (tt 8.3, ss 7.1, ff 10.4, sf 8.9 mV). At fs the window centre rises with the supply more slowly at 125 C than the section's ladder does (offsets of -9.8, +4.9 and +17.2 mV at 1.62, 1.80 and 1.98 V with low resistors). A trim code that changed with temperature could not remove that, because 27 mV of it lies along the supply at one temperature. This is the fourth recorded attempt on the row: the ratio ladder (25.6 mV on the extracted slice, `runs/sram5t_calibration.md`), diodes (53.3 mV) and the replica (93.0 mV, both at schematic level in `runs/sram5t_vpc_source.md`), and now the MOS section (18.1 mV on its taps, at most 21.3 mV).
+
+The section moves the taps. The dies' ratios at the test condition span 0.314 to 0.368 of the ladder, so code 0 moves from unit 50 to unit 55 of 183, the least units that meet the step limit, with one code spare at each end. The finest step that still holds every die (239 units) would lower the bound to 20.1 mV, but its ladder needs 2.5 times the area to settle in time (`doc/trim.md`). 40 mismatch samples of the drawn ladder and section at tt, each trimmed at the test condition, all took code 7 and left at most 11.9 mV, against 10.9 mV for the nominal tt die.
+
+The sizes go to the trim neighbour in `designs/sram5t.source.toml`, and the ladder and section are sized together for the precharge time in `doc/trim.md`. The re-run of the cell study with this source is described under "Limiting point".
 
 ## Equations
 

@@ -64,6 +64,39 @@ The column stacks 16 bit cells, odd rows mirrored so that neighbours share their
 
 `python -m jambit.wells` checks every GDS that `make` writes: each point of an n-well lies within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and every res_high_po body lies inside a closed p-tap ring. The reach is measured as a 128-sided polygon inside the 15 um circle, so a point past 15 um never passes and a point up to about 9 nm inside it may be reported. `make test` runs it, and two planted faults (a gap of one grid in a guard ring, the mux's n-tap row left out) must make it fail.
 
+## Tracking source, studied and not yet drawn
+
+The ratio ladder can't follow the read window over supply and temperature (`doc/calibration.md`), so the VPC source study (`doc/sizing.md`, `runs/sram5t_vpc_source.md`) chose a triode pfet section in series at the top of the ladder. The section takes about 14 % of the supply, and its resistance rises with temperature and falls with gate drive as the cell's devices do. Its gate is driven from a new input EN through an inverter, so the same device switches the ladder off in standby. This note gives the sizes handed to the drawing of the trim neighbour. Nothing here is drawn or signed off yet.
+
+| part | devices | sizes (W/L in um) |
+|---|---|---|
+| section | 5 fingers of sky130_fd_pr__pfet_01v8_lvt between VDD and the top of both strings, gate ENB | 2.0 / 1.5 each |
+| EN inverter | nfet_01v8 and pfet_01v8, EN in, ENB out | 0.42 / 0.15 and 0.84 / 0.15 |
+| ladder | 2 strings of 183 sky130_fd_pr__res_high_po_5p73 units | 5.73 / 0.80 |
+| taps | T0 to T15 at units 55 to 70 above VSS | |
+| mux, TRIM inverters, precharge | as today | |
+
+The sizes are written by `python -m jambit.source_trim designs/sram5t.toml` to `designs/sram5t.source.trim.toml`, with the record `runs/sram5t_source_precharge.md`, from the section and taps that `python -m jambit.vpc designs/sram5t.toml` wrote to `designs/sram5t.source.toml`.
+
+The section moves the taps up. At the test condition the dies' ideal ratios span 0.314 to 0.368 of the ladder, against 0.29 for today's taps, and the taps are centred on that span with one code spare at each end. We take the 183 units per string that just meet the 0.5 % step limit. The finest step that still holds every die, 239 units per string, would lower the bound on the centring offset from 21.3 to 20.1 mV, but every unit adds its heads' capacitance to the ladder. Sized for the same settling, that ladder needs 4 strings of 0.71 um units and a trim neighbour of 35,766 um2 (`python -m jambit.source_trim designs/sram5t.toml --finest`, `runs/sram5t_source_precharge_finest.md`), against 14,346 um2 for 183 units.
+
+Ladder and section are sized together for the 40 ns rule. The settling equations carry the ladder's top as a node of its own, fed through the section on the fitted device models, and the section's finger count follows each ladder tried so that its share stays at the study's 0.144. The search tried every res_high_po width class with 1 to 40 strings for the least area of the trim neighbour as `jambit.trim_layout` draws it. Only the 5.73 um class settles below today's area: 2 strings of 0.80 um units, 10.80 kOhm at 25 C. The fitted section reads up to 6 % low in share against ngspice (0.135 against 0.144 at ss, -40 C).
+
+| figure | today's ratio ladder | ladder with the section |
+|---|---|---|
+| trim neighbour area (um2) | 16,664 (drawn) | 14,330 drawn without the section and EN inverter, plus 15.2 of their gate area |
+| settling at ss, 1.62 V, -40 / 125 C, equations (ns) | 34.0 / 34.9 | 33.4 / 35.0 |
+| the same, schematic with the description's wiring (ns) | 38.0 / 40.3 | 37.4 / 40.3 |
+| the same, extracted slice (ns) | 36.2 / 38.8 | not drawn yet |
+| ladder current at ss, 1.62 V, -40 / 125 C (uA) | 108.3 / 103.0 | 115.3 / 105.2 |
+| ladder current at ff, 1.98 V, -40 / 125 C (uA) | 173.2 / 165.1 | 190.3 / 173.6 |
+| standby current with EN low, tt 25 C / ff 125 C (nA) | no standby | 1.14 / 351 |
+| wake from EN rising at ss, 1.62 V, -40 / 125 C, with wiring (ns) | no standby | 38.4 / 43.0 |
+
+The ngspice figures of the new ladder come from the study netlist of `runs/sram5t_source_precharge.md`: the schematic slice and 15 more columns with the section above the strings, and the description's extracted capacitances added as lumped capacitors. The bare schematic settles in 14.1 and 16.1 ns, because its bitline is 11.7 fF against the extracted 37.4 fF. The wired deck reads 1.5 ns slower than the extracted slice for today's ladder, and it puts the new ladder exactly level with today's, whose extracted slice meets the rule with 1.2 ns to spare. The rule must be shown on the extracted slice once the section is drawn.
+
+The standby current is the trim neighbour's own supply current with EN low, the same with PRE high or low, and VPC sits within 0.5 mV of VSS. The cells' leakage is left out, because it depends on the data. The wake time runs from EN rising, with VPC and the 16 bitlines discharged, until VPC and every bitline stay within 2 mV of VPC's final level. At 125 C it is longer than the 40 ns precharge, because VPC starts from 0 V, and the datasheet must state it.
+
 ## Open points
 
 - The static current is large for a 256-bit tile. It is the price of the 40 ns rule with a passive ladder. A relaxed settling time, or a ladder switched off between reads, would cut it, and neither is part of this release.

@@ -1,6 +1,8 @@
 # Sizing study of sram5t_cell
 
-Written by `python -m jambit.sizing designs/sram5t.toml --study` in 12.8 minutes. Equations from `jambit.equations` on the fits `jambit/fits/sky130_*C.toml`, at 30 points (corners tt, ss, ff, sf, fs; 1.62, 1.80, 1.98 V; -40 and 125 C). Write figures at 1.62 V only. Objective: every write slack met first, then the largest soft minimum of all slacks over every point, then least gate area among candidates within 1 mV of it.
+Written by `python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml --workers 4` in 50.8 minutes. Equations from `jambit.equations` on the fits `jambit/fits/sky130_*C.toml`, at 30 points (corners tt, ss, ff, sf, fs; 1.62, 1.80, 1.98 V; -40 and 125 C). Write figures at 1.62 V only. Objective: every write slack met first, then the largest soft minimum of all slacks over every point, then least gate area among candidates within 1 mV of it.
+
+The quantisation and tracking allowances are replaced at each point by the VPC source's own worst offset there, quantisation included, from `designs/sram5t.source.toml` (6.2 to 21.1 mV). The cell is written to `designs/sram5t.sized.toml`.
 
 ## Chosen cell
 
@@ -12,7 +14,7 @@ Written by `python -m jambit.sizing designs/sram5t.toml --study` in 12.8 minutes
 | P2 | standard | sky130_fd_pr__pfet_01v8 | 1.85 | 0.97 |
 | N3 | low | sky130_fd_pr__nfet_01v8_lvt | 1.92 | 0.53 |
 
-Gate area 5.434 um2. Smallest window, hold or swing slack: -49.3 mV (window at sf 1.62 V -40 C). Smallest write slack: 1.0 (in mV, or 100 mV per ns; write1_overdrive at fs 1.62 V -40 C).
+Gate area 5.434 um2. Smallest window, hold or swing slack: -49.7 mV (window at sf 1.62 V -40 C). Smallest write slack: 1.0 (in mV, or 100 mV per ns; write1_overdrive at fs 1.62 V -40 C).
 
 ## Window budget at the limiting point
 
@@ -21,13 +23,12 @@ Each side of the window at sf 1.62 V -40 C must cover these terms.
 | term | mV |
 |---|---|
 | read margin | 100.0 |
-| quantisation | 5.0 |
-| tracking | 8.0 |
+| source offset | 13.5 |
 | extraction | 5.0 |
 | mismatch | 12.1 |
-| total | 130.1 |
+| total | 130.5 |
 | half-window | 80.8 |
-| slack | -49.3 |
+| slack | -49.7 |
 
 The mismatch term is 3.2 sigma of the worse edge.
 
@@ -70,18 +71,17 @@ The mismatch term is 3.2 sigma of the worse edge.
 
 | point | slack | mV |
 |---|---|---|
-| sf 1.62 V -40 C | window | -49.3 |
-| sf 1.80 V -40 C | window | -40.8 |
-| sf 1.98 V -40 C | window | -35.1 |
-| ss 1.62 V -40 C | window | -30.4 |
-| ss 1.80 V -40 C | window | -22.9 |
-| tt 1.62 V -40 C | window | -18.7 |
-| ss 1.98 V -40 C | window | -17.7 |
-| sf 1.62 V 125 C | window | -16.8 |
-| tt 1.80 V -40 C | window | -9.9 |
-| ff 1.62 V -40 C | window | -9.2 |
-| sf 1.80 V 125 C | window | -5.7 |
-| tt 1.98 V -40 C | window | -2.9 |
+| sf 1.62 V -40 C | window | -49.7 |
+| sf 1.80 V -40 C | window | -37.3 |
+| sf 1.98 V -40 C | window | -30.7 |
+| ss 1.62 V -40 C | window | -27.8 |
+| ss 1.80 V -40 C | window | -20.6 |
+| sf 1.62 V 125 C | window | -19.1 |
+| ss 1.98 V -40 C | window | -16.7 |
+| tt 1.62 V -40 C | window | -15.7 |
+| tt 1.80 V -40 C | window | -5.4 |
+| ff 1.62 V -40 C | window | -4.4 |
+| ss 1.62 V 125 C | window | -0.0 |
 
 ## Flavour assignments
 
@@ -89,22 +89,22 @@ Every one of the 72 flavour assignments was screened on the best of its strategy
 
 | N1 | P1 | N2 | P2 | N3 | screen | coarse | full | limit of the last stage |
 |---|---|---|---|---|---|---|---|---|
-| high | standard | low | standard | low | -10297.2 | -88.0 |  | window at sf 1.62 V -40 C |
-| high | high | low | standard | low | -10315.6 | -89.5 |  | window at sf 1.62 V -40 C |
-| high | high | low | high | low | -10397.5 | -70.8 |  | window at sf 1.62 V -40 C |
-| high | standard | low | high | low | -10417.0 | -81.8 |  | window at sf 1.62 V -40 C |
-| high | low | low | standard | low | -10438.5 | -78.7 |  | window at sf 1.62 V -40 C |
-| high | low | low | high | low | -10558.9 | -58.5 | -58.6 | window at sf 1.62 V -40 C |
-| low | standard | low | standard | low | -10626.2 | -67.1 | -67.4 | window at sf 1.62 V -40 C |
-| low | high | low | standard | low | -10644.4 | -64.1 | -63.5 | window at sf 1.62 V -40 C |
-| low | high | low | high | low | -10725.8 | -68.0 |  | window at sf 1.62 V -40 C |
-| low | standard | low | high | low | -10746.7 | -69.1 |  | window at sf 1.62 V -40 C |
-| low | low | low | standard | low | -10807.0 | -50.6 | -50.5 | window at sf 1.62 V -40 C |
-| low | low | low | high | low | -11378.9 | -76.0 |  | window at sf 1.62 V -40 C |
-| high | low | low | low | low | -13083.3 | -10007.6 |  | window at sf 1.62 V -40 C |
+| high | standard | low | standard | low | -10297.2 | -88.3 |  | window at sf 1.62 V -40 C |
+| high | high | low | standard | low | -10315.6 | -89.1 |  | window at sf 1.62 V -40 C |
+| high | high | low | high | low | -10397.5 | -71.1 |  | window at sf 1.62 V -40 C |
+| high | standard | low | high | low | -10417.0 | -82.2 |  | window at sf 1.62 V -40 C |
+| high | low | low | standard | low | -10438.5 | -78.9 |  | window at sf 1.62 V -40 C |
+| high | low | low | high | low | -10558.9 | -58.9 | -58.7 | window at sf 1.62 V -40 C |
+| low | standard | low | standard | low | -10626.2 | -67.4 | -67.5 | window at sf 1.62 V -40 C |
+| low | high | low | standard | low | -10644.4 | -64.5 | -63.6 | window at sf 1.62 V -40 C |
+| low | high | low | high | low | -10725.8 | -68.1 |  | window at sf 1.62 V -40 C |
+| low | standard | low | high | low | -10746.7 | -69.5 |  | window at sf 1.62 V -40 C |
+| low | low | low | standard | low | -10807.0 | -51.0 | -50.3 | window at sf 1.62 V -40 C |
+| low | low | low | high | low | -11378.9 | -76.5 |  | window at sf 1.62 V -40 C |
+| high | low | low | low | low | -13083.3 | -10007.6 |  | window at sf 1.62 V 125 C |
 | high | standard | low | low | low | -13096.1 | -10006.2 |  | window at tt 1.62 V -40 C |
 | high | high | low | low | low | -13126.0 | -10006.9 |  | window at tt 1.62 V -40 C |
-| high | standard | high | standard | low | -13699.2 | -92.5 |  | window at sf 1.62 V -40 C |
+| high | standard | high | standard | low | -13699.2 | -92.8 |  | window at sf 1.62 V -40 C |
 | high | high | high | standard | low | -13747.5 |  |  | write1_ns at fs 1.62 V -40 C |
 | high | standard | high | high | low | -13906.1 |  |  | write1_ns at fs 1.62 V -40 C |
 | high | low | high | standard | low | -13931.2 |  |  | write1_ns at fs 1.62 V -40 C |

@@ -1,178 +1,177 @@
 # VPC source of sram5t_cell
 
-Written by `python -m jambit.vpc designs/sram5t.toml`. The window centres come from `jambit.equations.read_window` on the cell `designs/sram5t.sized.toml` with the fits `jambit/fits/sky130_<corner>_<temp>C.toml`. Every option drives a ladder of 16 taps of identical res_high_po units, with a step of at most 0.5 % of VDD, and a transmission-gate mux. One code per process corner is chosen for the least worst |VPC - centre| over that corner's supplies and temperatures. The residual at that code is the tracking residual with quantisation, and the unquantised figure is the least worst residual at any ratio of the ladder's span. The ladder is 50 kOhm at 25 C, and the replica and the diodes are 8 parallel copies of the cell's N2 and P2. The unit count of each ladder is the least that meets the step limit, or up to 2 times that where a finer step leaves less residual.
+Written by `python -m jambit.vpc designs/sram5t.toml` in 1.2 minutes. Schematic level: the window edges of the cell `designs/sram5t.sized.toml` come from the clamp sweeps of `jambit.verify` in ngspice at every corner, supply and temperature. Every element at a ladder end (the section, the replica inverter, the diodes) is tabulated in ngspice on the kit's models as its current against its end's voltage in 5 mV steps, and the ladder is its drawn res_high_po unit, whose resistance ngspice gives at each resistor corner and temperature. Identical units put each tap at its share of the unit count.
 
-| device | model | W (um) | L (um) |
-|---|---|---|---|
-| N2 | sky130_fd_pr__nfet_01v8_lvt | 1.90 | 0.96 |
-| P2 | sky130_fd_pr__pfet_01v8 | 1.85 | 0.97 |
+Each die is a device corner crossed with typical, high or low resistors. It is trimmed as the tester trims it: at 1.80 V and 25 C the code of least offset from the window centre among the codes that leave 100 mV to each edge (`jambit.disturb.choose_code`). Its offset, VPC at that code minus the window centre, is then taken at every supply and temperature. The unquantised offset is the same with the die's VPC set exactly on its centre at the test condition. A die's position between two taps moves with extraction and mismatch, so the unquantised offset plus half the die's largest tap step bounds what any placement of the same taps can leave.
 
 ## Choice
 
-Over every point we choose option 3, ratio (VDD at the top, VSS at the bottom). Its worst residual is 21.7 mV at fs 1.98 V 125 C with quantisation and 21.7 mV without. The other options leave 76.3 mV (replica), 43.5 mV (diode). The budget of quantisation and tracking is 13 mV, which it misses.
+We choose option 4, ratio ladder under a triode pfet section. Its worst offset is 18.1 mV on these taps and at most 21.3 mV on any placement of them, against 15 mV for the vpc_centring row, so the row is missed at schematic level before extraction and mismatch.
 
-Option 1 is held back by the load and by the trip point itself. Over every point, the ladder moves the replica's output by -96.4 to -11.2 mV (replica-vss), and even an unloaded replica leaves 26.5 to 35.3 mV per corner at the best fixed share of its output. The best diode variant (diode-both) runs its ladder on as little as 0.9 uA, and the source resistance at its tap reaches 28 kOhm.
+| option | source | worst offset (mV) | at | unquantised (mV) | with half a step (mV) | tap step (mV) | ladder current (uA) |
+|---|---|---|---|---|---|---|---|
+| 1, replica of N2-P2 at the top | replica at the top (nfet_01v8_lvt 1.9/0.96, pfet_01v8 1.85/0.97) x 8; 1 x 72 units of 5.73 x 10.99 um, code 0 at unit 57 | 93.0 | ss, low R, 1.62 V -40 C | 93.3 | 98.0 | 5.3 to 9.8 | 7.2 to 16.1 |
+| 2, diodes at both ends | pdiode at the top (pfet_01v8 1.85/0.97) x 8; ndiode at the bottom (nfet_01v8_lvt 1.9/0.96) x 8; 1 x 61 units of 5.73 x 13.2 um, code 0 at unit 0 | 53.3 | fs, high R, 1.98 V 125 C | 56.5 | 60.9 | 0.7 to 9.9 | 0.9 to 12.5 |
+| 3, ratio ladder (drawn today) | VDD at the top, VSS at the bottom; 2 x 200 units of 5.73 x 1.09 um, code 0 at unit 50 | 25.6 | fs, typical R, 1.98 V 125 C | 21.2 | 26.1 | 8.1 to 9.9 | 102.8 to 173.5 |
+| 4, ratio ladder under a triode pfet section | section at the top (pfet_01v8_lvt 2/1.5) x 4; 2 x 183 units of 5.73 x 1.31 um, code 0 at unit 55 | 18.1 | ss, low R, 1.62 V 125 C | 16.4 | 21.3 | 6.7 to 9.9 | 83.3 to 154.5 |
 
-## Every point
+## Every die
 
-### Option 1: replica
+Worst |offset| of each option over the nine points, per die.
 
-Best variant: replica inverter at the top, VSS at the bottom, 84 units with code 0 at unit 69. Residuals in mV, VPC minus centre.
+| corner | resistors | option 1 (mV) | option 2 (mV) | option 3 (mV) | option 4 (mV) | option 4 code |
+|---|---|---|---|---|---|---|
+| tt | typical R | 70.3 | 35.3 | 17.3 | 10.9 | 7 |
+| tt | high R | 64.1 | 30.9 | 17.3 | 9.1 | 5 |
+| tt | low R | 78.3 | 38.1 | 17.3 | 13.6 | 8 |
+| ss | typical R | 84.4 | 31.6 | 16.0 | 14.1 | 10 |
+| ss | high R | 83.7 | 27.3 | 16.0 | 8.3 | 9 |
+| ss | low R | 93.0 | 34.1 | 16.0 | 18.1 | 12 |
+| ff | typical R | 59.3 | 31.1 | 20.1 | 7.6 | 3 |
+| ff | high R | 53.9 | 28.3 | 20.1 | 7.9 | 2 |
+| ff | low R | 60.4 | 34.2 | 20.1 | 11.1 | 5 |
+| sf | typical R | 74.4 | 19.5 | 24.1 | 10.0 | 7 |
+| sf | high R | 68.1 | 16.8 | 24.1 | 11.1 | 6 |
+| sf | low R | 82.5 | 16.9 | 24.1 | 14.0 | 9 |
+| fs | typical R | 69.5 | 46.8 | 25.6 | 12.3 | 6 |
+| fs | high R | 63.4 | 53.3 | 25.6 | 12.7 | 5 |
+| fs | low R | 77.3 | 45.1 | 25.6 | 17.2 | 8 |
 
-| corner | code | tap | 1.62 V -40 C | 1.62 V 125 C | 1.80 V -40 C | 1.80 V 125 C | 1.98 V -40 C | 1.98 V 125 C | worst (mV) | at | unquantised (mV) | ladder current (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 77/84 | -69.3 | +35.0 | -18.8 | +48.9 | -2.1 | +62.2 | 69.3 | 1.62 V -40 C | 66.5 | 9.0 to 12.9 |
-| ss | 12 | 81/84 | -76.3 | +45.5 | -10.6 | +61.6 | +13.1 | +75.9 | 76.3 | 1.62 V -40 C | 76.1 | 8.7 to 13.0 |
-| ff | 5 | 74/84 | -58.9 | +31.0 | -22.5 | +43.8 | -9.5 | +56.9 | 58.9 | 1.62 V -40 C | 58.1 | 9.2 to 12.7 |
-| sf | 13 | 82/84 | -66.8 | +36.4 | -10.6 | +50.8 | +8.3 | +63.8 | 66.8 | 1.62 V -40 C | 65.6 | 8.1 to 12.1 |
-| fs | 4 | 73/84 | -66.4 | +39.4 | -19.1 | +53.4 | -2.3 | +67.3 | 67.3 | 1.98 V 125 C | 66.8 | 9.8 to 13.6 |
+## Option 4 in detail
 
-| variant | units | first tap | largest step (mV) | worst (mV) | at | unquantised (mV) | supply current (uA) | replica shift (mV) | source at tap (kOhm) |
-|---|---|---|---|---|---|---|---|---|---|
-| replica-vss | 84 | 69 | 8.4 | 76.3 | ss 1.62 V -40 C | 76.1 | 112.3 | -96.4 to -11.2 | 10.1 |
-| replica-vdd | 136 | 0 | 9.9 | 194.5 | fs 1.98 V 125 C | 42.1 | 124.0 | 21.4 to 101.6 | 2.4 |
+section at the top (pfet_01v8_lvt 2/1.5) x 4; 2 x 183 units of 5.73 x 1.31 um, code 0 at unit 55. Offsets in mV at the chosen code.
 
-### Option 2: diode
-
-Best variant: diode pfet below VDD at the top, diode nfet above VSS at the bottom, 60 units with code 0 at unit 0. Residuals in mV, VPC minus centre.
-
-| corner | code | tap | 1.62 V -40 C | 1.62 V 125 C | 1.80 V -40 C | 1.80 V 125 C | 1.98 V -40 C | 1.98 V 125 C | worst (mV) | at | unquantised (mV) | ladder current (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 6/60 | +25.5 | +15.5 | +9.9 | -0.7 | -7.6 | -17.0 | 25.5 | 1.62 V -40 C | 24.7 | 1.2 to 10.9 |
-| ss | 7 | 7/60 | +22.0 | +15.5 | +7.3 | -0.5 | -9.3 | -17.0 | 22.0 | 1.62 V -40 C | 21.6 | 0.9 to 10.3 |
-| ff | 5 | 5/60 | +27.9 | +14.5 | +10.9 | -2.0 | -6.8 | -18.3 | 27.9 | 1.62 V -40 C | 26.8 | 1.6 to 11.5 |
-| sf | 11 | 11/60 | +9.1 | +10.6 | -0.9 | +1.7 | -10.7 | -7.1 | 10.7 | 1.98 V -40 C | 10.6 | 1.1 to 10.7 |
-| fs | 0 | 0/60 | +43.5 | +17.1 | +21.3 | -8.9 | -4.8 | -35.5 | 43.5 | 1.62 V -40 C | 42.7 (outside the taps) | 1.4 to 11.1 |
-
-| variant | units | first tap | largest step (mV) | worst (mV) | at | unquantised (mV) | supply current (uA) | replica shift (mV) | source at tap (kOhm) |
-|---|---|---|---|---|---|---|---|---|---|
-| diode-both | 60 | 0 | 9.9 | 43.5 | fs 1.62 V -40 C | 42.7 | 11.5 | - | 27.8 |
-| diode-top | 104 | 67 | 9.8 | 161.4 | ss 1.98 V 125 C | 160.0 | 19.7 | - | 14.6 |
-| diode-bottom | 148 | 0 | 9.9 | 148.8 | fs 1.62 V -40 C | 83.0 | 28.4 | - | 3.5 |
-
-### Option 3: ratio
-
-Best variant: VDD at the top, VSS at the bottom, 244 units with code 0 at unit 62. Residuals in mV, VPC minus centre.
-
-| corner | code | tap | 1.62 V -40 C | 1.62 V 125 C | 1.80 V -40 C | 1.80 V 125 C | 1.98 V -40 C | 1.98 V 125 C | worst (mV) | at | unquantised (mV) | ladder current (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 70/244 | -8.4 | +12.0 | -14.9 | +13.8 | -14.5 | +18.1 | 18.1 | 1.98 V 125 C | 16.4 | 31.6 to 40.1 |
-| ss | 11 | 73/244 | -4.7 | +10.7 | -12.7 | +12.0 | -12.8 | +15.7 | 15.7 | 1.98 V 125 C | 14.2 | 31.6 to 40.1 |
-| ff | 5 | 67/244 | -10.3 | +13.5 | -16.3 | +15.6 | -15.2 | +20.5 | 20.5 | 1.98 V 125 C | 18.3 | 31.6 to 40.1 |
-| sf | 7 | 69/244 | +1.0 | +11.9 | -9.8 | +9.5 | -13.3 | +9.3 | 13.3 | 1.98 V -40 C | 12.6 | 31.6 to 40.1 |
-| fs | 8 | 70/244 | -19.9 | +9.0 | -21.6 | +13.9 | -16.8 | +21.7 | 21.7 | 1.98 V 125 C | 21.7 | 31.6 to 40.1 |
-
-| variant | units | first tap | largest step (mV) | worst (mV) | at | unquantised (mV) | supply current (uA) | replica shift (mV) | source at tap (kOhm) |
-|---|---|---|---|---|---|---|---|---|---|
-| ratio | 244 | 62 | 8.1 | 21.7 | fs 1.98 V 125 C | 21.7 | 40.1 | - | 10.8 |
-
-## Replica without load
-
-An unloaded replica puts out the N2-P2 trip point. The best fixed share of it leaves these residuals over every point, before any load or quantisation.
-
-| corner | share of the trip point | worst (mV) | at |
-|---|---|---|---|
-| tt | 0.8544 | 31.2 | 1.80 V -40 C |
-| ss | 0.8777 | 29.3 | 1.80 V -40 C |
-| ff | 0.8308 | 33.2 | 1.98 V 125 C |
-| sf | 0.8999 | 26.5 | 1.98 V 125 C |
-| fs | 0.8090 | 35.3 | 1.98 V 125 C |
-
-## Ladder resistance and copies
-
-Worst residual over every point (best variant in brackets), the largest static current drawn from VDD by reference and ladder, the largest source resistance seen from the chosen tap (ends included), and the range of the replica's shift under the ladder's load. The ratio ladder does not depend on the copies. Where no unit is given, the ladder's resistance over its unit count is below the widest res_high_po class at 0.5 um (101 Ohm).
-
-| ladder (kOhm) | copies | replica worst (mV) | replica supply (uA) | replica source (kOhm) | replica shift (mV) | diode worst (mV) | diode supply (uA) | diode source (kOhm) | ratio worst (mV) | ratio supply (uA) | ratio source (kOhm) |
+| die | code | 1.62 V -40 C | 1.80 V -40 C | 1.98 V -40 C | 1.62 V 25 C | 1.80 V 25 C | 1.98 V 25 C | 1.62 V 125 C | 1.80 V 125 C | 1.98 V 125 C | worst (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 20 | 4 | 179.2 (replica-vss) | 65.4 | 5.5 | -214.6 to -54.6 | 76.1 (diode-both) | 17.5 | 30.5 | no unit | - | - |
-| 20 | 8 | 123.1 (replica-vss) | 119.2 | 4.5 | -158.4 to -27.8 | 55.2 (diode-both) | 22.5 | 18.3 | no unit | - | - |
-| 20 | 16 | 83.2 (replica-vss) | 227.0 | 4.2 | -110.0 to -14.2 | 46.7 (diode-both) | 27.0 | 12.4 | no unit | - | - |
-| 20 | 32 | 63.0 (replica-vss) | 442.2 | 3.8 | -69.9 to -7.1 | 40.0 (diode-both) | 31.5 | 9.2 | no unit | - | - |
-| 50 | 4 | 106.7 (replica-vss) | 58.4 | 10.9 | -142.1 to -22.2 | 52.7 (diode-both) | 9.6 | 40.0 | 21.7 (ratio) | 40.1 | 10.8 |
-| 50 | 8 | 76.3 (replica-vss) | 112.3 | 10.1 | -96.4 to -11.2 | 43.5 (diode-both) | 11.5 | 27.8 | 21.7 (ratio) | 40.1 | 10.8 |
-| 50 | 16 | 57.5 (replica-vss) | 220.0 | 9.1 | -58.9 to -5.6 | 37.6 (diode-both) | 13.1 | 21.4 | 21.7 (ratio) | 40.1 | 10.8 |
-| 50 | 32 | 44.2 (replica-vss) | 435.4 | 8.4 | -32.0 to -2.8 | 32.1 (diode-both) | 14.7 | 17.9 | 21.7 (ratio) | 40.1 | 10.8 |
-| 100 | 4 | 76.4 (replica-vss) | 56.1 | 20.3 | -96.5 to -11.2 | 43.5 (diode-both) | 5.7 | 55.7 | 21.7 (ratio) | 20.1 | 21.5 |
-| 100 | 8 | 57.6 (replica-vss) | 110.0 | 18.2 | -59.0 to -5.6 | 37.6 (diode-both) | 6.5 | 42.9 | 21.7 (ratio) | 20.1 | 21.5 |
-| 100 | 16 | 44.2 (replica-vss) | 217.7 | 16.8 | -32.0 to -2.8 | 32.1 (diode-both) | 7.3 | 35.7 | 21.7 (ratio) | 20.1 | 21.5 |
-| 100 | 32 | 39.3 (replica-vss) | 433.1 | 15.9 | -16.2 to -1.4 | 26.6 (diode-both) | 8.1 | 31.9 | 21.7 (ratio) | 20.1 | 21.5 |
-| 200 | 4 | 57.6 (replica-vss) | 55.0 | 36.4 | -59.0 to -5.6 | 37.7 (diode-both) | 3.3 | 85.7 | 21.7 (ratio) | 10.0 | 43.4 |
-| 200 | 8 | 44.2 (replica-vss) | 108.8 | 33.6 | -32.0 to -2.8 | 32.3 (diode-both) | 3.7 | 71.4 | 21.7 (ratio) | 10.0 | 43.4 |
-| 200 | 16 | 39.4 (replica-vss) | 216.5 | 31.8 | -16.3 to -1.4 | 26.8 (diode-both) | 4.0 | 63.9 | 21.7 (ratio) | 10.0 | 43.4 |
-| 200 | 32 | 37.4 (replica-vss) | 431.9 | 32.2 | -8.1 to -0.7 | 22.1 (diode-both) | 4.4 | 59.7 | 21.7 (ratio) | 10.0 | 43.4 |
+| tt, typical R | 7 | +8.8 | +5.3 | +4.9 | -1.2 | +3.0 | +6.5 | -5.5 | +3.6 | +10.9 | 10.9 |
+| tt, high R | 5 | +2.4 | -3.6 | -5.8 | -6.1 | -4.2 | -2.5 | -9.1 | -2.1 | +3.5 | 9.1 |
+| tt, low R | 8 | +3.9 | +2.0 | +2.4 | -8.0 | -2.2 | +2.1 | -13.6 | -3.4 | +4.7 | 13.6 |
+| ss, typical R | 10 | +3.6 | +1.6 | +0.3 | -8.4 | -2.8 | +1.0 | -14.1 | -4.1 | +3.1 | 14.1 |
+| ss, high R | 9 | +7.2 | +3.5 | +1.5 | -3.5 | +0.6 | +3.6 | -8.3 | +0.6 | +7.0 | 8.3 |
+| ss, low R | 12 | +2.7 | +3.6 | +4.1 | -11.2 | -2.9 | +2.7 | -18.1 | -5.9 | +2.9 | 18.1 |
+| ff, typical R | 3 | +0.7 | -3.8 | -5.2 | -6.7 | -4.0 | -1.2 | -7.6 | -0.3 | +5.8 | 7.6 |
+| ff, high R | 2 | +0.4 | -5.5 | -7.9 | -5.7 | -4.3 | -2.5 | -5.4 | +0.7 | +5.9 | 7.9 |
+| ff, low R | 5 | +5.7 | +3.8 | +4.2 | -3.7 | +1.5 | +6.2 | -6.2 | +3.2 | +11.1 | 11.1 |
+| sf, typical R | 7 | +7.1 | +1.4 | -1.9 | -4.3 | -2.0 | -1.8 | -10.0 | -4.0 | -0.4 | 10.0 |
+| sf, high R | 6 | +11.1 | +3.7 | -0.4 | +0.8 | +1.5 | +0.9 | -4.3 | +0.6 | +3.4 | 11.1 |
+| sf, low R | 9 | +5.3 | +2.9 | +1.4 | -7.6 | -2.4 | -0.4 | -14.0 | -5.7 | -0.5 | 14.0 |
+| fs, typical R | 6 | -5.3 | -3.7 | -0.2 | -11.9 | -3.3 | +4.5 | -10.7 | +1.8 | +12.3 | 12.3 |
+| fs, high R | 5 | -5.5 | -5.4 | -2.8 | -10.7 | -3.4 | +3.3 | -8.3 | +3.1 | +12.7 | 12.7 |
+| fs, low R | 8 | -0.5 | +3.6 | +9.2 | -9.2 | +2.0 | +11.7 | -9.8 | +4.9 | +17.2 | 17.2 |
 
-## ngspice check, ratio, every point
+### Section search
 
-We ran one operating point per point on the kit's models, with the ladder drawn as 244 sky130_fd_pr__res_high_po_2p85 instances (l = 0.54 um, 205 Ohm at 25 C) and the reference as 8 repeated kit devices, at each corner's code. The mux carries no DC current, so it is left out. ngspice VPC differs from the equations by -0.0 to 0.0 mV against a tolerance of 5 mV, which every point meets. Within a corner the difference spreads by at most 0.0 mV, which is the part a per-corner code cannot absorb.
+Each section is tried on the drawn ladder (2 x 200 units, 13.44 kOhm at 25 C) with 1 to 400 fingers, and each die on its unquantised ratio. The share is the section's part of the supply at tt, 1.80 V, 25 C with typical resistors.
 
-| corner | point | code | VPC equations (mV) | VPC ngspice (mV) | difference (mV) | centre (mV) | ladder equations (uA) | ladder ngspice (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.62 V -40 C | 8 | 464.8 | 464.8 | +0.0 | 473.1 | 32.8 | 32.8 |
-| tt | 1.62 V 125 C | 8 | 464.8 | 464.8 | +0.0 | 452.7 | 31.6 | 31.6 |
-| tt | 1.80 V -40 C | 8 | 516.4 | 516.4 | -0.0 | 531.3 | 36.5 | 36.5 |
-| tt | 1.80 V 125 C | 8 | 516.4 | 516.4 | -0.0 | 502.6 | 35.1 | 35.1 |
-| tt | 1.98 V -40 C | 8 | 568.0 | 568.0 | +0.0 | 582.5 | 40.1 | 40.1 |
-| tt | 1.98 V 125 C | 8 | 568.0 | 568.0 | +0.0 | 549.9 | 38.6 | 38.6 |
-| ss | 1.62 V -40 C | 11 | 484.7 | 484.7 | -0.0 | 489.3 | 32.8 | 33.0 |
-| ss | 1.62 V 125 C | 11 | 484.7 | 484.7 | -0.0 | 473.9 | 31.6 | 31.7 |
-| ss | 1.80 V -40 C | 11 | 538.5 | 538.5 | +0.0 | 551.2 | 36.5 | 36.6 |
-| ss | 1.80 V 125 C | 11 | 538.5 | 538.5 | +0.0 | 526.5 | 35.1 | 35.2 |
-| ss | 1.98 V -40 C | 11 | 592.4 | 592.4 | +0.0 | 605.1 | 40.1 | 40.3 |
-| ss | 1.98 V 125 C | 11 | 592.4 | 592.4 | +0.0 | 576.7 | 38.6 | 38.7 |
-| ff | 1.62 V -40 C | 5 | 444.8 | 444.8 | +0.0 | 455.2 | 32.8 | 32.7 |
-| ff | 1.62 V 125 C | 5 | 444.8 | 444.8 | +0.0 | 431.4 | 31.6 | 31.5 |
-| ff | 1.80 V -40 C | 5 | 494.3 | 494.3 | +0.0 | 510.6 | 36.5 | 36.4 |
-| ff | 1.80 V 125 C | 5 | 494.3 | 494.3 | +0.0 | 478.7 | 35.1 | 35.0 |
-| ff | 1.98 V -40 C | 5 | 543.7 | 543.7 | +0.0 | 558.9 | 40.1 | 40.0 |
-| ff | 1.98 V 125 C | 5 | 543.7 | 543.7 | +0.0 | 523.2 | 38.6 | 38.5 |
-| sf | 1.62 V -40 C | 7 | 458.1 | 458.1 | +0.0 | 457.1 | 32.8 | 32.8 |
-| sf | 1.62 V 125 C | 7 | 458.1 | 458.1 | +0.0 | 446.2 | 31.6 | 31.6 |
-| sf | 1.80 V -40 C | 7 | 509.0 | 509.0 | -0.0 | 518.8 | 36.5 | 36.5 |
-| sf | 1.80 V 125 C | 7 | 509.0 | 509.0 | -0.0 | 499.5 | 35.1 | 35.1 |
-| sf | 1.98 V -40 C | 7 | 559.9 | 559.9 | +0.0 | 573.3 | 40.1 | 40.1 |
-| sf | 1.98 V 125 C | 7 | 559.9 | 559.9 | +0.0 | 550.6 | 38.6 | 38.6 |
-| fs | 1.62 V -40 C | 8 | 464.8 | 464.8 | +0.0 | 484.7 | 32.8 | 32.8 |
-| fs | 1.62 V 125 C | 8 | 464.8 | 464.8 | +0.0 | 455.8 | 31.6 | 31.6 |
-| fs | 1.80 V -40 C | 8 | 516.4 | 516.4 | -0.0 | 538.0 | 36.5 | 36.5 |
-| fs | 1.80 V 125 C | 8 | 516.4 | 516.4 | -0.0 | 502.5 | 35.1 | 35.1 |
-| fs | 1.98 V -40 C | 8 | 568.0 | 568.0 | +0.0 | 584.8 | 40.1 | 40.1 |
-| fs | 1.98 V 125 C | 8 | 568.0 | 568.0 | +0.0 | 546.3 | 38.6 | 38.6 |
+| section | fingers | share | worst unquantised (mV) | at |
+|---|---|---|---|---|
+| section at the top, pfet_01v8_lvt 2/0.35 | 1 | 0.152 | 17.7 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_lvt 2/0.5 | 2 | 0.105 | 17.7 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_lvt 2/1 | 3 | 0.131 | 16.5 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_lvt 2/1.5 | 4 | 0.144 | 16.2 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/0.35 | 400 | 0.001 | 21.2 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/0.5 | 400 | 0.001 | 21.2 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/1 | 400 | 0.002 | 21.3 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/1.5 | 400 | 0.002 | 21.3 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/0.35 | 400 | 0.001 | 21.2 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/0.5 | 400 | 0.001 | 21.2 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/1 | 400 | 0.002 | 21.3 | fs, low R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/1.5 | 400 | 0.003 | 21.3 | fs, low R, 1.98 V 125 C |
 
-## ngspice check, replica, every point
+A second element is added to the best section, with its count and the section's re-searched. It is kept only where it lowers the worst offset by more than 0.5 mV.
 
-We ran one operating point per point on the kit's models, with the ladder drawn as 84 sky130_fd_pr__res_high_po_1p41 instances (l = 1.38 um, 595 Ohm at 25 C) and the reference as 8 repeated kit devices, at each corner's code. The mux carries no DC current, so it is left out. ngspice VPC differs from the equations by -5.7 to 2.0 mV against a tolerance of 5 mV, which 4 of 30 points exceed. Within a corner the difference spreads by at most 7.1 mV, which is the part a per-corner code cannot absorb.
+| second element | fingers | share | worst unquantised (mV) | at |
+|---|---|---|---|---|
+| section at the top, pfet_01v8_lvt 2/0.35 | 3 + 1 | 0.086 | 18.6 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_lvt 2/0.5 | 3 + 1 | 0.101 | 17.7 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_lvt 2/1 | 3 + 1 | 0.129 | 16.6 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/0.35 | 5 + 1 | 0.082 | 20.3 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/0.5 | 5 + 1 | 0.089 | 19.7 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/1 | 4 + 1 | 0.120 | 18.7 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8 2/1.5 | 4 + 1 | 0.127 | 17.9 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/0.35 | 5 + 1 | 0.084 | 20.2 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/0.5 | 5 + 1 | 0.090 | 19.7 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/1 | 4 + 1 | 0.122 | 18.5 | fs, high R, 1.98 V 125 C |
+| section at the top, pfet_01v8_hvt 2/1.5 | 4 + 1 | 0.129 | 17.9 | fs, high R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8 2/0.15 | 3 + 1 | 0.209 | 21.1 | fs, low R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8 2/0.35 | 3 + 2 | 0.209 | 23.2 | fs, typical R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8 2/0.5 | 3 + 3 | 0.208 | 24.6 | ff, high R, 1.98 V -40 C |
+| nsection at the bottom, nfet_01v8 2/1 | 3 + 5 | 0.210 | 25.5 | fs, low R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8 2/1.5 | 3 + 9 | 0.206 | 24.0 | fs, high R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8_lvt 2/0.15 | 3 + 1 | 0.207 | 21.3 | fs, typical R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8_lvt 2/0.35 | 3 + 2 | 0.208 | 23.7 | fs, high R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8_lvt 2/0.5 | 3 + 3 | 0.206 | 23.5 | fs, high R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8_lvt 2/1 | 3 + 5 | 0.208 | 24.9 | fs, low R, 1.98 V 125 C |
+| nsection at the bottom, nfet_01v8_lvt 2/1.5 | 3 + 7 | 0.207 | 25.4 | fs, typical R, 1.98 V 125 C |
 
-| corner | point | code | VPC equations (mV) | VPC ngspice (mV) | difference (mV) | centre (mV) | ladder equations (uA) | ladder ngspice (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.62 V -40 C | 8 | 403.8 | 398.1 | -5.7 | 473.1 | 9.0 | 8.8 |
-| tt | 1.62 V 125 C | 8 | 487.7 | 487.1 | -0.7 | 452.7 | 10.2 | 10.2 |
-| tt | 1.80 V -40 C | 8 | 512.4 | 510.3 | -2.2 | 531.3 | 11.4 | 11.3 |
-| tt | 1.80 V 125 C | 8 | 551.6 | 551.1 | -0.5 | 502.6 | 11.6 | 11.6 |
-| tt | 1.98 V -40 C | 8 | 580.4 | 581.6 | +1.2 | 582.5 | 12.9 | 12.9 |
-| tt | 1.98 V 125 C | 8 | 612.1 | 611.5 | -0.6 | 549.9 | 12.8 | 12.8 |
-| ss | 1.62 V -40 C | 12 | 413.0 | 407.3 | -5.7 | 489.3 | 8.7 | 8.7 |
-| ss | 1.62 V 125 C | 12 | 519.4 | 518.5 | -0.9 | 473.9 | 10.4 | 10.4 |
-| ss | 1.80 V -40 C | 12 | 540.6 | 537.4 | -3.2 | 551.2 | 11.4 | 11.4 |
-| ss | 1.80 V 125 C | 12 | 588.2 | 587.8 | -0.4 | 526.5 | 11.7 | 11.8 |
-| ss | 1.98 V -40 C | 12 | 618.2 | 619.5 | +1.2 | 605.1 | 13.0 | 13.2 |
-| ss | 1.98 V 125 C | 12 | 652.6 | 652.1 | -0.5 | 576.7 | 13.0 | 13.1 |
-| ff | 1.62 V -40 C | 5 | 396.2 | 391.5 | -4.7 | 455.2 | 9.2 | 9.0 |
-| ff | 1.62 V 125 C | 5 | 462.4 | 461.8 | -0.6 | 431.4 | 10.1 | 10.0 |
-| ff | 1.80 V -40 C | 5 | 488.1 | 487.3 | -0.7 | 510.6 | 11.3 | 11.2 |
-| ff | 1.80 V 125 C | 5 | 522.5 | 522.0 | -0.5 | 478.7 | 11.4 | 11.3 |
-| ff | 1.98 V -40 C | 5 | 549.3 | 551.4 | +2.0 | 558.9 | 12.7 | 12.6 |
-| ff | 1.98 V 125 C | 5 | 580.1 | 579.5 | -0.6 | 523.2 | 12.7 | 12.6 |
-| sf | 1.62 V -40 C | 13 | 390.3 | 384.5 | -5.7 | 457.1 | 8.1 | 8.0 |
-| sf | 1.62 V 125 C | 13 | 482.6 | 481.9 | -0.6 | 446.2 | 9.5 | 9.5 |
-| sf | 1.80 V -40 C | 13 | 508.2 | 505.8 | -2.3 | 518.8 | 10.6 | 10.5 |
-| sf | 1.80 V 125 C | 13 | 550.3 | 550.0 | -0.3 | 499.5 | 10.8 | 10.8 |
-| sf | 1.98 V -40 C | 13 | 581.5 | 582.9 | +1.4 | 573.3 | 12.1 | 12.2 |
-| sf | 1.98 V 125 C | 13 | 614.4 | 613.9 | -0.5 | 550.6 | 12.1 | 12.1 |
-| fs | 1.62 V -40 C | 4 | 418.3 | 412.7 | -5.6 | 484.7 | 9.8 | 9.7 |
-| fs | 1.62 V 125 C | 4 | 495.2 | 494.5 | -0.8 | 455.8 | 11.0 | 10.9 |
-| fs | 1.80 V -40 C | 4 | 518.9 | 517.1 | -1.8 | 538.0 | 12.2 | 12.1 |
-| fs | 1.80 V 125 C | 4 | 555.9 | 555.3 | -0.6 | 502.5 | 12.3 | 12.3 |
-| fs | 1.98 V -40 C | 4 | 582.5 | 583.9 | +1.4 | 584.8 | 13.6 | 13.7 |
-| fs | 1.98 V 125 C | 4 | 613.6 | 612.9 | -0.6 | 546.3 | 13.6 | 13.6 |
+Each corner's own best section, judged on that corner's dies alone, shows how much of the residual comes from the corners' shapes disagreeing with one another.
 
-The study took 114 s with the ngspice checks.
+| corner | section | fingers | share | worst unquantised (mV) | at |
+|---|---|---|---|---|---|
+| tt | section at the top, pfet_01v8_lvt 2/1 | 3 | 0.131 | 8.3 | tt, high R, 1.98 V 125 C |
+| ss | section at the top, pfet_01v8_lvt 2/1 | 4 | 0.099 | 7.1 | ss, high R, 1.98 V 125 C |
+| ff | section at the top, pfet_01v8_lvt 2/1.5 | 4 | 0.144 | 10.4 | ff, high R, 1.98 V 125 C |
+| sf | section at the top, pfet_01v8_lvt 2/1 | 3 | 0.131 | 8.9 | sf, high R, 1.62 V -40 C |
+| fs | section at the top, pfet_01v8_lvt 2/1.5 | 4 | 0.144 | 16.2 | fs, high R, 1.98 V 125 C |
+
+### Taps
+
+The dies' unquantised ratios at the test condition span 0.3142 to 0.3681 of the ladder, and the taps are centred on them with 1 code free at each end for extraction and mismatch. They take the least units per string that meet the 0.5 % step limit, 183, so code 0 is at unit 55 and the step at the test condition is 7.9 to 8.7 mV. The unit's length keeps the ladder at 13.44 kOhm. The finest step that still holds every die takes 239 units (code 0 at unit 74). It leaves 16.6 mV on its taps and at most 20.1 mV, against 18.1 and 21.3 mV here, but every unit adds its heads' capacitance to the ladder that the precharge must settle, so the sizing of the trim neighbour weighs the two.
+
+### Drawn ladder in ngspice
+
+The chosen source was simulated with every unit and finger as a kit instance, the strings joined at the taps, for every die at every point. Its 16 taps differ from the table solve by at most 0.26 mV, against a tolerance of 1 mV.
+
+### Mismatch at tt
+
+40 samples (seeds 1 to 40) of the drawn ladder and section on the kit's tt_mm section, each trimmed at the test condition against the nominal tt window. The codes were 7. The worst offset was 11.9 mV (sample 4, 1.98 V 125 C), against 10.9 mV for the nominal tt die.
+
+## Window of the schematic cell
+
+| corner | supply (V) | temp (C) | V_lo (mV) | V_hi (mV) | centre (mV) |
+|---|---|---|---|---|---|
+| tt | 1.62 | -40 | 332.0 | 592.0 | 462.0 |
+| tt | 1.62 | 25 | 311.0 | 608.0 | 459.5 |
+| tt | 1.62 | 125 | 285.0 | 620.0 | 452.5 |
+| tt | 1.80 | -40 | 393.0 | 666.0 | 529.5 |
+| tt | 1.80 | 25 | 364.0 | 674.0 | 519.0 |
+| tt | 1.80 | 125 | 331.0 | 681.0 | 506.0 |
+| tt | 1.98 | -40 | 451.0 | 728.0 | 589.5 |
+| tt | 1.98 | 25 | 417.0 | 734.0 | 575.5 |
+| tt | 1.98 | 125 | 377.0 | 740.0 | 558.5 |
+| ss | 1.62 | -40 | 360.0 | 595.0 | 477.5 |
+| ss | 1.62 | 25 | 339.0 | 614.0 | 476.5 |
+| ss | 1.62 | 125 | 312.0 | 631.0 | 471.5 |
+| ss | 1.80 | -40 | 423.0 | 671.0 | 547.0 |
+| ss | 1.80 | 25 | 396.0 | 680.0 | 538.0 |
+| ss | 1.80 | 125 | 361.0 | 693.0 | 527.0 |
+| ss | 1.98 | -40 | 485.0 | 735.0 | 610.0 |
+| ss | 1.98 | 25 | 452.0 | 741.0 | 596.5 |
+| ss | 1.98 | 125 | 411.0 | 753.0 | 582.0 |
+| ff | 1.62 | -40 | 308.0 | 587.0 | 447.5 |
+| ff | 1.62 | 25 | 287.0 | 600.0 | 443.5 |
+| ff | 1.62 | 125 | 261.0 | 606.0 | 433.5 |
+| ff | 1.80 | -40 | 364.0 | 660.0 | 512.0 |
+| ff | 1.80 | 25 | 336.0 | 665.0 | 500.5 |
+| ff | 1.80 | 125 | 304.0 | 666.0 | 485.0 |
+| ff | 1.98 | -40 | 419.0 | 721.0 | 570.0 |
+| ff | 1.98 | 25 | 385.0 | 724.0 | 554.5 |
+| ff | 1.98 | 125 | 347.0 | 724.0 | 535.5 |
+| sf | 1.62 | -40 | 353.0 | 539.0 | 446.0 |
+| sf | 1.62 | 25 | 335.0 | 557.0 | 446.0 |
+| sf | 1.62 | 125 | 310.0 | 576.0 | 443.0 |
+| sf | 1.80 | -40 | 415.0 | 618.0 | 516.5 |
+| sf | 1.80 | 25 | 390.0 | 626.0 | 508.0 |
+| sf | 1.80 | 125 | 358.0 | 641.0 | 499.5 |
+| sf | 1.98 | -40 | 474.0 | 683.0 | 578.5 |
+| sf | 1.98 | 25 | 444.0 | 690.0 | 567.0 |
+| sf | 1.98 | 125 | 407.0 | 703.0 | 555.0 |
+| fs | 1.62 | -40 | 304.0 | 652.0 | 478.0 |
+| fs | 1.62 | 25 | 283.0 | 662.0 | 472.5 |
+| fs | 1.62 | 125 | 259.0 | 660.0 | 459.5 |
+| fs | 1.80 | -40 | 362.0 | 718.0 | 540.0 |
+| fs | 1.80 | 25 | 333.0 | 721.0 | 527.0 |
+| fs | 1.80 | 125 | 302.0 | 716.0 | 509.0 |
+| fs | 1.98 | -40 | 418.0 | 775.0 | 596.5 |
+| fs | 1.98 | 25 | 383.0 | 776.0 | 579.5 |
+| fs | 1.98 | 125 | 345.0 | 772.0 | 558.5 |
