@@ -80,7 +80,7 @@ The sizes are written by `python -m jambit.source_trim designs/sram5t.toml` to `
 
 The section moves the taps up. At the test condition the dies' ideal ratios span 0.314 to 0.368 of the ladder, against 0.29 for today's taps, and the taps are centred on that span with one code spare at each end. We take the 183 units per string that just meet the 0.5 % step limit. The finest step that still holds every die, 239 units per string, would lower the bound on the centring offset from 21.3 to 20.1 mV, but every unit adds its heads' capacitance to the ladder. Sized for the same settling, that ladder needs 4 strings of 0.71 um units and a trim neighbour of 35,766 um2 (`python -m jambit.source_trim designs/sram5t.toml --finest`, `runs/sram5t_source_precharge_finest.md`), against 14,346 um2 for 183 units.
 
-Ladder and section are sized together for the 40 ns rule. The settling equations carry the ladder's top as a node of its own, fed through the section on the fitted device models, and the section's finger count follows each ladder tried so that its share stays at the study's 0.144. The search tried every res_high_po width class with 1 to 40 strings for the least area of the trim neighbour as `jambit.trim_layout` draws it. Only the 5.73 um class settles below today's area: 2 strings of 0.80 um units, 10.80 kOhm at 25 C. The fitted section reads up to 6 % low in share against ngspice (0.135 against 0.144 at ss, -40 C).
+Ladder and section are sized together for the 40 ns rule. The settling equations carry the ladder's top as a node of its own, fed through the section on the fitted device models, and the section's finger count follows each ladder tried so that its share stays at the study's 0.144. The search tried every res_high_po width class with 1 to 40 strings for the least area of the trim neighbour as `jambit.trim_layout` draws it. The least area that settles is 2 strings of 0.80 um units of the 5.73 um class, 10.80 kOhm at 25 C. No narrower class settles with as many strings as fit in that area. The fitted section reads up to 6 % low in share against ngspice (0.135 against 0.144 at ss, -40 C).
 
 | figure | today's ratio ladder | ladder with the section |
 |---|---|---|
@@ -93,7 +93,7 @@ Ladder and section are sized together for the 40 ns rule. The settling equations
 | standby current with EN low, tt 25 C / ff 125 C (nA) | no standby | 1.14 / 351 |
 | wake from EN rising at ss, 1.62 V, -40 / 125 C, with wiring (ns) | no standby | 38.4 / 43.0 |
 
-The ngspice figures of the new ladder come from the study netlist of `runs/sram5t_source_precharge.md`: the schematic slice and 15 more columns with the section above the strings, and the description's extracted capacitances added as lumped capacitors. The bare schematic settles in 14.1 and 16.1 ns, because its bitline is 11.7 fF against the extracted 37.4 fF. The wired deck reads 1.5 ns slower than the extracted slice for today's ladder, and it puts the new ladder exactly level with today's, whose extracted slice meets the rule with 1.2 ns to spare. The rule must be shown on the extracted slice once the section is drawn.
+The ngspice figures of the new ladder come from the study netlist of `runs/sram5t_source_precharge.md`: the schematic slice and 15 more columns with the section above the strings, and the description's extracted capacitances added as lumped capacitors. The bare schematic settles in 14.1 and 16.1 ns, because its bitline is 11.7 fF against the extracted 37.4 fF. The wired deck reads 1.5 to 1.8 ns slower than the extracted slice for today's ladder, and it puts the new ladder level with today's at 125 C and 0.6 ns faster at -40 C. Today's extracted slice meets the rule with 1.2 ns to spare. The rule must be shown on the extracted slice once the section is drawn.
 
 The standby current is the trim neighbour's own supply current with EN low, the same with PRE high or low, and VPC sits within 0.5 mV of VSS. The cells' leakage is left out, because it depends on the data. The wake time runs from EN rising, with VPC and the 16 bitlines discharged, until VPC and every bitline stay within 2 mV of VPC's final level. At 125 C it is longer than the 40 ns precharge, because VPC starts from 0 V, and the datasheet must state it.
 
