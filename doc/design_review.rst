@@ -20,8 +20,8 @@ The design review of the plan raised twelve findings against the specification. 
    * - 2
      - Centring is lost to the tap step and to the supply slope of the window centre, which a fixed ratio ladder can't follow (17 mV at tt, 60 mV at fs before quantisation).
      - serious
-     - Tap step of at most 0.5 % of VDD. The sizing study evaluated the plan's three VPC sources on the chosen cell, with one code per corner over three supplies and both temperatures, and chose one by its worst residual (``doc/sizing.md``). The code with the least worst-case offset among those with 100 mV margin comes with the calibration.
-     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the option choice, ladders against ngspice) and ``runs/sram5t_vpc_source.md``. The tester's code choice is tested in ``tests/test_disturb.py`` (margins just under and over 100 mV, unequal offsets in both orders, a tie, no code in the window). The vpc_centring row runs on the extracted slice at three supplies and two temperatures and is unmet: 25.6 mV at fs, 1.98 V, 125 C, and even the best fixed code per corner leaves 16.0 to 22.3 mV (``doc/calibration.md``, ``runs/sram5t_calibration.md``).
+     - Tap step of at most 0.5 % of VDD. The VPC source study judges the plan's four sources on the chosen cell as a tester trims each die, and chose one by its worst offset (``doc/sizing.md``, rows 13 to 17 below). The code with the least worst-case offset among those with 100 mV margin comes with the calibration.
+     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the equation ladders against ngspice), ``tests/test_tracking.py`` (the tester's offset and the option choice) and ``runs/sram5t_vpc_source.md``. The tester's code choice is tested in ``tests/test_disturb.py`` (margins just under and over 100 mV, unequal offsets in both orders, a tie, no code in the window). The vpc_centring row runs on the extracted slice at three supplies and two temperatures and is unmet: 25.6 mV at fs, 1.98 V, 125 C, and even the best fixed code per corner leaves 16.0 to 22.3 mV (``doc/calibration.md``, ``runs/sram5t_calibration.md``).
    * - 3
      - The read window had no allowance for mismatch, so a schematic margin 14 mV over the limit can't survive 640 cells of mismatch samples.
      - serious

@@ -33,10 +33,10 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 | `python -m jambit.verify designs/sram5t.toml --points all` | `runs/sram5t_cell_points.md`, every ngspice figure at every point | 5 min |
 | `python -m jambit.verify designs/sram5t.toml --mismatch 40` | `runs/sram5t_cell_mismatch.md`, 40 mismatch samples at tt | 6 min |
 | `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` | `runs/sram5t_cell_write_mismatch.md`, write mismatch at ss and fs | 3 min |
-| `python -m jambit.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md` and `designs/sram5t.source.toml`, the four VPC sources judged as a tester trims them, and the chosen section and taps | 2 min |
-| `python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml` | the study above with the chosen source's own offset in the window budget in place of the quantisation and tracking allowances | 25 min |
-| `python -m jambit.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml` and `runs/sram5t_source_precharge.md`, the ladder and section sized together for the precharge time, with standby current and wake time (studied, not drawn yet) | 9 min |
-| `python -m jambit.source_trim designs/sram5t.toml --finest` | `runs/sram5t_source_precharge_finest.md`, the same on the finest taps, for comparison | 12 min |
+| `python -m jambit.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md` and `designs/sram5t.source.toml`, the four VPC sources judged as a tester trims them, and the chosen section and taps | 1 min |
+| `python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml` | the study above with the chosen source's own offset in the window budget in place of the quantisation and tracking allowances; the committed record is from this run | 51 min on 4 workers, machine shared with other runs |
+| `python -m jambit.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml` and `runs/sram5t_source_precharge.md`, the ladder and section sized together for the precharge time, with standby current and wake time (studied, not drawn yet) | 9 min, machine shared |
+| `python -m jambit.source_trim designs/sram5t.toml --finest` | `runs/sram5t_source_precharge_finest.md`, the same on the finest taps, for comparison | 15 min, machine shared |
 | `python -m jambit.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ladder, mux and precharge devices | 12 min |
 | `python -m jambit.precharge designs/sram5t.toml --extracted` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps and capacitances on the extracted slice, after `make` | 6 min |
 | `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 2 min |

@@ -50,16 +50,16 @@ The search ends on two limits at once. The read window is least at sf, 1.62 V an
 | V_lo (mV) | 376.3 | 353.0 |
 | V_hi (mV) | 537.9 | 539.0 |
 | half-window (mV) | 80.8 | 93.0 |
-| budget on each side (mV) | 130.1 (mismatch 12.1) | |
+| budget on each side, with the description's allowances (mV) | 130.1 (mismatch 12.1) | |
 | slack (mV) | -49.3 | -37.1 against the same budget |
 
-The read_margin row is out of reach at schematic level for this cell. The ngspice half-window is below the bare 100 mV at sf, 1.62 V, -40 C (93.0 mV). Against the whole budget of about 130 mV it also falls short at sf and ss at -40 C at every supply (101.5 to 125.0 mV in ngspice) and just at tt, 1.62 V, -40 C (130.0 mV). The equations put ten points at -40 C and two at sf, 125 C below the budget (`runs/sram5t_cell_study.md`, section Misses). The measured tracking residual of the chosen VPC source (up to 21.7 mV, below) is larger than the 8 mV allowance, which widens the shortfall by up to 14 mV more.
+The read_margin row is out of reach at schematic level for this cell. The ngspice half-window is below the bare 100 mV at sf, 1.62 V, -40 C (93.0 mV). Against the whole budget of about 130 mV it also falls short at sf and ss at -40 C at every supply (101.5 to 125.0 mV in ngspice) and just at tt, 1.62 V, -40 C (130.0 mV). With the chosen VPC source's own offset in the budget (item 4 below), the equations put nine points at -40 C and two at 1.62 V and 125 C (sf and ss) below it (`runs/sram5t_cell_study.md`, section Misses). That offset, 6.2 to 21.1 mV by point, is larger than the 13 mV of quantisation and tracking that the description allows at most points.
 
 What was tried:
 
 1. The first cut (the bit-cell issue) was sized at tt, 1.80 V and 25 C alone. It kept a half-window of 145 mV there in ngspice, but lost write 1 at tt, ss and fs at -40 C and 1.62 V (`runs/second_review.md`).
 2. A first run of this study, on fits that were being rewritten while it ran, ended at -50.4 mV at the same point with nearly the same cell. That record was replaced and is not committed.
-3. This study (`runs/sram5t_cell_study.md`, 12.8 minutes on 8 workers). Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. The 13 descended assignments that met the writes all end on the window at the same point, with scores between -50.5 and -92.5 mV. The other three, each with an lvt P2, missed a write.
+3. This study with the description's allowances (`python -m jambit.sizing designs/sram5t.toml --study`, 12.8 minutes on 8 workers). Its record was replaced by the re-run of item 4, and stays in the repository's history. Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. The 13 descended assignments that met the writes all end on the window at the same point, with scores between -50.5 and -92.5 mV. The other three, each with an lvt P2, missed a write.
 
 4. This study again, with the quantisation and tracking allowances replaced at each point by the chosen VPC source's own offset there (the ladder under the triode section, below), its worst unquantised offset plus half a tap step over the resistor corners, 6.2 to 21.1 mV (`python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml`, `runs/sram5t_cell_study.md`, 50.8 minutes on 4 workers while other runs shared the machine). Every write and hold bound is unchanged. It ends on the same cell, so `designs/sram5t.sized.toml` changed only in its first line and the drawn cell is unchanged.
 

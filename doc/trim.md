@@ -28,9 +28,9 @@ After a write of all ones, every bitline of a 16-column tile must come back to w
 - the 16 bitlines, 37.4 fF each on the extracted column (16 cells, the precharge device and the wiring; `runs/sram5t_precharge_extracted.md`);
 - the ladder's own capacitance, which is large. Each unit carries about 1.9 fF to the substrate in the kit's model and 3.5 fF of extracted wiring on its heads (`runs/sram5t_precharge_extracted.md`), so the ladder holds as much charge as the bitlines.
 
-A ladder of one string, even of the shortest units, can't settle in time. Parallel strings lower the resistance and raise the capacitance together, and the search takes the combination of least current. The equations in `jambit.precharge` simulate the ladder segment by segment with its capacitance, and the mux and precharge devices as a quasi-static branch on the fitted device models. They take the extracted capacitances from the `[precharge]` table of the description, which must be renewed when the layout changes. The search tries the VPC study's unit count (244) and the fewest units that meet the 0.5 % step (200), from one to four strings, and the longest unit that settles for each.
+A ladder of one string, even of the shortest units, can't settle in time. Parallel strings lower the resistance and raise the capacitance together, and the search takes the combination of least current. The equations in `jambit.precharge` simulate the ladder segment by segment with its capacitance, and the mux and precharge devices as a quasi-static branch on the fitted device models. They take the extracted capacitances from the `[precharge]` table of the description, which must be renewed when the layout changes. The search tries the unit count that the equation study of the ratio ladder in `jambit.vpc` takes (244, as `runs/sram5t_precharge.md` records it) and the fewest units that meet the 0.5 % step (200), from one to four strings, and the longest unit that settles for each.
 
-The search chose 200 units in two strings, each unit 5.73 x 1.09 um, 13.4 kOhm for the whole ladder at 25 C, with three fingers per mux gate and a 1.26 um precharge nfet (`runs/sram5t_precharge.md`). The VPC study's 244 units would settle with two strings of shorter units at 13.0 kOhm, which is 4 % more current, and would centre VPC 3.3 mV better (21.7 against 25.0 mV at the worst point). Both miss the 15 mV of the vpc_centring row, and the sizing takes the least current, as the plan asks. The equations are held to 35 ns, because they came out up to 10 % under ngspice on the extracted slice.
+The search chose 200 units in two strings, each unit 5.73 x 1.09 um, 13.4 kOhm for the whole ladder at 25 C, with three fingers per mux gate and a 1.26 um precharge nfet (`runs/sram5t_precharge.md`). The 244 units would settle with two strings of shorter units at 13.0 kOhm, which is 4 % more current, and would centre VPC 3.3 mV better (21.7 against 25.0 mV at the worst point). Both miss the 15 mV of the vpc_centring row, and the sizing takes the least current, as the plan asks. The equations are held to 35 ns, because they came out up to 10 % under ngspice on the extracted slice.
 
 ## Figures on the extracted slice
 
