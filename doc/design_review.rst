@@ -116,7 +116,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
 Tracking VPC source, EN and the package folders
 -----------------------------------------------
 
-The second reading of the changed plan (option 4 of the VPC source, the EN input and the package folders) raised findings 13 to 18. The study of the source is schematic level: the cell's window edges are ngspice clamp sweeps, and every source is judged on drawn res_high_po units as the tester trims it (``runs/sram5t_vpc_source.md``, written by ``python -m jambit.vpc designs/sram5t.toml``). Drawing and sign-off of the chosen source come with the trim neighbour.
+The second reading of the changed plan (option 4 of the VPC source, the EN input and the package folders) raised findings 13 to 18. The study of the source is schematic level: the cell's window edges are ngspice clamp sweeps, and every source is judged on drawn res_high_po units as the tester trims it (``runs/sram5t_vpc_source.md``, written by ``python -m jambit.vpc designs/sram5t.toml``). The chosen source is drawn into the trim neighbour and signed off with it (``doc/trim.md``).
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +130,13 @@ The second reading of the changed plan (option 4 of the VPC source, the EN input
    * - 13
      - The probe's residuals leave no room for quantisation: a die midway between taps adds half a step to its tracking residual.
      - serious
-     - Every option is judged by its worst quantised offset, each die trimmed at 1.80 V and 25 C by the production rule on the drawn taps, and by the bound that half the die's largest step adds to its unquantised offset. The section leaves 18.1 mV on its taps and at most 21.3 mV on any placement of them, against 15 mV and against 25.6 mV for the drawn ratio ladder, so vpc_centring stays open with the four attempts named in ``signoff/pending``.
-     - ``runs/sram5t_vpc_source.md`` (options side by side, every die); ``tests/test_tracking.py`` (the tester's code and offset against a hand calculation, the worst die and the bound in both orders, the option choice in both orders and within 1 mV). Later: row vpc_centring on the extracted slice with the drawn source.
+     - Every option is judged by its worst quantised offset, each die trimmed at 1.80 V and 25 C by the production rule on the drawn taps, and by the bound that half the die's largest step adds to its unquantised offset. Over all 15 dies the section leaves 18.1 mV on its taps and at most 21.3 mV on any placement of them, against 25.6 mV for the ratio ladder. Drawn and extracted, it meets vpc_centring at the specification's corners with 12.3 mV at fs, 1.98 V, 125 C. The dies that pair a device corner with another resistor corner than the specification's are not signed off.
+     - ``runs/sram5t_vpc_source.md`` (options side by side, every die); ``tests/test_tracking.py`` (the tester's code and offset against a hand calculation, the worst die and the bound in both orders, the option choice in both orders and within 1 mV). Row vpc_centring on the extracted slice with the drawn section (``doc/calibration.md``).
    * - 14
      - The probe's resistor was one long body, not the drawn unit with its heads.
      - serious
      - The ladder is the drawn unit, whose resistance ngspice gives at each resistor corner and temperature, heads included. The study's table solve agrees with the drawn ladder simulated unit by unit within 0.25 mV at every die and point.
-     - ``tests/test_tracking.py`` (option 4's tap levels against a hand calculation from the simulated current and the unit count within 1 mV, the table solve against the drawn ladder); the drawn-ladder check in ``runs/sram5t_vpc_source.md``. Later: calibration and the disturb bench on the extracted trim neighbour.
+     - ``tests/test_tracking.py`` (option 4's tap levels against a hand calculation from the simulated current and the unit count within 1 mV, the table solve against the drawn ladder); the drawn-ladder check in ``runs/sram5t_vpc_source.md``. The calibration view and the disturb bench on the extracted trim neighbour with the section (``calibration/sram5t_tile_trim.toml``, ``runs/sram5t_calibration.md``).
    * - 15
      - The resistor corner crosses the device corner, so the section's share of the drop moves with both.
      - serious
@@ -146,7 +146,7 @@ The second reading of the changed plan (option 4 of the VPC source, the EN input
      - A section scaled to the drawn ladder slowed the precharge past 40 ns at ss and 1.62 V.
      - serious
      - Ladder and section are sized together for 2 mV in 40 ns at ss, 1.62 V, -40 and 125 C with high resistors, unit width included, for the least trim-neighbour area (``doc/trim.md``).
-     - ``runs/sram5t_source_precharge.md`` (equations and a wired schematic deck, ladder current, area, standby and wake), ``tests/test_source_trim.py`` (settling with and without the section, the finger count for a share), ``tests/test_section.py`` (the section's fitted resistance against ngspice at -40 and 125 C). The wired deck settles in 37.4 and 40.3 ns, level with today's ladder in the same deck, whose extracted slice takes 38.8 ns. Later: the settling on the extracted slice with the drawn section.
+     - ``runs/sram5t_source_precharge.md`` (equations and a wired schematic deck, ladder current, area, standby and wake), ``tests/test_source_trim.py`` (settling with and without the section, the finger count for a share), ``tests/test_section.py`` (the section's fitted resistance against ngspice at -40 and 125 C). The wired deck settles in 37.4 and 40.3 ns. The extracted slice with the drawn section settles in 34.8 and 37.7 ns (``runs/sram5t_precharge_extracted.md``, ``tests/test_trim.py``).
    * - 17
      - The landed taps sit too low for the section.
      - minor

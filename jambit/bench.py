@@ -70,7 +70,12 @@ def slice_instance(word_lines=None):
     if len(word_lines) != ROWS:
         raise BenchError(f"{len(word_lines)} word lines for {ROWS} rows")
     trims = " ".join(f"TRIM{bit}" for bit in range(LEVELS))
-    return f"xdut BL {' '.join(word_lines)} PRE {trims} VPC VDD VSS sram5t_slice"
+    return f"xdut BL {' '.join(word_lines)} PRE {trims} EN VPC VDD VSS sram5t_slice"
+
+
+def enable_source(vdd):
+    """EN held high: the ladder runs."""
+    return f"ven EN 0 {vdd:g}"
 
 
 def trim_sources(code, vdd):

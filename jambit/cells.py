@@ -44,12 +44,13 @@ def _output(level, index):
     return "VPC" if level == LEVELS else f"M{level}_{index}"
 
 
-def ladder_net(node, units, first, string=0):
-    """Net of ladder node k of a string of units, counted from VSS; T0 is node first."""
+def ladder_net(node, units, first, string=0, top="VDD"):
+    """Net of ladder node k of a string of units, counted from VSS; T0 is node first and node
+    units is top."""
     if node == 0:
         return "VSS"
     if node == units:
-        return "VDD"
+        return top
     if first <= node < first + TAPS:
         return f"T{node - first}"
     return f"L{node}" if string == 0 else f"L{node}_{string}"
@@ -60,14 +61,25 @@ def resistor_name(unit, string=0):
 
 
 def trim_cell(trim):
-    """The trim neighbour: ratio ladder, 4-level transmission-gate mux and TRIM inverters."""
+    """The trim neighbour: ratio ladder, 4-level transmission-gate mux and TRIM inverters.
+
+    With a section (trim.section), the strings' top ends meet on TOP, the section's pfet
+    fingers join VDD to TOP with their gate on ENB, and an inverter makes ENB from the input EN:
+    EN high runs the ladder, EN low switches it off.
+    """
+    if trim.spacing != 1:
+        raise ValueError(f"the drawn ladder has its taps on neighbouring nodes, not every "
+                         f"{trim.spacing} units")
+    section = trim.section
+    top = "VDD" if section is None else "TOP"
     ports = [Port(f"TRIM{bit}", "input") for bit in range(LEVELS)]
+    ports += [Port("EN", "input")] if section is not None else []
     ports += [Port("VPC", "output"), Port("VDD", "supply", "power"),
               Port("VSS", "supply", "ground")]
-    # parallel strings are joined at VSS, the taps and VDD
+    # parallel strings are joined at VSS, the taps and the top
     resistors = [Resistor(resistor_name(unit, string), trim.unit_w, trim.unit_l,
-                          ladder_net(unit, trim.units, trim.first, string),
-                          ladder_net(unit + 1, trim.units, trim.first, string),
+                          ladder_net(unit, trim.units, trim.first, string, top),
+                          ladder_net(unit + 1, trim.units, trim.first, string, top),
                           "VSS")
                  for string in range(trim.strings) for unit in range(trim.units)]
 
@@ -90,6 +102,14 @@ def trim_cell(trim):
                               f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS"))
         devices.append(Device(f"IP{bit}", "TRIM inverter", "pfet", "standard", *trim.inverter_p,
                               f"TRIMB{bit}", f"TRIM{bit}", "VDD", "VDD"))
+    if section is not None:
+        for finger in range(section.fingers):
+            devices.append(Device(f"SEC{finger}", "section", "pfet", section.flavour, section.w,
+                                  section.l, "TOP", "ENB", "VDD", "VDD"))
+        devices.append(Device("ENN", "EN inverter", "nfet", "standard", *trim.enable_n,
+                              "ENB", "EN", "VSS", "VSS"))
+        devices.append(Device("ENP", "EN inverter", "pfet", "standard", *trim.enable_p,
+                              "ENB", "EN", "VDD", "VDD"))
     return Cell("sram5t_trim", ports, devices, resistors=resistors).check()
 
 
@@ -109,6 +129,7 @@ def slice_cell(column, trim):
     """The tile cut to one column: the column above the trim neighbour."""
     ports = [Port("BL", "inout")] + [Port(f"WL{row}", "input") for row in range(ROWS)]
     ports += [Port("PRE", "input")] + [Port(f"TRIM{bit}", "input") for bit in range(LEVELS)]
+    ports += [Port("EN", "input")] if any(p.name == "EN" for p in trim.ports) else []
     ports += [Port("VPC", "output"), Port("VDD", "supply", "power"),
               Port("VSS", "supply", "ground")]
     same = {p.name: p.name for p in column.ports}

@@ -17,7 +17,7 @@ def build(design, out):
     spec = description.load(design)
     try:
         sizes, flavours = sizing.read_sized(sizing.sized_path(spec), spec)
-        trim = precharge.read_trim(precharge.trim_path(spec))
+        trim = precharge.read_trim(precharge.drawn_path(spec))
     except ValueError as error:
         raise DescriptionError(str(error))
     bit = cells.bit_cell(spec, sizes, flavours)

@@ -281,6 +281,8 @@ def draw_slice(slice_cell, column_drawn, column_plan, trim_drawn, trim_plan):
     canvas.port("met1", "VSS", trim_plan.vss_rail)
     for bit, (layer, box) in enumerate(trim_plan.trim_inputs):
         canvas.port(layer, f"TRIM{bit}", box)
+    if trim_plan.enable_input is not None:
+        canvas.port(trim_plan.enable_input[0], "EN", trim_plan.enable_input[1])
     for row, box in enumerate(column_plan.word_lines):
         canvas.port("met1", f"WL{row}", lifted(box))
     canvas.box("boundary", 0, 0, trim_plan.width, height)

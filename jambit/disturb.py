@@ -93,17 +93,19 @@ NEVER = 1e9  # a sweep index that is never reached
 # A die is one ngspice session, and each state is set by a write at the start of a sweep,
 # because changing nodesets needs a reset, which expands the slice's kit devices again (3 s).
 # The clamp level is piecewise in the swept index S: from A by C per step up to index K, then
-# from B by F per step. From index FOLLOW on, the clamp follows VPC. The trim code is
-# CODE + S x CODESTEP, so that one sweep can step TRIM.
+# from B by F per step. From index FOLLOW on, the clamp follows VPC, and over the index before
+# it the clamp ramps from its level to VPC, which only a sweep finer than one index sees. The
+# trim code is
+# CODE + S x CODESTEP, so that one sweep can step TRIM. EN is high below index ENOFF.
 CONTROLS = {"A": 0, "C": 0, "K": NEVER, "B": 0, "F": 0, "FOLLOW": NEVER, "WLOFF": NEVER,
-            "CLAMPOFF": NEVER, "PREON": NEVER, "CODE": 0, "CODESTEP": 0}
+            "CLAMPOFF": NEVER, "PREON": NEVER, "ENOFF": NEVER, "CODE": 0, "CODESTEP": 0}
 
 
 def circuit(die):
     rows = " ".join("WL" for _ in range(ROWS))
     trims = " ".join(f"TRIM{bit}" for bit in range(LEVELS))
     lines = [die.netlist.rstrip(),
-             f"xdut BL {rows} PRE {trims} VPC VDD VSS sram5t_slice",
+             f"xdut BL {rows} PRE {trims} EN VPC VDD VSS sram5t_slice",
              "vdd VDD 0 {vdd}",
              "vss VSS 0 0",
              "vs S 0 0",
@@ -113,13 +115,15 @@ def circuit(die):
     lines += [f"btrim{bit} TRIM{bit} 0 V = v(VDD) * (floor({code} / {2 ** bit}) - "
               f"2 * floor({code} / {2 ** (bit + 1)}))" for bit in range(LEVELS)]
     lines += ["blevel LEVEL 0 V = v(S) >= v(FOLLOW) ? v(VPC) : "
-              "(v(S) < v(K) ? v(A) + v(S) * v(C) : v(B) + (v(S) - v(K)) * v(F))",
+              "(v(S) > v(FOLLOW) - 1 ? v(A) + (v(VPC) - v(A)) * (v(S) - v(FOLLOW) + 1) : "
+              "(v(S) < v(K) ? v(A) + v(S) * v(C) : v(B) + (v(S) - v(K)) * v(F)))",
               "vsense LEVEL SENSE 0",
               "bon ON 0 V = v(S) < v(CLAMPOFF) ? 1 : 0",
               "sclamp SENSE BL ON 0 clamp",
               ".model clamp sw vt=0.5 vh=0 ron=1m roff=1e12",
               "bwl WL 0 V = v(S) < v(WLOFF) ? v(VDD) : 0",
-              "bpre PRE 0 V = v(S) >= v(PREON) ? v(VDD) : 0"]
+              "bpre PRE 0 V = v(S) >= v(PREON) ? v(VDD) : 0",
+              "ben EN 0 V = v(S) < v(ENOFF) ? v(VDD) : 0"]
     # a stored 0 where the first point of a sweep leaves either state
     lines += [f".nodeset v({q})=0 v({qb})={{vdd}}" for q, qb in die.nodes]
     return "\n".join(lines)
@@ -324,34 +328,45 @@ def tap_levels(die, points, session=None):
             for index in range(len(points))]
 
 
+# The clamp's move from the rail to VPC is swept in steps. At -40 C and 1.98 V one step of
+# 0.6 V on the bitline led Newton to a false operating point of every cell at once, with the
+# word lines off (tt and ff with the section's ladder).
+RAMP_STEPS = 8  # sweep points per index
+
+
 def load_commands(point, code, nodes):
     """VPC with the precharge on and 15 more columns of all zeros, then of all ones.
 
     Each other column draws what the slice's own column draws from a clamp at VPC with the
-    precharge off. Index 0 writes the data, 1 holds it, 2 moves the clamp to VPC, 3 precharges.
+    precharge off. Index 0 writes the data, 1 holds it, 2 has moved the clamp to VPC, 3
+    precharges; each index is RAMP_STEPS rows of the sweep.
     """
     commands = [f"option reltol={VPC_RELTOL:g}"]
     probes = " ".join(f"v({q}) v({qb})" for q, qb in nodes)
+    step = f"{1 / RAMP_STEPS:g}"
     for data in (0, 1):
         rail = point.vdd if data else 0.0
         name = f"{data}_{code}"
         commands += condition(point) + controls(code=code, a=rail, follow=2, wloff=1)
-        commands += ["dc vs 0 2 1", f"wrdata hold{data} {probes}",
-                     f"let column{name} = vsense#branch[2]", f"print column{name}",
+        commands += [f"dc vs 0 2 {step}", f"wrdata hold{data} {probes}",
+                     f"let column{name} = vsense#branch[{2 * RAMP_STEPS}]",
+                     f"print column{name}",
                      f"let extra = {OTHER_COLUMNS} * column{name}", "alter iload dc=$&extra"]
         commands += controls(code=code, a=rail, follow=2, wloff=1, clampoff=3, preon=3)
-        commands += ["dc vs 0 3 1", f"wrdata precharged{data} {probes}",
-                     f"let loaded{name} = v(vpc)[3]", f"print loaded{name}"]
+        commands += [f"dc vs 0 3 {step}", f"wrdata precharged{data} {probes}",
+                     f"let loaded{name} = v(vpc)[{3 * RAMP_STEPS}]", f"print loaded{name}"]
     return commands + [f"option reltol={DEFAULT_RELTOL:g}"]
 
 
-def held(table, nodes, vdd, data, rows):
-    """Raise unless every cell holds data, within a tenth of VDD of the rails, at those rows."""
-    for row in rows:
+def held(table, nodes, vdd, data, indices, steps=1):
+    """Raise unless every cell holds data, within a tenth of VDD of the rails, at those sweep
+    indices; steps is the number of rows per index."""
+    for index in indices:
+        row = index * steps
         for cell, (q, qb) in enumerate(nodes):
             high, low = (q, qb) if data else (qb, q)
             if table[f"v({high})"][row] < 0.9 * vdd or table[f"v({low})"][row] > 0.1 * vdd:
-                raise DisturbError(f"row {cell} does not hold its {data} at sweep index {row}: "
+                raise DisturbError(f"row {cell} does not hold its {data} at sweep index {index}: "
                                    f"Q {table[f'v({q})'][row]:.3f} V, QB {table[f'v({qb})'][row]:.3f} V")
 
 
@@ -422,8 +437,8 @@ def loaded_vpc(die, point, code, again=None, session=None):
     with opened(die, session) as run:
         result = _send(run, commands, names, files)
     for data in (0, 1):
-        held(result.vectors[f"hold{data}"], die.nodes, point.vdd, data, (1, 2))
-        held(result.vectors[f"precharged{data}"], die.nodes, point.vdd, data, (3,))
+        held(result.vectors[f"hold{data}"], die.nodes, point.vdd, data, (1, 2), RAMP_STEPS)
+        held(result.vectors[f"precharged{data}"], die.nodes, point.vdd, data, (3,), RAMP_STEPS)
     if again is not None and abs(result.values["again"] - volts) > SAME_VPC:
         raise DisturbError(f"VPC at code {code} read {result.values['again']:.7f} V here and "
                            f"{volts:.7f} V in the procedure's session, so the two did not "

@@ -29,11 +29,15 @@ def circuit(die):
 
 
 # Word lines off. At VPC the precharge holds the bitline on the trimmed tap; at 0 V the clamp
-# holds it there with the precharge off, the standby state of a ladder switched off.
+# holds it there with the precharge off. In standby EN is low, so the section switches the
+# ladder off, and the precharge devices discharge the bitline to VPC near 0 V.
 BITLINES = {
     "vpc": {"wloff": -1, "clampoff": -1, "preon": -1},
     "zero": {"wloff": -1, "a": 0.0},
+    "standby": {"wloff": -1, "clampoff": -1, "preon": -1, "enoff": -1},
 }
+LABELS = {"vpc": "bitline at VPC", "zero": "bitline at 0 V",
+          "standby": "standby, EN low, bitline discharged through the precharge devices"}
 
 
 def sweep_commands(point, code, bitline, nodes):
@@ -137,7 +141,7 @@ def measure(run):
             commands += sweep_commands(point, code, bitline, die.nodes)
         result = bench.send(session, commands, vectors=tables(die.nodes))
     worst = []
-    for bitline, label in (("vpc", "bitline at VPC"), ("zero", "bitline at 0 V")):
+    for bitline, label in LABELS.items():
         cell = weakest(butterflies(result.vectors, die.nodes, run.vdd, bitline))
         lines.append(f"hold: {label}, code {code}: least SNM {1000 * cell.snm:.1f} mV in row "
                      f"{cell.row} (stored 0 lobe {1000 * cell.zero:.1f} mV, stored 1 lobe "

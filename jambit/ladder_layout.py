@@ -1,5 +1,3 @@
-"""Resistor ladder of the trim neighbour, as res_high_po units in rows inside a p-tap guard ring."""
-
 import numbers
 import re
 from dataclasses import dataclass
@@ -57,7 +55,7 @@ class LadderPlan:
     width: int
     height: int
     tap_x: tuple  # met2 line centres of T0..T15, from the origin
-    vdd_x: int
+    top_x: int  # of the top node, VDD or the section's TOP
     vss_x: int
     line_width: int  # every met2 line
     count: int  # unit slots, R0 at the VSS end
@@ -73,9 +71,10 @@ class _Ladder:
     first: int
     w: int
     l: int
+    top: str  # net of the top node: VDD, or TOP under a section
 
     def name(self, node):
-        return cells.ladder_net(node, self.count, self.first)
+        return cells.ladder_net(node, self.count, self.first, top=self.top)
 
 
 def _read(cell):
@@ -109,9 +108,14 @@ def _read(cell):
                           f"{(LEAST_BODY + BODY_TRIM) / 1000} um, the least that Magic's DRC "
                           f"passes (its xhrpoly body is {BODY_TRIM} nm shorter)")
 
-    # A missing top unit is taken as the only one missing above the highest present.
+    # The top node is TOP under a section, else VDD. A missing top unit is taken as the only
+    # one missing above the highest present.
+    nets = {net for r in units.values() for net in (r.a, r.b)}
+    if {"TOP", "VDD"} <= nets:
+        raise LayoutError(f"{cell.name}: the ladder ends on both TOP and VDD")
+    top_net = "TOP" if "TOP" in nets else "VDD"
     top = max(units)
-    count = top + 1 if units[top].b == "VDD" else top + 2
+    count = top + 1 if units[top].b == top_net else top + 2
 
     ends = []  # (unit, node, net)
     for index, resistor in sorted(units.items()):
@@ -132,7 +136,7 @@ def _read(cell):
         raise LayoutError(f"{cell.name}: taps on nodes {first} to {first + TAPS - 1} do not fit "
                           f"between the ends of {count} units")
 
-    ladder = _Ladder(units, count, first, _nm(w), _nm(l))
+    ladder = _Ladder(units, count, first, _nm(w), _nm(l), top_net)
     for resistor, node, net in ends:
         if net != ladder.name(node):
             raise LayoutError(f"{cell.name}.{resistor.name}: terminal {net} on node {node}, "
@@ -161,11 +165,11 @@ def _on_grid(name, value):
     return int(value)
 
 
-def _columns(tap_x, vdd_x, vss_x):
+def _columns(tap_x, top_x, vss_x):
     tap_x = tuple(tap_x)
     if len(tap_x) != TAPS:
         raise LayoutError(f"the ladder needs {TAPS} tap columns, got {len(tap_x)}")
-    named = [(f"T{c}", x) for c, x in enumerate(tap_x)] + [("VDD", vdd_x), ("VSS", vss_x)]
+    named = [(f"T{c}", x) for c, x in enumerate(tap_x)] + [("top", top_x), ("VSS", vss_x)]
     named = [(name, _on_grid(f"{name} column x", x)) for name, x in named]
     ordered = sorted(named, key=lambda item: item[1])
     for (left, x_left), (right, x_right) in zip(ordered, ordered[1:]):
@@ -191,10 +195,12 @@ def _intervals_to_tracks(intervals):
     return tracks
 
 
-def draw_ladder(canvas, cell, width, tap_x, vdd_x, vss_x, origin=(0, 0)):
-    """Draw the ladder of cell into canvas with its lower left at origin; returns a LadderPlan."""
+def draw_ladder(canvas, cell, width, tap_x, top_x, vss_x, origin=(0, 0)):
+    """Draw the ladder of cell into canvas with its lower left at origin; returns a LadderPlan.
+
+    top_x is the column of the top node, VDD or the section's TOP."""
     ladder = _read(cell)
-    *tap_x, vdd_x, vss_x = _columns(tap_x, vdd_x, vss_x)
+    *tap_x, top_x, vss_x = _columns(tap_x, top_x, vss_x)
     tap_x = tuple(tap_x)
     width = _on_grid("width", width)
     x0, y0 = (_on_grid("origin", value) for value in origin)
@@ -245,7 +251,8 @@ def draw_ladder(canvas, cell, width, tap_x, vdd_x, vss_x, origin=(0, 0)):
 
     # TRACKS
     # Every tap node and the top node get a met1 track in each row holding one of their heads.
-    routed = [(f"T{c}", ladder.first + c, tap_x[c]) for c in range(TAPS)] + [("VDD", count, vdd_x)]
+    routed = [(f"T{c}", ladder.first + c, tap_x[c]) for c in range(TAPS)]
+    routed.append((ladder.top, count, top_x))
     landings = {}  # (net, row) -> [(unit, side)]
     for net, node, _ in routed:
         for index, side in ((node - 1, "b"), (node, "a")):
@@ -361,7 +368,7 @@ def draw_ladder(canvas, cell, width, tap_x, vdd_x, vss_x, origin=(0, 0)):
     put("via", vss_x - VIA // 2, y - VIA // 2, vss_x + VIA // 2, y + VIA // 2)
     put("met2", vss_x - LINE_HALF, y - VIA_PAD_HALF_HEIGHT, vss_x + LINE_HALF, height)
 
-    return LadderPlan(width, height, tap_x, vdd_x, vss_x, 2 * LINE_HALF, count, ladder.first,
+    return LadderPlan(width, height, tap_x, top_x, vss_x, 2 * LINE_HALF, count, ladder.first,
                       per_row, rows)
 
 

@@ -1,5 +1,3 @@
-"""Mux block of the trim neighbour: transmission gate tree, TRIM inverters and wiring."""
-
 import re
 from dataclasses import dataclass, field
 
@@ -78,6 +76,8 @@ class MuxPlan:
     vss_rail: db.Box
     vpc_rail: db.Box
     trim_inputs: tuple  # (layer, Box) of TRIM0 .. TRIM3
+    top_x: int = None  # x of the met2 line of the section's TOP, which ends at the bottom edge
+    enable_input: tuple = None  # (layer, Box) of EN, with a section
 
 
 # NET NAMES
@@ -98,6 +98,8 @@ def _bit(level):
 
 GATE_NAME = re.compile(r"T([NP])(\d+)_(\d+)_(\d+)$")
 INVERTER_NAME = re.compile(r"I([NP])(\d+)$")
+SECTION_NAME = re.compile(r"SEC(\d+)$")
+ENABLE_NAME = re.compile(r"EN([NP])$")
 TYPES = {"N": "nfet", "P": "pfet"}
 BODIES = {"nfet": "VSS", "pfet": "VDD"}
 
@@ -114,11 +116,32 @@ def _check_terminals(cell, device, drain_source, gate):
 
 
 def _collect(cell):
-    """Transmission gate fingers by (level, input) and type, and inverters by bit and type."""
+    """Transmission gate fingers by (level, input) and type, inverters by bit and type, the
+    section's fingers in order and the EN inverter by type (both empty without a section)."""
     fingers = {}
     inverters = {}
+    section = {}
+    enable = {}
     for device in cell.devices:
         where = f"{cell.name}.{device.name}"
+        section_match = SECTION_NAME.match(device.name)
+        enable_match = ENABLE_NAME.match(device.name)
+        if section_match:
+            if device.type != "pfet":
+                raise LayoutError(f"{where}: type {device.type}, expected pfet")
+            _check_terminals(cell, device, ("TOP", "VDD"), "ENB")
+            finger = int(section_match.group(1))
+            if finger in section:
+                raise LayoutError(f"{where}: appears twice")
+            section[finger] = _fet(cell, device)
+            continue
+        if enable_match:
+            device_type = TYPES[enable_match.group(1)]
+            if device.type != device_type:
+                raise LayoutError(f"{where}: type {device.type}, expected {device_type}")
+            _check_terminals(cell, device, ("ENB", BODIES[device_type]), "EN")
+            enable[device_type] = _fet(cell, device)
+            continue
         gate_match = GATE_NAME.match(device.name)
         inverter_match = INVERTER_NAME.match(device.name)
         if not gate_match and not inverter_match:
@@ -163,8 +186,17 @@ def _collect(cell):
         for device_type, letter in (("nfet", "N"), ("pfet", "P")):
             if (bit, device_type) not in inverters:
                 raise LayoutError(f"{cell.name}: I{letter}{bit} is missing")
+    if section and sorted(section) != list(range(len(section))):
+        gap = min(set(range(len(section) + 1)) - set(section))
+        raise LayoutError(f"{cell.name}: SEC{gap} is missing")
+    if (section or enable) and not (section and len(enable) == 2):
+        missing = (["SEC0"] if not section else []) + [
+            f"EN{letter}" for device_type, letter in (("nfet", "N"), ("pfet", "P"))
+            if device_type not in enable]
+        raise LayoutError(f"{cell.name}: {', '.join(missing)} missing; the section and its EN "
+                          f"inverter come together")
     return ({key: [group[f] for f in sorted(group)] for key, group in fingers.items()},
-            inverters)
+            inverters, [section[f] for f in sorted(section)], enable)
 
 
 # TILES
@@ -196,7 +228,7 @@ class _Row:
 
 @dataclass
 class _Tile:
-    kind: str  # mux or inverter
+    kind: str  # mux, inverter or section
     name: str
     level: int
     rows: dict  # nfet and pfet _Row
@@ -270,12 +302,22 @@ def _mux_tile(level, index, fingers):
     return tile
 
 
-def _inverter_tile(bit, inverters):
-    rows = {t: _Row(t, [inverters[(bit, t)]], [], (BODIES[t], f"TRIMB{bit}", None))
-            for t in ("nfet", "pfet")}
-    tile = _Tile("inverter", f"inverter {bit}", 0, rows)
+def _inverter_tile(name, source, output, fets):
+    """An inverter from source to output; fets holds its nfet and pfet by type."""
+    rows = {t: _Row(t, [fets[t]], [], (BODIES[t], output, None)) for t in ("nfet", "pfet")}
+    tile = _Tile("inverter", name, 0, rows)
     tile.pitch = _pitch(rows.values())
-    tile.lines = {"gate": (f"TRIM{bit}", VIA_PITCH), "out": (f"TRIMB{bit}", 0)}
+    tile.lines = {"gate": (source, VIA_PITCH), "out": (output, 0)}
+    return tile
+
+
+def _section_tile(fets):
+    """The section: pfet fingers side by side, VDD and TOP on alternate columns, their gates on
+    ENB. Its TOP line runs down to the block's bottom edge, where the ladder's top meets it."""
+    rows = {"pfet": _Row("pfet", list(fets), [], ("VDD", "TOP", None))}
+    tile = _Tile("section", "section", 0, rows)
+    tile.pitch = _pitch(rows.values())
+    tile.lines = {"gate": ("ENB", VIA_PITCH), "out": ("TOP", 0)}
     return tile
 
 
@@ -310,7 +352,7 @@ def _up(nm):
 
 
 def _levels(tiles, bottom):
-    n_width = max(fet.w for t in tiles for _, fet in t.rows["nfet"].gates())
+    n_width = max(fet.w for t in tiles if "nfet" in t.rows for _, fet in t.rows["nfet"].gates())
     p_width = max(fet.w for t in tiles for _, fet in t.rows["pfet"].gates())
     tap_bottom = bottom + IMPLANT_OVER_DIFF
     tap_top = tap_bottom + NTAP_HEIGHT
@@ -387,9 +429,9 @@ def _tracks(lines, width):
     for line, _ in lines:
         low, high = spans.get(line.net, (line.x, line.x))
         spans[line.net] = (min(low, line.x), max(high, line.x))
-    for bit in range(LEVELS):
-        if f"TRIM{bit}" in spans:
-            spans[f"TRIM{bit}"] = (EDGE_CLEAR + TRACK_END, width - EDGE_CLEAR - TRACK_END)
+    for net in [f"TRIM{bit}" for bit in range(LEVELS)] + ["EN"]:
+        if net in spans:
+            spans[net] = (EDGE_CLEAR + TRACK_END, width - EDGE_CLEAR - TRACK_END)
 
     below = {net: set() for net in spans}  # nets whose track must lie under this one's
     reach = 2 * LINE_HALF + M2_SPACE
@@ -519,7 +561,7 @@ def _draw_gates(pen, tile, levels):
         for side, fets in (("left", row.left), ("right", row.right)):
             if not fets:
                 continue
-            role = "gate" if tile.kind == "inverter" else f"{side} gate"
+            role = f"{side} gate" if tile.kind == "mux" else "gate"
             x = tile.centre + tile.lines[role][1]
             if row.type == "nfet":
                 level = levels.gate_n
@@ -544,9 +586,9 @@ def _draw_gates(pen, tile, levels):
 
 def _draw_gate_straps(pen, tile, levels):
     """li from the pfet contacts to the gate lines, and the via stacks on the gate lines."""
-    if tile.kind == "inverter":
+    if tile.kind != "mux":
         x = tile.centre + tile.lines["gate"][1]
-        for level in (levels.gate_n, levels.gate_p_left):
+        for level in ([levels.gate_n] if "nfet" in tile.rows else []) + [levels.gate_p_left]:
             pen.box("li", x - LONE_PAD_HALF, level - PAD_HALF, x + LONE_PAD_HALF, level + PAD_HALF)
             pen.via_stack(x, level)
         return
@@ -577,13 +619,14 @@ def _draw_columns(pen, tile, levels):
                 spans[row.type] = (levels.p_top - width - COLUMN_OVERHANG,
                                    levels.p_top + COLUMN_OVERHANG)
 
-        if tile.kind == "inverter" and column < 0:
+        net = rows[0].net(column)
+        if tile.kind != "mux" and net in BODIES.values():
             # supply column: nfet li down to the p-tap strap, pfet li up to the n-tap strap
-            pen.box("li", x - HALF_CUT, levels.tap_bottom, x + HALF_CUT, spans["nfet"][1])
+            if "nfet" in spans:
+                pen.box("li", x - HALF_CUT, levels.tap_bottom, x + HALF_CUT, spans["nfet"][1])
             pen.box("li", x - HALF_CUT, spans["pfet"][0], x + HALF_CUT, levels.ntap_top)
             continue
 
-        net = rows[0].net(column)
         y = levels.strap_out if net == tile.lines["out"][0] else levels.strap_in
         ends = list(spans.values()) + [(y - HALF_CUT, y + HALF_CUT)]
         pen.box("li", x - HALF_CUT, min(e[0] for e in ends), x + HALF_CUT, max(e[1] for e in ends))
@@ -602,9 +645,9 @@ def _draw_columns(pen, tile, levels):
 
 def _tile_lines(tile, levels):
     """met2 lines of a tile up to the channel, each with the y of its vias below it. The tap
-    inputs of level 1 come from the bottom edge instead."""
+    inputs of level 1 and the section's TOP come from the bottom edge instead."""
     vias = {
-        "gate": [levels.gate_n, levels.gate_p_left],
+        "gate": ([levels.gate_n] if "nfet" in tile.rows else []) + [levels.gate_p_left],
         "left gate": [levels.gate_n, levels.gate_p_right],
         "right gate": [levels.gate_n, levels.gate_p_left],
         "left": [levels.strap_in],
@@ -613,7 +656,8 @@ def _tile_lines(tile, levels):
     }
     return [_Line(net, tile.centre + offset, vias[role])
             for role, (net, offset) in tile.lines.items()
-            if not (tile.level == 1 and role in ("left", "right"))]
+            if not (tile.level == 1 and role in ("left", "right"))
+            and not (tile.kind == "section" and role == "out")]
 
 
 def _tree(level, index, tiles, lowest):
@@ -626,18 +670,24 @@ def _tree(level, index, tiles, lowest):
 
 def _arrangements(cell):
     """The tiles in one row, and in two rows (level 1 below the rest). The inverters sit just
-    left of the last level."""
-    fingers, inverters = _collect(cell)
+    left of the last level; the EN inverter and the section, whose TOP line goes down to the
+    ladder, close the lowest row on the right."""
+    fingers, inverters, section, enable = _collect(cell)
     tiles = {(level, index): _mux_tile(level, index, fingers)
              for level in range(1, LEVELS + 1) for index in range(2 ** (LEVELS - level))}
 
     def row(lowest):
         order = _tree(LEVELS, 0, tiles, lowest)
         middle = order.index(tiles[(LEVELS, 0)])
-        order[middle:middle] = [_inverter_tile(bit, inverters) for bit in range(LEVELS)]
+        order[middle:middle] = [_inverter_tile(f"inverter {bit}", f"TRIM{bit}", f"TRIMB{bit}",
+                                               {t: inverters[(bit, t)] for t in BODIES})
+                                for bit in range(LEVELS)]
         return order
 
-    return [row(1)], [[tiles[(1, index)] for index in range(INPUTS // 2)], row(2)]
+    extra = [] if not section else [_inverter_tile("enable", "EN", "ENB", enable),
+                                    _section_tile(section)]
+    return ([row(1) + extra],
+            [[tiles[(1, index)] for index in range(INPUTS // 2)] + extra, row(2)])
 
 
 def _least(rows):
@@ -751,6 +801,8 @@ def draw_mux(canvas, cell, width, origin=(0, 0)):
                        track_y[index] + TRACK_HALF)
         if net.startswith("TRIM") and not net.startswith("TRIMB"):
             trim[int(net[4:])] = box
+        elif net == "EN":
+            trim["EN"] = box
 
     # DEVICES AND MET2 LINES
     rails = [_draw_band(band, width, canvas, origin) for band in bands]
@@ -783,6 +835,12 @@ def draw_mux(canvas, cell, width, origin=(0, 0)):
     tap_top = lower.levels.strap_in + VIA // 2 + M1_OVER_VIA_END
     for x in taps.values():
         base.box("met2", x - LINE_HALF, 0, x + LINE_HALF, tap_top)
+    top_x = None
+    for tile in lower.tiles:
+        if tile.kind == "section":
+            top_x = tile.centre + tile.lines["out"][1]
+            base.box("met2", top_x - LINE_HALF, 0, top_x + LINE_HALF,
+                     lower.levels.strap_out + VIA // 2 + M1_OVER_VIA_END)
 
     def plain(box):
         return box.moved(-origin[0], -origin[1])
@@ -798,4 +856,5 @@ def draw_mux(canvas, cell, width, origin=(0, 0)):
     return MuxPlan(width, height, tuple(origin), len(bands),
                    tuple(taps[c] for c in range(INPUTS)), vdd_x, vss_x, 2 * LINE_HALF, tap_top,
                    plain(rails[0][1]), plain(rails[0][0]), plain(vpc_rail),
-                   tuple(("met1", plain(trim[bit])) for bit in range(LEVELS)))
+                   tuple(("met1", plain(trim[bit])) for bit in range(LEVELS)), top_x,
+                   ("met1", plain(trim["EN"])) if "EN" in trim else None)

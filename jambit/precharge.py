@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LEVELS = 4
 COLUMNS = 16
 TRIM_SUFFIX = ".trim.toml"
+DRAWN_SUFFIX = ".source.trim.toml"  # the ladder with its section, which the views draw
+SECTION_FIELDS = {"section_flavour": str, "section_w": float, "section_l": float,
+                  "section_fingers": int, "share": float}
 
 # SETTLING TARGET
 # After a write of all ones every bitline must come back to within 2 mV of VPC in 40 ns at ss
@@ -42,6 +45,7 @@ INVERTER = {"n": (0.42, 0.15), "p": (0.84, 0.15)}
 PRECHARGE_GAIN = 0.01
 
 NODE_BISECTIONS = 30  # of each node along the mux path
+WORKERS = 4  # ngspice runs at once
 
 
 # RESISTANCE
@@ -95,6 +99,9 @@ class Trim:
     strings: int  # identical ladders in parallel, joined at VSS, the taps and VDD
     codes: dict  # process corner -> trim code
     spacing: int = 1  # units between neighbouring taps
+    section: sections.Section = None  # the triode pfet between VDD and the ladder's top
+    enable_n: tuple = None  # EN inverter nfet (w, l) in um, with a section
+    enable_p: tuple = None
 
     @property
     def unit(self):
@@ -466,21 +473,50 @@ PRE_RISE_NS = 1.0  # PRE high from here
 PRE_EDGE_NS = 0.1
 
 
+def ports(text, cell):
+    """Port names of cell in a netlist, in upper case and in order."""
+    head = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*(?:\n\+.*)*)", text,
+                     re.IGNORECASE | re.MULTILINE)
+    if not head:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    return [word.upper() for word in head.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def instance_line(text, cell, name, nets):
+    """An instance of cell whose ports take nets (port name -> net), whatever their order."""
+    order = ports(text, cell)
+    missing = [port for port in order if port not in nets]
+    if missing:
+        raise ValueError(f"{cell}: no net for port {', '.join(missing)}")
+    return f"{name} " + " ".join(nets[port] for port in order) + f" {cell}"
+
+
 def tile_lines(slice_text, column_text, vdd, code, pre, columns, enable=None):
     """Sources and instances of a tile cut to its slice and columns - 1 more columns.
 
-    pre is the source of PRE. enable, the source of EN, is for the study slice of the section,
-    whose trim neighbour takes EN and its own supply VDDT, fed through VTRIMSUPPLY.
+    pre is the source of PRE and enable that of EN, for a slice that takes EN. The slice's
+    ports are joined by name, so the drawn slice and the study slice of the section (which
+    also takes VDDT, the trim neighbour's own supply, fed through VTRIMSUPPLY) both fit.
     """
+    order = ports(slice_text, "sram5t_slice")
+    if enable is not None and "EN" not in order:
+        raise ValueError("the slice takes no EN, but the bench drives it")
+    if enable is None and "EN" in order:
+        raise ValueError("the slice takes EN; give its level")
     bits = [(code >> bit) & 1 for bit in range(LEVELS)]
+    nets = {"BL": "bl0", "PRE": "pre", "VPC": "vpc", "VDD": "vdd", "VSS": "0", "EN": "en",
+            "VDDT": "vddt"}
+    nets.update({f"WL{row}": "0" for row in range(16)})
+    nets.update({f"TRIM{bit}": f"trim{bit}" for bit in range(LEVELS)})
     rows = " ".join("0" for _ in range(16))
     lines = [slice_text.rstrip(), column_text.rstrip() if column_text else "",
              f"VDD vdd 0 {vdd:g}", f"VPRE pre 0 {pre}"]
     lines += [f"VTRIM{bit} trim{bit} 0 {vdd * value:g}" for bit, value in enumerate(bits)]
-    supplies = "vdd 0" if enable is None else "vdd 0 en vddt"
-    lines.append(f"XSLICE bl0 {rows} pre trim0 trim1 trim2 trim3 vpc {supplies} sram5t_slice")
+    lines.append(instance_line(slice_text, "sram5t_slice", "XSLICE", nets))
     if enable is not None:
-        lines += [f"VEN en 0 {enable}", "VTRIMSUPPLY vdd vddt 0"]
+        lines.append(f"VEN en 0 {enable}")
+    if "VDDT" in order:
+        lines.append("VTRIMSUPPLY vdd vddt 0")
     for column in range(1, columns):
         lines.append(f"XCOLUMN{column} bl{column} {rows} pre vpc vdd 0 sram5t_column")
     return lines
@@ -511,8 +547,8 @@ def settle_deck(slice_text, column_text, vdd, code, columns=COLUMNS, enable=None
     """Slice plus columns - 1 more columns on its VPC, every bitline starting at VDD.
 
     slice_text and column_text hold the subcircuits sram5t_slice and sram5t_column (schematic
-    or extracted); enable (the EN source) is for the study slice of the section. Returns the
-    netlist and the names it prints.
+    or extracted); enable is the EN source of a slice that takes EN. Returns the netlist, the
+    commands and the names they print.
     """
     lines = tile_lines(slice_text, column_text, vdd, code, _pre_rising(vdd), columns, enable)
     lines.append(".ic " + " ".join(f"v(bl{column})={vdd:g}" for column in range(columns)))
@@ -538,12 +574,13 @@ class Chain:
     l: float  # um, every unit's
 
 
-def ladder_chains(text, cell="sram5t_trim"):
-    """The res_high_po units of cell in a netlist, walked from VSS to VDD, one chain per string.
+def ladder_chains(text, cell="sram5t_trim", top="VDD"):
+    """The res_high_po units of cell in a netlist, walked from VSS to top, one chain per string.
 
-    Parallel strings share VSS, VDD and their taps; where they meet, a walk goes on along any
-    unit not yet walked, which is the same for units of one size. Raises ValueError when the
-    units are of unlike size or do not form such strings.
+    Parallel strings share VSS, top and their taps; where they meet, a walk goes on along any
+    unit not yet walked, which is the same for units of one size. top is VDD, or the net below
+    a section (matched in any case). Raises ValueError when the units are of unlike size or do
+    not form such strings.
     """
     body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?$(.*?)^\.ends", text,
                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -574,9 +611,10 @@ def ladder_chains(text, cell="sram5t_trim"):
     for index, (a, b, _, _) in enumerate(units):
         touching.setdefault(a, []).append(index)
         touching.setdefault(b, []).append(index)
+    top = next((net for net in touching if net.upper() == top.upper()), top)
     strings = len(touching.get("VSS", []))
-    if strings == 0 or len(touching.get("VDD", [])) != strings:
-        raise ValueError(f"VSS touches {strings} units and VDD {len(touching.get('VDD', []))}")
+    if strings == 0 or len(touching.get(top, [])) != strings:
+        raise ValueError(f"VSS touches {strings} units and {top} {len(touching.get(top, []))}")
 
     # units from VSS of every node, so that a walk always climbs
     depth, frontier = {"VSS": 0}, ["VSS"]
@@ -603,7 +641,7 @@ def ladder_chains(text, cell="sram5t_trim"):
             used.add(index)
             net = other_end(index, net)
             nodes.append(net)
-            if net == "VDD":
+            if net == top:
                 break
             if len(touching[net]) % 2:
                 raise ValueError(f"the chain breaks or branches at {net}")
@@ -620,25 +658,57 @@ def ladder_chains(text, cell="sram5t_trim"):
     return tuple(chains)
 
 
-def ladder_chain(text, cell="sram5t_trim"):
+def ladder_chain(text, cell="sram5t_trim", top="VDD"):
     """The first string of the ladder; see ladder_chains."""
-    return ladder_chains(text, cell)[0]
+    return ladder_chains(text, cell, top)[0]
 
 
-def ladder_deck(trim_text, vdd, code, taps):
+def ladder_deck(trim_text, vdd, code, taps, enable=None, top=None):
     """The trim neighbour alone at DC: its supply current and every tap level.
 
-    taps are the tap nets inside sram5t_trim, T0 first.
+    taps are the tap nets inside sram5t_trim, T0 first; enable is the EN level of a trim
+    neighbour that takes EN, and top the net of the ladder's top below a section, read too.
     """
     bits = [(code >> bit) & 1 for bit in range(LEVELS)]
     lines = [trim_text.rstrip(), f"VDD vdd 0 {vdd:g}"]
     lines += [f"VTRIM{bit} trim{bit} 0 {vdd * value:g}" for bit, value in enumerate(bits)]
-    lines.append("XTRIM trim0 trim1 trim2 trim3 vpc vdd 0 sram5t_trim")
+    nets = {"VPC": "vpc", "VDD": "vdd", "VSS": "0"}
+    nets.update({f"TRIM{bit}": f"trim{bit}" for bit in range(LEVELS)})
+    if enable is not None:
+        nets["EN"] = "en"
+        lines.append(f"VEN en 0 {enable}")
+    lines.append(instance_line(trim_text, "sram5t_trim", "XTRIM", nets))
     names = ["ladder_ua", "vpc"] + [f"tap{tap}" for tap in range(vpc.TAPS)]
     commands = ["op", "let ladder_ua = -i(VDD) * 1e6", "let vpc = v(vpc)", "print ladder_ua vpc"]
     commands += [f"let tap{tap} = v(xtrim.{net.lower()})" for tap, net in enumerate(taps)]
     commands.append("print " + " ".join(f"tap{tap}" for tap in range(vpc.TAPS)))
+    if top is not None:
+        commands += [f"let top = v(xtrim.{top.lower()})", "print top"]
+        names.append("top")
     return "\n".join(lines), "\n".join(commands), tuple(names)
+
+
+def ladder_top(trim):
+    """The net on which the strings end: VDD, or TOP below a section."""
+    return "VDD" if trim.section is None else "TOP"
+
+
+def point_jobs(slice_text, column_text, trim_text, trim, corner, vdd, temp, passives):
+    """The settling and ladder jobs of one point; EN is high where the trim neighbour takes it."""
+    from jambit import ngspice
+
+    code = trim.codes[corner]
+    enable = None if trim.section is None else f"{vdd:g}"
+    title = f"precharge {corner} {vdd:g} V {temp:g} C"
+    settle = ngspice.Job(title + " settle",
+                         *settle_deck(slice_text, column_text, vdd, code, enable=enable),
+                         corner=corner, temp=temp, passives=passives)
+    chain = ladder_chain(trim_text, top=ladder_top(trim))
+    taps = [chain.nodes[trim.position(tap)] for tap in range(vpc.TAPS)]
+    deck = ladder_deck(trim_text, vdd, code, taps, enable,
+                       None if trim.section is None else chain.nodes[-1])
+    ladder = ngspice.Job(title + " ladder", *deck, corner=corner, temp=temp, passives=passives)
+    return [settle, ladder]
 
 
 def run_point(slice_text, column_text, trim_text, trim, corner, vdd, temp, passives,
@@ -646,15 +716,8 @@ def run_point(slice_text, column_text, trim_text, trim, corner, vdd, temp, passi
     """ngspice settling and ladder figures at one point; returns a dict of figures."""
     from jambit import ngspice
 
-    code = trim.codes[corner]
-    title = f"precharge {corner} {vdd:g} V {temp:g} C"
-    settle = ngspice.Job(title + " settle", *settle_deck(slice_text, column_text, vdd, code),
-                         corner=corner, temp=temp, passives=passives)
-    chain = ladder_chain(trim_text)
-    taps = chain.nodes[trim.first:trim.first + vpc.TAPS]
-    ladder = ngspice.Job(title + " ladder", *ladder_deck(trim_text, vdd, code, taps),
-                         corner=corner, temp=temp, passives=passives)
-    settled, static = ngspice.run_many([settle, ladder], workers=workers)
+    jobs = point_jobs(slice_text, column_text, trim_text, trim, corner, vdd, temp, passives)
+    settled, static = ngspice.run_many(jobs, workers=workers)
     figures = dict(settled.values)
     figures.update(static.values)
     return figures
@@ -686,8 +749,25 @@ def write_trim(path, trim, command):
     return Path(path)
 
 
-def read_trim(path, view=trim_view.VIEW):
-    """The sized periphery at the view's codes; raise ValueError naming what is missing or wrong."""
+def drawn_path(description):
+    """The periphery that the views draw: designs/NAME.source.trim.toml, the ladder with its
+    section as python -m jambit.source_trim sized it."""
+    source = Path(description.source)
+    return source.with_name(source.stem + DRAWN_SUFFIX)
+
+
+def _pair(path, data, name):
+    pair = data.get(name)
+    if (not isinstance(pair, list) or len(pair) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
+        raise ValueError(f"{path}: {name} must be [w, l] in um, got {pair!r}")
+    return float(pair[0]), float(pair[1])
+
+
+def read_trim(path, view=trim_view.VIEW, codes=None):
+    """The sized periphery at the view's codes, or at codes when given; raise ValueError naming
+    what is missing or wrong. A file with section_* entries gives a Trim with its section,
+    its EN inverter and share (returned as Trim.section, enable_n, enable_p)."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no sized periphery (run {COMMAND} DESIGN)")
@@ -695,41 +775,57 @@ def read_trim(path, view=trim_view.VIEW):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: not valid TOML ({error})")
-    kinds = {"units": int, "first": int, "strings": int, "mux_fingers": int, "mux_flavour": str,
-             "precharge_flavour": str}
+    kinds = {name: float for name in FIELDS}
+    kinds.update({"units": int, "first": int, "strings": int, "mux_fingers": int,
+                  "mux_flavour": str, "precharge_flavour": str})
+    sectioned = any(name in data for name in SECTION_FIELDS)
+    if sectioned:
+        kinds.update(SECTION_FIELDS)
+        kinds["spacing"] = int
     values = {}
-    for name in FIELDS:
+    for name, kind in kinds.items():
         if name not in data:
             raise ValueError(f"{path}: {name} missing")
         value = data[name]
-        kind = kinds.get(name, float)
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         if not isinstance(value, kind) or isinstance(value, bool):
             raise ValueError(f"{path}: {name} must be {kind.__name__}, got {value!r}")
         values[name] = value
-    for name in ("inverter_n", "inverter_p"):
-        pair = data.get(name)
-        if (not isinstance(pair, list) or len(pair) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
-            raise ValueError(f"{path}: {name} must be [w, l] in um, got {pair!r}")
-        values[name] = (float(pair[0]), float(pair[1]))
+    for name in ("inverter_n", "inverter_p") + (("enable_n", "enable_p") if sectioned else ()):
+        values[name] = _pair(path, data, name)
     if "codes" in data:
         raise ValueError(f"{path}: has a [codes] table, but the codes come from the calibration "
                          f"view {view}")
-    try:
-        codes = trim_view.codes(view)
-    except trim_view.ViewError as error:
-        raise ValueError(f"no trim codes for {path}: {error}") from None
+    if sectioned:
+        try:
+            values["section"] = sections.Section(
+                values.pop("section_flavour"), values.pop("section_w"),
+                values.pop("section_l"), values.pop("section_fingers"))
+        except descriptions.DescriptionError as error:
+            raise ValueError(f"{path}: {error}") from None
+        share = values.pop("share")
+        if not 0 < share < 1:
+            raise ValueError(f"{path}: share must lie between 0 and 1, got {share}")
+    if codes is None:
+        try:
+            codes = trim_view.codes(view)
+        except trim_view.ViewError as error:
+            raise ValueError(f"no trim codes for {path}: {error}") from None
+        where = view
+    else:
+        where = path
     for corner, code in codes.items():
         if not 0 <= code < vpc.TAPS:
-            raise ValueError(f"{view}: the code of {corner} must be from 0 to {vpc.TAPS - 1}, "
+            raise ValueError(f"{where}: the code of {corner} must be from 0 to {vpc.TAPS - 1}, "
                              f"got {code}")
-    trim = Trim(codes=codes, **values)
+    trim = Trim(codes=dict(codes), **values)
     if trim.strings < 1 or trim.mux_fingers < 1:
         raise ValueError(f"{path}: strings and mux_fingers must be at least 1")
-    if not 0 <= trim.first <= trim.units - vpc.TAPS + 1 or trim.units < vpc.TAPS:
-        raise ValueError(f"{path}: taps {trim.first} to {trim.first + vpc.TAPS - 1} do not fit "
+    last = trim.first + trim.spacing * (vpc.TAPS - 1)
+    if trim.spacing < 1 or trim.first < (1 if sectioned else 0) or last > trim.units - (
+            1 if sectioned else 0) or trim.units < vpc.TAPS:
+        raise ValueError(f"{path}: taps {trim.first} to {last} do not fit "
                          f"{trim.units} units")
     return trim
 
@@ -741,21 +837,27 @@ REPORT_POINTS = (("ss", 1.62, -40.0, "high"), ("ss", 1.62, 125.0, "high"),
 
 
 def equation_row(trim, corner, vdd, temp, passives, parasitics, models=devices.load_point):
-    p = path_at(trim, models(corner, temp), vdd, temp, trim.codes[corner], passives)
+    p = path_at(trim, models(corner, temp), vdd, temp, trim.codes[corner], passives,
+                section=trim.section)
     settle = settling_ns(p, parasitics.bitline_ff, tap_ff=parasitics.tap_ff,
                          path_ff=parasitics.path_ff, node_ff=parasitics.node_ff)
-    return {"settle_ns": settle, "ladder_ua": vdd / trim.ladder_ohm(temp, passives) * 1e6,
-            "tap": p.tap, "source_kohm": p.source_ohm / 1e3}
+    top = float(vdd) if p.top is None else p.top
+    return {"settle_ns": settle, "ladder_ua": top / trim.ladder_ohm(temp, passives) * 1e6,
+            "tap": p.tap, "top": top, "source_kohm": p.source_ohm / 1e3}
 
 
-def point_rows(trim, texts, parasitics, workers=2):
+def point_rows(trim, texts, parasitics, workers=WORKERS):
+    from jambit import ngspice
+
+    jobs = [point_jobs(*texts, trim, *point) for point in REPORT_POINTS]
+    results = ngspice.run_many([job for pair in jobs for job in pair], workers=workers)
     rows = []
-    for corner, vdd, temp, passives in REPORT_POINTS:
+    for index, (corner, vdd, temp, passives) in enumerate(REPORT_POINTS):
         row = {"corner": corner, "vdd": vdd, "temp": temp, "passives": passives or "typical",
                "code": trim.codes[corner]}
         row.update(equation_row(trim, corner, vdd, temp, passives, parasitics))
-        found = run_point(*texts, trim, corner, vdd, temp, passives, workers)
-        row.update({f"{name}_ngspice": value for name, value in found.items()})
+        for result in results[2 * index:2 * index + 2]:
+            row.update({f"{name}_ngspice": value for name, value in result.values.items()})
         rows.append(row)
         print(f"{corner} {vdd:g} V {temp:g} C: settle {row['settle_ns']:.1f} ns (equations), "
               f"{row['settle_ns_ngspice']:.1f} ns (ngspice); ladder {row['ladder_ua']:.1f} uA, "
@@ -766,12 +868,14 @@ def point_rows(trim, texts, parasitics, workers=2):
 def rows_table(rows):
     lines = ["| corner | supply (V) | temp (C) | resistors | code | settling, equations (ns) | "
              "settling, ngspice (ns) | ladder current, hand (uA) | supply current, ngspice (uA) | "
-             "VPC, hand (mV) | VPC, ngspice (mV) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "top, equations (mV) | top, ngspice (mV) | VPC, hand (mV) | VPC, ngspice (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
+        top = r.get("top_ngspice", r["vdd"])
         lines.append(f"| {r['corner']} | {r['vdd']:.2f} | {r['temp']:g} | {r['passives']} | "
                      f"{r['code']} | {r['settle_ns']:.1f} | {r['settle_ns_ngspice']:.1f} | "
                      f"{r['ladder_ua']:.1f} | {r['ladder_ua_ngspice']:.1f} | "
+                     f"{1e3 * r['top']:.1f} | {1e3 * top:.1f} | "
                      f"{1e3 * r['tap']:.1f} | {1e3 * r['vpc_ngspice']:.1f} |")
     return lines
 
@@ -885,9 +989,8 @@ def measured_parasitics(trim, texts, corner="ss"):
     from jambit import ngspice
     ac, charge = ngspice.run_many(jobs, workers=2)
     wiring = wiring_ff(trim_text, "sram5t_trim")
-    chain = ladder_chain(trim_text)
+    chain = ladder_chain(trim_text, top=ladder_top(trim))
     inner = [net for net in chain.nodes[1:-1]]
-    taps = chain.nodes[trim.first:trim.first + vpc.TAPS]
     code = trim.codes[corner]
     path = [f"m{level}_{code >> level}" for level in range(1, LEVELS)] + ["VPC"]
     missing = [net for net in path if net not in wiring]
@@ -897,7 +1000,7 @@ def measured_parasitics(trim, texts, corner="ss"):
         "bitline_ff": ac.values["bitline_ff"],
         "bitline_ff_charge": charge.values["bitline_ff"],
         "node_ff": sum(wiring.get(net, 0.0) for net in inner) / len(inner) / trim.strings,
-        "tap_ff": wiring.get(taps[code], 0.0),
+        "tap_ff": wiring.get(chain.nodes[trim.position(code)], 0.0),
         "path_ff": sum(wiring[net] for net in path),
     }
 
@@ -970,54 +1073,9 @@ def write_sizing_record(path, command, description, trim, tried, ladders, rows, 
     return Path(path)
 
 
-def write_extracted_record(path, command, description, trim, rows, measured, taps, seconds):
-    par = description.precharge
-    lines = ["# Precharge path of sram5t_tile on the extracted slice", "",
-             f"Written by `{command}` in {seconds / 60:.0f} min, on the netlists that "
-             f"`signoff extract` wrote for `designs/sram5t.trim.toml`, at the codes of the "
-             f"calibration view `{trim_view.VIEW.relative_to(ROOT)}`.", ""]
-    lines += sizes_table(trim)
-    lines += ["", "## Settling and ladder current", "",
-              f"Every bitline of a 16-column tile starts at VDD, as after a write of all ones, "
-              f"and PRE rises at {PRE_RISE_NS:g} ns. The bench holds the extracted slice and 15 "
-              f"extracted columns on its VPC net, and the settling time runs from PRE until the "
-              f"last of the 16 bitlines stays within {SETTLE_V * 1e3:g} mV of the VPC it ends "
-              f"at. The ladder current is the supply current of the extracted trim neighbour "
-              f"alone at DC, against VDD over the ladder's resistance by hand; VPC is its open "
-              f"output at the corner's code, against the tap's share of VDD.", ""]
-    lines += rows_table(rows)
-    lines += ["", "## Capacitances", "",
-              "The bitline is one extracted column with PRE and the word lines low, at "
-              f"{CAP_BIAS_V:g} V. The others are the extracted wiring capacitance of the nets.",
-              "", "| figure | extracted (fF) | in the description (fF) |", "|---|---|---|",
-              f"| bitline, admittance at {CAP_FREQUENCY / 1e6:g} MHz | "
-              f"{measured['bitline_ff']:.1f} | {par.bitline_ff:g} |",
-              f"| bitline, slope under {CAP_CURRENT_A * 1e6:g} uA | "
-              f"{measured['bitline_ff_charge']:.1f} | - |",
-              f"| wiring of an inner ladder node, per string | {measured['node_ff']:.2f} | "
-              f"{par.node_ff:g} |",
-              f"| the ss tap's net | {measured['tap_ff']:.1f} | {par.tap_ff:g} |",
-              f"| mux path nets and VPC at the ss code | {measured['path_ff']:.1f} | "
-              f"{par.path_ff:g} |"]
-    lines += ["", "## Taps at tt, 1.80 V, 25 C", "",
-              f"DC levels of the extracted trim neighbour at code {trim.codes['tt']}, against "
-              f"(first + code) / units of VDD by hand.", "",
-              "| tap | units below | hand (mV) | ngspice (mV) | difference (mV) |",
-              "|---|---|---|---|---|"]
-    for tap, level in enumerate(taps):
-        hand = 1.8 * (trim.first + tap) / trim.units
-        lines.append(f"| T{tap} | {trim.first + tap} | {1e3 * hand:.2f} | {1e3 * level:.2f} | "
-                     f"{1e3 * (level - hand):+.2f} |")
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog=COMMAND, description="Size the precharge path, or check it on the extracted slice.")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Size the precharge path.")
     parser.add_argument("description")
-    parser.add_argument("--extracted", action="store_true",
-                        help="check the committed sizes on build/extracted instead of sizing")
     args = parser.parse_args(argv)
     command = f"{COMMAND} " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.perf_counter()
@@ -1025,29 +1083,18 @@ def main(argv=None):
     if description.precharge is None:
         raise SystemExit(f"{args.description}: no [precharge] table")
     name = description.name.replace("_cell", "")
-    if args.extracted:
-        trim = read_trim(trim_path(description))
-        texts = extracted_texts()
-        rows = point_rows(trim, texts, description.precharge)
-        measured = measured_parasitics(trim, texts)
-        tt = next(r for r in rows if r["corner"] == "tt")
-        taps = [tt[f"tap{tap}_ngspice"] for tap in range(vpc.TAPS)]
-        path = write_extracted_record(ROOT / "runs" / f"{name}_precharge_extracted.md", command,
-                                      description, trim, rows, measured, taps,
-                                      time.perf_counter() - started)
-    else:
-        sizes, flavours = sizing.read_sized(sizing.sized_path(description), description)
-        trim, tried, ladders = size(description, sizes, flavours)
-        write_trim(trim_path(description), trim, command)
-        print(f"wrote {trim_path(description)}")
-        rows = []
-        for corner, vdd, temp, passives in REPORT_POINTS:
-            row = {"corner": corner, "vdd": vdd, "temp": temp, "passives": passives or "typical",
-                   "code": trim.codes[corner]}
-            row.update(equation_row(trim, corner, vdd, temp, passives, description.precharge))
-            rows.append(row)
-        path = write_sizing_record(ROOT / "runs" / f"{name}_precharge.md", command, description,
-                                   trim, tried, ladders, rows, time.perf_counter() - started)
+    sizes, flavours = sizing.read_sized(sizing.sized_path(description), description)
+    trim, tried, ladders = size(description, sizes, flavours)
+    write_trim(trim_path(description), trim, command)
+    print(f"wrote {trim_path(description)}")
+    rows = []
+    for corner, vdd, temp, passives in REPORT_POINTS:
+        row = {"corner": corner, "vdd": vdd, "temp": temp, "passives": passives or "typical",
+               "code": trim.codes[corner]}
+        row.update(equation_row(trim, corner, vdd, temp, passives, description.precharge))
+        rows.append(row)
+    path = write_sizing_record(ROOT / "runs" / f"{name}_precharge.md", command, description,
+                               trim, tried, ladders, rows, time.perf_counter() - started)
     print(f"wrote {path}")
 
 

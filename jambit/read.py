@@ -82,7 +82,7 @@ def circuit(die, code, vdd, timing=Timing()):
     from the data of the sources vq and vqb whatever the nodesets would choose.
     """
     lines = [die.netlist.rstrip(), bench.slice_instance(),
-             f"vdd VDD 0 {vdd:g}", "vss VSS 0 0", *bench.trim_sources(code, vdd),
+             f"vdd VDD 0 {vdd:g}", "vss VSS 0 0", bench.enable_source(vdd), *bench.trim_sources(code, vdd),
              f"vpre PRE 0 pwl({pre_line(timing, vdd)})",
              f"vforce FORCE 0 pwl({_pwl([(0, 1), (FORCE_NS, 1), (FORCE_NS + timing.edge_ns, 0)])})",
              ".model force sw vt=0.5 vh=0 ron=1m roff=1e12"]

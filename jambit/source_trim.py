@@ -22,7 +22,7 @@ COMMAND = "python -m jambit.source_trim"
 # The VPC source study (python -m jambit.vpc) puts a triode pfet, the section, between VDD and
 # the ladder's top, its gate low while EN is high. It fixes the section's flavour, finger and
 # share and the ladder's taps in designs/NAME.source.toml; the ladder and the section's finger
-# count are sized here. The section and its EN inverter are not drawn yet.
+# count are sized here, into the file that the views draw (designs/NAME.source.trim.toml).
 
 SOURCE_SUFFIX = ".source.toml"
 SOURCE_TRIM_SUFFIX = ".source.trim.toml"
@@ -312,7 +312,7 @@ def source_texts(description, trim, section, wiring=None):
         kit.check_size(section.model, section.w, section.l, "section")
     sizes, flavours = sizing.read_sized(sizing.sized_path(description), description)
     bit = cells.bit_cell(description, sizes, flavours)
-    drawn = cells.trim_cell(trim)
+    drawn = cells.trim_cell(replace(trim, spacing=1))  # ports and devices; the taps come below
 
     def net(node, string):
         offset = node - trim.first
@@ -505,39 +505,17 @@ def write_source_trim(path, trim, section, share, command):
 
 def read_source_trim(path, codes):
     """The sized ladder and section of write_source_trim, at the given codes; returns
-    (precharge.Trim, Section, share)."""
+    (precharge.Trim without its section, Section, share)."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"{path}: no sized ladder and section (run {precharge.COMMAND} DESIGN --source "
-                         f"SOURCE)")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML ({error})")
-    kinds = {name: float for name in precharge.FIELDS}
-    kinds.update({"units": int, "first": int, "strings": int, "mux_fingers": int,
-                  "mux_flavour": str, "precharge_flavour": str, "spacing": int,
-                  "section_flavour": str, "section_w": float, "section_l": float,
-                  "section_fingers": int, "share": float})
-    values = _entries(path, data, kinds)
-    for name in ("inverter_n", "inverter_p", "enable_n", "enable_p"):
-        pair = data.get(name)
-        if (not isinstance(pair, list) or len(pair) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
-            raise ValueError(f"{path}: {name} must be [w, l] in um, got {pair!r}")
-        values[name] = (float(pair[0]), float(pair[1]))
-    _check_taps(path, values["units"], values["first"], values["spacing"])
-    if values["strings"] < 1 or values["mux_fingers"] < 1:
-        raise ValueError(f"{path}: strings and mux_fingers must be at least 1")
-    try:
-        section = sections.Section(values.pop("section_flavour"), values.pop("section_w"),
-                                   values.pop("section_l"), values.pop("section_fingers"))
-    except DescriptionError as error:
-        raise ValueError(f"{path}: {error}") from None
-    share = values.pop("share")
-    if (values.pop("enable_n"), values.pop("enable_p")) != (ENABLE["n"], ENABLE["p"]):
+        raise ValueError(f"{path}: no sized ladder and section (run {COMMAND} DESIGN)")
+    trim = precharge.read_trim(path, codes=codes)
+    if trim.section is None:
+        raise ValueError(f"{path}: section_flavour missing")
+    if (trim.enable_n, trim.enable_p) != (ENABLE["n"], ENABLE["p"]):
         raise ValueError(f"{path}: the EN inverter differs from {ENABLE}")
-    return precharge.Trim(codes=dict(codes), **values), section, share
+    share = tomllib.loads(path.read_text())["share"]
+    return replace(trim, section=None, enable_n=None, enable_p=None), trim.section, share
 
 
 # RECORD WITH THE SECTION

@@ -1,5 +1,3 @@
-"""GDS of the trim neighbour: the ladder block below, the mux block above."""
-
 import re
 from dataclasses import dataclass, replace
 
@@ -22,6 +20,7 @@ class TrimPlan:
     vdd_rail: db.Box
     vss_rail: db.Box
     trim_inputs: tuple  # (layer, Box) of TRIM0..3
+    enable_input: tuple = None  # (layer, Box) of EN, with a section
 
 
 def _shifted(box, dy):
@@ -60,33 +59,39 @@ def draw_trim(cell, width):
     scratch = Canvas()
     probe = mux_layout.draw_mux(scratch, cell, width)
     strings = _strings(cell)
+    # under a section the ladder's top meets the section's TOP line, else the VDD column
+    top_x = probe.vdd_x if probe.top_x is None else probe.top_x
     canvas = Canvas()
     heights = []
     for string in strings:
         heights.append(ladder_layout.draw_ladder(Canvas(), string, width, probe.tap_x,
-                                                 probe.vdd_x, probe.vss_x).height)
+                                                 top_x, probe.vss_x).height)
     bottom, base = 0, []
     for height in reversed(heights):
         base.append(bottom)
         bottom += height + GAP
     base.reverse()  # base[s] is the bottom of string s
     for string, y in zip(strings, base):
-        ladder = ladder_layout.draw_ladder(canvas, string, width, probe.tap_x, probe.vdd_x,
+        ladder = ladder_layout.draw_ladder(canvas, string, width, probe.tap_x, top_x,
                                            probe.vss_x, origin=(0, y))
     mux = mux_layout.draw_mux(canvas, cell, width, origin=(0, bottom))
 
     # LINES UP TO THE MUX
     half = ladder.line_width // 2
     lowest_top = base[-1] + heights[-1]
-    for x in (*mux.tap_x, mux.vdd_x, mux.vss_x):
+    for x in (*mux.tap_x, top_x, mux.vss_x):
         canvas.box("met2", x - half, lowest_top - 10, x + half, bottom + 10)
 
     height = bottom + mux.height
     plan = TrimPlan(width, height, bottom, _shifted(mux.vpc_rail, bottom),
                     _shifted(mux.vdd_rail, bottom), _shifted(mux.vss_rail, bottom),
-                    tuple((layer, _shifted(box, bottom)) for layer, box in mux.trim_inputs))
+                    tuple((layer, _shifted(box, bottom)) for layer, box in mux.trim_inputs),
+                    None if mux.enable_input is None else
+                    (mux.enable_input[0], _shifted(mux.enable_input[1], bottom)))
     for bit, (layer, box) in enumerate(plan.trim_inputs):
         canvas.port(layer, f"TRIM{bit}", box)
+    if plan.enable_input is not None:
+        canvas.port(plan.enable_input[0], "EN", plan.enable_input[1])
     canvas.port("met1", "VPC", plan.vpc_rail)
     canvas.port("met1", "VDD", plan.vdd_rail)
     canvas.port("met1", "VSS", plan.vss_rail)

@@ -56,7 +56,7 @@ def circuit(run, nodes, code, rows=WRITTEN):
              f"vdd VDD 0 {run.vdd:g}",
              "vss VSS 0 0",
              "vpre PRE 0 0",
-             *bench.trim_sources(code, run.vdd),
+             bench.enable_source(run.vdd), *bench.trim_sources(code, run.vdd),
              "vdrive DRIVE 0 0",
              f"rdrive DRIVE BL {DRIVER_OHM:g}"]
     lines += [word_line(row, written[row], run.vdd) if row in written else f"vwl{row} WL{row} 0 0"

@@ -36,7 +36,7 @@ def test_trim_sources_spell_the_code_and_refuse_one_out_of_range():
 
 def test_slice_instance_names_each_row_and_refuses_a_short_list():
     line = bench.slice_instance()
-    assert line.startswith("xdut BL WL0 WL1 ") and line.endswith(" PRE TRIM0 TRIM1 TRIM2 TRIM3 "
+    assert line.startswith("xdut BL WL0 WL1 ") and line.endswith(" PRE TRIM0 TRIM1 TRIM2 TRIM3 EN "
                                                                  "VPC VDD VSS sram5t_slice")
     with pytest.raises(BenchError, match="15 word lines"):
         bench.slice_instance([f"WL{row}" for row in range(15)])

@@ -4,11 +4,11 @@ import klayout.db as db
 import pytest
 
 from jambit import (cells, column_layout, description, layout, precharge, sizing, trim_layout)
-from jambit.circuit import Cell, Device, Instance
+from jambit.circuit import Cell, Instance
 
 DESIGN = description.load("designs/sram5t.toml")
 SIZES, FLAVOURS = sizing.read_sized(sizing.sized_path(DESIGN), DESIGN)
-TRIM = precharge.read_trim(precharge.trim_path(DESIGN))
+TRIM = precharge.read_trim(precharge.drawn_path(DESIGN))
 BIT = cells.bit_cell(DESIGN, SIZES, FLAVOURS)
 BIT_DRAWN = layout.draw(BIT)
 
@@ -153,3 +153,46 @@ def test_trim_splits_strings_with_their_own_node_names():
     first, second = trim_layout._strings(trim_cell)
     assert [r.name for r in first.resistors] == [r.name for r in second.resistors]
     assert [(r.a, r.b) for r in first.resistors] == [(r.a, r.b) for r in second.resistors]
+
+
+# SECTION AND EN
+
+def test_section_joins_vdd_to_the_top_of_every_string():
+    trim_cell = cells.trim_cell(TRIM)
+    names = [p.name for p in trim_cell.ports]
+    assert names[:5] == ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "EN"]
+    section = [d for d in trim_cell.devices if d.role == "section"]
+    assert len(section) == TRIM.section.fingers
+    assert {(d.drain, d.gate, d.source, d.body) for d in section} == {("TOP", "ENB", "VDD", "VDD")}
+    inverter = {d.type: d for d in trim_cell.devices if d.role == "EN inverter"}
+    assert (inverter["nfet"].gate, inverter["nfet"].drain) == ("EN", "ENB")
+    assert (inverter["pfet"].gate, inverter["pfet"].drain) == ("EN", "ENB")
+    tops = [r for r in trim_cell.resistors if "TOP" in (r.a, r.b)]
+    assert len(tops) == TRIM.strings
+    assert not any("VDD" in (r.a, r.b) for r in trim_cell.resistors)
+
+
+def test_without_a_section_the_ladder_ends_on_vdd_and_has_no_en():
+    plain = dataclasses.replace(TRIM, section=None, enable_n=None, enable_p=None)
+    trim_cell = cells.trim_cell(plain)
+    assert "EN" not in [p.name for p in trim_cell.ports]
+    assert len([r for r in trim_cell.resistors if "VDD" in (r.a, r.b)]) == TRIM.strings
+    assert not any(d.role in ("section", "EN inverter") for d in trim_cell.devices)
+
+
+def test_drawn_ladder_refuses_spaced_taps():
+    with pytest.raises(ValueError, match="every 2 units"):
+        cells.trim_cell(dataclasses.replace(TRIM, spacing=2))
+
+
+def test_slice_takes_en_after_the_trim_bits_and_labels_it():
+    column = cells.column_cell(BIT, TRIM)
+    trim_cell = cells.trim_cell(TRIM)
+    slice_cell = cells.slice_cell(column, trim_cell)
+    names = [p.name for p in slice_cell.ports]
+    assert names[names.index("TRIM3") + 1:] == ["EN", "VPC", "VDD", "VSS"]
+    column_drawn, column_plan = column_layout.draw_column(column, BIT, BIT_DRAWN)
+    trim_drawn, trim_plan = trim_layout.draw_trim(trim_cell, 16 * column_plan.width)
+    drawn = column_layout.draw_slice(slice_cell, column_drawn, column_plan, trim_drawn, trim_plan)
+    assert _labels(trim_drawn)["EN"] == "met1"
+    assert _labels(drawn)["EN"] == "met1"

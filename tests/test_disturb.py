@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from jambit import bench, calibration, disturb, ngspice
+from jambit import bench, calibration, disturb, ngspice, trim_view
 from jambit.disturb import Choice, DisturbError, Edge, Leg, Window
 
 from fake_session import FakeSession
@@ -262,8 +262,8 @@ def test_a_second_session_that_reads_another_die_fails(tmp_path, monkeypatch):
     die = disturb.Die("* header", "* netlist", tuple(NODES), tmp_path)
     columns = {}
     for q, qb in NODES:
-        columns[f"v({q})"] = numpy.array([0.0] * 4)
-        columns[f"v({qb})"] = numpy.array([VDD] * 4)
+        columns[f"v({q})"] = numpy.array([0.0] * (3 * disturb.RAMP_STEPS + 1))
+        columns[f"v({qb})"] = numpy.array([VDD] * (3 * disturb.RAMP_STEPS + 1))
     ones = {key: (VDD - value) for key, value in columns.items()}
 
     def answer(commands, names):
@@ -339,12 +339,17 @@ def test_committed_view_has_every_corner_and_the_tt_tap_by_hand():
     view = calibration.ROOT / "calibration" / "sram5t_tile_trim.toml"
     tables = {table["name"]: table for table in calibration.read_view(view)}
     assert sorted(tables) == sorted(name for name, _, _ in calibration.corners())
-    trim = precharge.read_trim(calibration.ROOT / "designs" / "sram5t.trim.toml", view)
+    from jambit import source_trim
+    drawn = calibration.ROOT / "designs" / "sram5t.source.trim.toml"
+    trim = precharge.read_trim(drawn, view)
     assert trim.codes == {name: table["code"] for name, table in tables.items()}
+    _, _, share = source_trim.read_source_trim(drawn, trim.codes)
     tt = tables["tt"]
-    # typical resistors divide exactly, so VPC = (first + code) / units x VDD
-    by_hand = 1000 * (trim.first + trim.codes["tt"]) / trim.units * disturb.TEST_VDD
-    assert tt["vpc_mv"] == pytest.approx(by_hand, abs=0.1)
+    # typical resistors divide exactly below the section, which takes its share of VDD: VPC is
+    # (first + code) / units of VDD x (1 - share). The share was sized on the fitted section,
+    # which reads it 3.6 % low against the extracted slice here, about 3 mV of VPC.
+    by_hand = 1000 * (trim.first + trim.codes["tt"]) / trim.units * disturb.TEST_VDD * (1 - share)
+    assert tt["vpc_mv"] == pytest.approx(by_hand, abs=5.0)
     assert tt["offset_mv"] == pytest.approx(tt["vpc_mv"] - (tt["v_lo_mv"] + tt["v_hi_mv"]) / 2,
                                             abs=0.1)
 
@@ -397,7 +402,7 @@ def test_a_nominal_die_at_its_calibrated_code_skips_the_procedure(tmp_path, monk
 
 
 def test_calibrated_code_of_a_corner_and_of_a_die_that_failed_its_test(tmp_path):
-    assert disturb.calibrated("tt", "disturb") == (8, [])
+    assert disturb.calibrated("tt", "disturb") == (trim_view.code_of("tt"), [])
     view = tmp_path / "trim.toml"
     failed = disturb.Trimmed(Window(Edge(0.35, 0), Edge(None, None, (4,))), tuple(taps()), None)
     view.write_text(calibration.view([("tt", failed)], "slice.spice"))

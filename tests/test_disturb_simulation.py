@@ -101,7 +101,7 @@ def clamp_deck(die):
     """The slice with every word line on and BL driven straight by a source."""
     rows = " ".join("VDD" for _ in range(ROWS))
     trims = " ".join("0" for _ in range(LEVELS))
-    return "\n".join([die.netlist, f"xdut BL {rows} 0 {trims} VPC VDD 0 sram5t_slice",
+    return "\n".join([die.netlist, f"xdut BL {rows} 0 {trims} VDD VPC VDD 0 sram5t_slice",
                       "vdd VDD 0 {vdd}", "vclamp BL 0 0"])
 
 
@@ -157,7 +157,7 @@ def columns_deck(code, count):
              "vdd VDD 0 {vdd}",
              "vs S 0 0",
              "vdata DATA 0 0",
-             f"xtrim {trims} VPC VDD 0 sram5t_trim"]
+             f"xtrim {trims} VDD VPC VDD 0 sram5t_trim"]
     lines += [f"vtrim{bit} TRIM{bit} 0 {'{vdd}' if code >> bit & 1 else 0}"
               for bit in range(LEVELS)]
 

@@ -145,9 +145,18 @@ def test_slice_hold_against_the_schematic_cell(tmp_path, cell_description, sized
     run = bench.Run(header, EXTRACTED, tmp_path, "tt", VDD, 25.0)
     lines = hold.measure(run)
     snm = float(lines[-1].split("=")[1]) / 1000
-    # typical resistors divide exactly, so the tap is the same share of VDD as at test
+    # the section's share moves a little with the supply, so the tap is near the share of VDD
+    # at test; with the word lines off the SNM hardly depends on the bitline
     tt = next(table for table in trim_view.read_view() if table["name"] == "tt")
     vpc = tt["vpc_mv"] / 1000 * VDD / disturb.TEST_VDD
     schematic = verify.simulate(cell_description, sized.sizes, sized.flavours, "tt", VDD, 25.0,
                                 vpc=vpc, benches=("hold",))
     assert snm == pytest.approx(schematic["hold_snm_mv"] / 1000, abs=SAME_SNM)
+
+    # standby discharges the bitline through the precharge devices to near 0 V, so it must
+    # read as the bitline clamped at 0 V does
+    least = {}
+    for label in hold.LABELS.values():
+        line = next(line for line in lines if line.startswith(f"hold: {label}, "))
+        least[label] = float(line.split("least SNM ")[1].split(" mV")[0])
+    assert least[hold.LABELS["standby"]] == pytest.approx(least[hold.LABELS["zero"]], abs=1.0)

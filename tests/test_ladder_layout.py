@@ -14,9 +14,9 @@ PACKED = (tuple(58000 - 400 * c for c in range(TAPS)), 50000, 51000)  # right en
 LEFT = (tuple(1100 + 400 * c for c in range(TAPS)), 8000, 520)
 
 
-def _ladder(count=244, first=62, l=0.55, missing=(), w=2.85):
-    units = [Resistor(f"R{k}", w, l, cells.ladder_net(k, count, first),
-                      cells.ladder_net(k + 1, count, first), "VSS")
+def _ladder(count=244, first=62, l=0.55, missing=(), w=2.85, top="VDD"):
+    units = [Resistor(f"R{k}", w, l, cells.ladder_net(k, count, first, top=top),
+                      cells.ladder_net(k + 1, count, first, top=top), "VSS")
              for k in range(count) if k not in missing]
     ports = [Port(f"T{c}", "output") for c in range(TAPS)]
     ports += [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")]
@@ -75,7 +75,7 @@ def _chain(drawn, plan):
     probe = _nets(drawn)
     top = plan.height - 1
     vss = probe("met2", plan.vss_x, top)
-    vdd = probe("met2", plan.vdd_x, top)
+    vdd = probe("met2", plan.top_x, top)
     taps = [probe("met2", x, top) for x in plan.tap_x]
     edges = []
     for body in _bodies(drawn):
@@ -123,6 +123,20 @@ def test_chain_and_taps_on_their_nodes(count, first, l, w, columns):
     assert len(path) == count + 1 and len(set(path)) == count + 1
     assert path[-1] == vdd
     assert taps == path[first:first + TAPS]
+
+
+def test_a_section_top_takes_the_top_column():
+    plan, drawn = _draw(_ladder(40, 12, 0.8, w=5.73, top="TOP"))
+    path, taps, top, unused = _chain(drawn, plan)
+    assert not unused and path[-1] == top and taps == path[12:12 + TAPS]
+
+
+def test_a_ladder_ending_on_both_top_and_vdd_raises():
+    cell = _ladder(40, 12, 0.8, w=5.73, top="TOP")
+    units = [dataclasses.replace(r, b="VDD") if r.b == "TOP" else r for r in cell.resistors]
+    units.append(dataclasses.replace(units[-1], name="R40", a="VDD", b="TOP"))
+    with pytest.raises(LayoutError, match="both TOP and VDD"):
+        _draw(dataclasses.replace(cell, resistors=units))
 
 
 # CONTACT HEADS
@@ -194,7 +208,7 @@ def test_ring_closed_around_every_body(w):
 def test_lines_reach_the_top_edge():
     plan, drawn = _draw(_ladder())
     met2 = _region(drawn, "met2").merged()
-    for x in plan.tap_x + (plan.vdd_x, plan.vss_x):
+    for x in plan.tap_x + (plan.top_x, plan.vss_x):
         line = [p.bbox() for p in met2.each() if p.bbox().left == x - LINE_HALF]
         assert len(line) == 1
         assert line[0].right == x + LINE_HALF and line[0].top == plan.height

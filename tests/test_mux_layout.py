@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from jambit import cells, layout, precharge
+from jambit.section import Section
 from jambit.mux_layout import draw_mux, least_width
 
 from drawn_gates import gates
@@ -15,6 +16,10 @@ TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers
                       precharge_w=1.68, precharge_l=0.15, precharge_flavour="standard",
                       inverter_n=(0.42, 0.15), inverter_p=(0.84, 0.15), strings=1,
                       codes={"tt": 8})
+
+
+SECTION = {"section": Section("low", 2.0, 1.5, 5), "enable_n": (0.42, 0.15),
+           "enable_p": (0.84, 0.15)}
 
 
 def _cell(**change):
@@ -46,6 +51,7 @@ CASES = {
     "long": lambda: _cell(mux_fingers=2, mux_l=0.5, pull_up_l=0.5),
     "two rows": lambda: _cell(mux_fingers=5),
     "uneven": _uneven,
+    "section": lambda: _cell(**SECTION),
 }
 
 
@@ -97,7 +103,7 @@ def test_columns_reach_the_bottom_edge(name):
             assert not (ending & db.Region(rail)).is_empty()
 
 
-@pytest.mark.parametrize("name", ["chosen", "two rows"])
+@pytest.mark.parametrize("name", ["chosen", "two rows", "section"])
 def test_other_shapes_keep_off_the_bottom_edge(name):
     drawn, plan = _draw(CASES[name]())
     clear = db.Region(db.Box(0, 0, plan.width, 500))
@@ -106,7 +112,7 @@ def test_other_shapes_keep_off_the_bottom_edge(name):
             assert (_region(drawn, name) & clear).is_empty(), name
     half = plan.line_width // 2
     lines = db.Region()
-    for x in plan.tap_x + (plan.vdd_x, plan.vss_x):
+    for x in plan.tap_x + (plan.vdd_x, plan.vss_x) + (() if plan.top_x is None else (plan.top_x,)):
         lines.insert(db.Box(x - half, 0, x + half, 500))
     assert _same(_region(drawn, "met2") & clear, lines)
 
@@ -123,6 +129,20 @@ def test_rails_and_inputs_on_met1(name):
     assert [layer for layer, _ in plan.trim_inputs] == ["met1"] * 4
     for _, box in plan.trim_inputs:
         assert (db.Region(box) - met1).is_empty()
+
+
+def test_section_line_reaches_the_bottom_edge_and_en_is_on_met1():
+    drawn, plan = _draw(CASES["section"]())
+    met2, via = _region(drawn, "met2"), _region(drawn, "via")
+    half = plan.line_width // 2
+    line = met2.interacting(db.Region(db.Box(plan.top_x - half, 0, plan.top_x + half, 10)))
+    # one via joins the line to the TOP strap of the section's columns
+    assert line.count() == 1 and (via & line).count() == 1
+    assert plan.top_x not in plan.tap_x + (plan.vdd_x, plan.vss_x)
+    layer, box = plan.enable_input
+    assert layer == "met1" and (db.Region(box) - _region(drawn, "met1")).is_empty()
+    assert box.left < plan.width // 4 and box.right > 3 * plan.width // 4
+    assert _draw(CASES["chosen"]())[1].enable_input is None
 
 
 def test_origin_moves_every_shape():
@@ -167,6 +187,24 @@ def _rename(old, new):
 def test_wrong_object_raises(change, reason):
     with pytest.raises(layout.LayoutError, match=reason):
         _draw(_changed(CASES["chosen"](), change))
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda d: None if d.name == "SEC2" else d, "SEC2 is missing"),
+    (lambda d: None if d.name == "ENN" else d, "ENN missing"),
+    (lambda d: None if d.name.startswith("SEC") else d, "SEC0 missing"),
+    (lambda d: dataclasses.replace(d, gate="EN") if d.name == "SEC1" else d,
+     "SEC1: gate EN, expected ENB"),
+    (lambda d: dataclasses.replace(d, drain="VPC") if d.name == "SEC0" else d,
+     "SEC0: drain VPC and source VDD"),
+    (lambda d: dataclasses.replace(d, type="nfet") if d.name == "SEC3" else d,
+     "SEC3: type nfet, expected pfet"),
+    (lambda d: dataclasses.replace(d, gate="ENB") if d.name == "ENP" else d,
+     "ENP: gate ENB, expected EN"),
+])
+def test_wrong_section_raises(change, reason):
+    with pytest.raises(layout.LayoutError, match=reason):
+        _draw(_changed(CASES["section"](), change))
 
 
 @pytest.mark.parametrize("fingers, bands", [(3, 1), (4, 2), (8, 2)])

@@ -4,8 +4,7 @@ from dataclasses import replace
 import numpy
 import pytest
 
-from jambit import devices, equations, ngspice, precharge, trim_view, vpc
-from jambit import section as section_module
+from jambit import devices, ngspice, precharge, trim_view
 
 TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers=3, mux_w=2.0,
                       mux_l=0.15, mux_flavour="low", pull_up_w=0.84, pull_up_l=0.15,
@@ -207,6 +206,38 @@ def test_missing_trim_file_is_refused(tmp_path):
         precharge.read_trim(tmp_path / "none.trim.toml")
 
 
+DRAWN = precharge.ROOT / "designs" / "sram5t.source.trim.toml"
+
+
+def test_drawn_trim_file_carries_the_section_and_the_en_inverter():
+    trim = precharge.read_trim(DRAWN)
+    assert (trim.section.flavour, trim.section.w, trim.section.l) == ("low", 2.0, 1.5)
+    assert trim.section.fingers == 5 and trim.spacing == 1
+    assert (trim.enable_n, trim.enable_p) == ((0.42, 0.15), (0.84, 0.15))
+    assert trim.codes == trim_view.codes()
+    assert precharge.read_trim(precharge.ROOT / "designs" / "sram5t.trim.toml").section is None
+
+
+@pytest.mark.parametrize("edit", [
+    ("section_fingers = 5\n", ""),
+    ("section_fingers = 5", "section_fingers = 0"),
+    ('section_flavour = "low"', 'section_flavour = "nokit"'),
+    ("share = 0.1379", "share = 1.2"),
+    ("enable_p = [0.84, 0.15]", "enable_p = 0.84"),
+    ("first = 55", "first = 0"),
+    ("first = 55", "first = 168"),
+    ("spacing = 1", "spacing = 0"),
+])
+def test_garbled_drawn_trim_file_is_refused(tmp_path, edit):
+    text = DRAWN.read_text()
+    old = edit[0]
+    assert old in text
+    path = tmp_path / "x.source.trim.toml"
+    path.write_text(text.replace(old, edit[1]))
+    with pytest.raises(ValueError):
+        precharge.read_trim(path, codes={"tt": 7})
+
+
 # SETTLING BENCH
 
 RC_SLICE = """
@@ -276,6 +307,13 @@ def test_chain_refuses_what_is_not_one_ladder(edit):
     assert edit[0] in CHAIN
     with pytest.raises(ValueError):
         precharge.ladder_chain(CHAIN.replace(edit[0], edit[1]))
+
+
+def test_chain_ends_on_the_top_below_a_section_in_any_case():
+    text = CHAIN.replace("X2 n2 VDD", "X2 n2 top")
+    assert precharge.ladder_chain(text, top="TOP").nodes == ("VSS", "n1", "n2", "top")
+    with pytest.raises(ValueError, match="VDD 0"):
+        precharge.ladder_chain(text)
 
 
 def test_chain_refuses_a_netlist_without_units():

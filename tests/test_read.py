@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import bench, calibration, disturb, read, verify
+from jambit import bench, calibration, disturb, read, trim_view, verify
 from jambit.cells import ROWS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,7 +12,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "sram5t_slice.spice"
 DESIGN = ROOT / "designs" / "sram5t.toml"
 VDD = 1.8
 POINT = disturb.Point(VDD, 25.0)
-CODE = 8  # tt in the calibration view
+CODE = trim_view.code_of("tt")
 FACTOR = 1.3  # hand calculation against ngspice
 FIRST_MV = 50
 
@@ -171,7 +171,7 @@ def read_currents(tt_run):
     BL held at VPC. Every QB is held by a source, and Q is left to its divider level."""
     die = disturb.signoff_die(tt_run, "read currents")
     lines = [die.netlist, bench.slice_instance(), f"vdd VDD 0 {VDD:g}", "vss VSS 0 0",
-             *bench.trim_sources(CODE, VDD), "vpre PRE 0 0", "ebl HOLD 0 VPC 0 1",
+             bench.enable_source(VDD), *bench.trim_sources(CODE, VDD), "vpre PRE 0 0", "ebl HOLD 0 VPC 0 1",
              "vsense HOLD BL 0"]
     lines += [f"vwl{row} WL{row} 0 {VDD if row == 0 else 0:g}" for row in range(ROWS)]
     lines += [f"vqb{row} {qb} 0 0" for row, (_, qb) in enumerate(die.nodes)]

@@ -1,5 +1,3 @@
-"""The trim neighbour and the slice as signoff extracted them; make writes build/extracted."""
-
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -7,7 +5,8 @@ import pytest
 from jambit import description, devices, precharge, trim_view, vpc
 
 DESIGN = description.load("designs/sram5t.toml")
-TRIM = precharge.read_trim(precharge.trim_path(DESIGN))
+TRIM = precharge.read_trim(precharge.drawn_path(DESIGN))
+TOP = precharge.ladder_top(TRIM)
 
 
 @pytest.fixture(scope="module")
@@ -24,7 +23,7 @@ def test_benches_take_the_codes_of_the_calibration_view():
 # LADDER FIGURE
 
 def test_extracted_taps_sit_at_their_unit_counts(texts):
-    chains = precharge.ladder_chains(texts[2])
+    chains = precharge.ladder_chains(texts[2], top=TOP)
     assert len(chains) == TRIM.strings
     for chain in chains:
         assert chain.model == f"sky130_fd_pr__res_high_po_{TRIM.unit_w:.2f}".replace(".", "p")
@@ -38,21 +37,24 @@ def test_extracted_taps_sit_at_their_unit_counts(texts):
 
 
 def test_extracted_tap_levels_at_tt_by_hand(texts):
-    chain = precharge.ladder_chain(texts[2])
+    chain = precharge.ladder_chain(texts[2], top=TOP)
     taps = chain.nodes[TRIM.first:TRIM.first + vpc.TAPS]
     job = precharge.ngspice_job("taps tt", precharge.ladder_deck(texts[2], 1.8, TRIM.codes["tt"],
-                                                                  taps))
+                                                                  taps, "1.8", chain.nodes[-1]))
     from jambit import ngspice
     values = ngspice.run(job).values
+    # the section takes a share of VDD; below it the strings divide the ladder's top
+    assert 1.8 * 0.8 < values["top"] < 1.8 * 0.95
     for tap in range(vpc.TAPS):
-        hand = 1.8 * (TRIM.first + tap) / TRIM.units
+        hand = values["top"] * (TRIM.first + tap) / TRIM.units
         assert values[f"tap{tap}"] == pytest.approx(hand, abs=0.5e-3)
     assert values["vpc"] == pytest.approx(values[f"tap{TRIM.codes['tt']}"], abs=0.1e-3)
     # the open trim neighbour gives the VPC that the tester read with the precharge on
     tested = next(t for t in trim_view.read_view() if t["name"] == "tt")["vpc_mv"]
     assert 1e3 * values["vpc"] == pytest.approx(tested, abs=0.5)
-    # the ladder current by hand: VDD over the ladder's resistance
-    assert values["ladder_ua"] == pytest.approx(1.8 / TRIM.ladder_ohm(25.0) * 1e6, rel=0.02)
+    # the ladder current by hand: the ladder's top over its resistance
+    assert values["ladder_ua"] == pytest.approx(values["top"] / TRIM.ladder_ohm(25.0) * 1e6,
+                                                rel=0.02)
 
 
 # SETTLING
@@ -76,10 +78,10 @@ def test_extracted_slice_settles_in_time(settled, temp):
 
     # the equations on the description's capacitances, within the factor they were sized with
     p = precharge.path_at(TRIM, devices.load_point("ss", temp), 1.62, temp, TRIM.codes["ss"],
-                          "high")
+                          "high", section=TRIM.section)
     par = DESIGN.precharge
     equation = precharge.settling_ns(p, par.bitline_ff, tap_ff=par.tap_ff, path_ff=par.path_ff,
                                      node_ff=par.node_ff)
     assert 0.75 < equation / found["settle_ns"] < 1.25
-    assert found["ladder_ua"] == pytest.approx(1.62 / TRIM.ladder_ohm(temp, "high") * 1e6,
+    assert found["ladder_ua"] == pytest.approx(found["top"] / TRIM.ladder_ohm(temp, "high") * 1e6,
                                                rel=0.02)

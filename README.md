@@ -6,10 +6,10 @@ Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A ty
 |---|---|
 | `sram5t_cell` | the 5T bit cell |
 | `sram5t_column` | 16 mirrored bit cells on one bitline, with the precharge nfet at the foot |
-| `sram5t_trim` | the VPC ratio ladder of res_high_po units in a p-tap guard ring, the 4-level transmission-gate mux and the TRIM inverters |
+| `sram5t_trim` | the VPC ladder of res_high_po units in p-tap guard rings under a triode pfet section switched by EN, the 4-level transmission-gate mux, the TRIM inverters and the EN inverter |
 | `sram5t_slice` | one column on top of the trim neighbour, as in the tile |
 
-The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The ladder, mux and precharge devices are sized for the bitline settling after a write (`doc/trim.md`). A VPC source that follows the cell better, the ladder under a triode pfet section that also switches it off in standby, has been studied and sized at schematic level and is not drawn yet (`doc/sizing.md`, `doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view (`doc/benches.md`).
+The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The VPC source, a ratio ladder under a triode pfet section that follows the cell over supply and temperature and switches the ladder off in standby, was chosen by a study of four sources as a tester trims them (`doc/sizing.md`). The ladder, section, mux and precharge devices are sized for the bitline settling after a write, and the settling, standby current and wake time are measured on the extracted slice (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view (`doc/benches.md`).
 
 ## Commands
 
@@ -23,7 +23,7 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 
 `.ci/run` calls both with an empty HOME and fails when either fails.
 
-`make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. These commands write the committed records and are not part of `make`. Each record names the command that wrote it.
+`make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.source.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. These commands write the committed records and are not part of `make`. Each record names the command that wrote it.
 
 | command | writes | time on 8 cores |
 |---|---|---|
@@ -35,10 +35,10 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 | `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` | `runs/sram5t_cell_write_mismatch.md`, write mismatch at ss and fs | 3 min |
 | `python -m jambit.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md` and `designs/sram5t.source.toml`, the four VPC sources judged as a tester trims them, and the chosen section and taps | 1 min |
 | `python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml` | the study above with the chosen source's own offset in the window budget in place of the quantisation and tracking allowances; the committed record is from this run | 51 min on 4 workers, machine shared with other runs |
-| `python -m jambit.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml` and `runs/sram5t_source_precharge.md`, the ladder and section sized together for the precharge time, with standby current and wake time (studied, not drawn yet) | 9 min, machine shared |
+| `python -m jambit.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml`, the drawn ladder and section sized together for the precharge time, and `runs/sram5t_source_precharge.md` with the schematic study's standby current and wake time | 9 min, machine shared |
 | `python -m jambit.source_trim designs/sram5t.toml --finest` | `runs/sram5t_source_precharge_finest.md`, the same on the finest taps, for comparison | 15 min, machine shared |
-| `python -m jambit.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ladder, mux and precharge devices | 12 min |
-| `python -m jambit.precharge designs/sram5t.toml --extracted` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps and capacitances on the extracted slice, after `make` | 6 min |
+| `python -m jambit.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ratio ladder without a section, kept as the equations' reference and not drawn | 12 min |
+| `python -m jambit.trim_check designs/sram5t.toml --update` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps, capacitances, standby current and wake time on the extracted slice, after `make`, and the `[precharge]` capacitances of `designs/sram5t.toml` (without `--update` the description is left alone) | 5 min |
 | `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 2 min |
 | `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan | 1 min |
 
@@ -54,7 +54,7 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 
 | folder | contents |
 |---|---|
-| jambit/ | the tool: description, kit, devices, equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), circuit, cells, netlist, layout (bit cell), column_layout, trim_layout, ladder_layout, mux_layout, lef, wells, bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration, trim_view (the calibration view's reader), ngspice, cli |
+| jambit/ | the tool: description, kit, devices, equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), source_trim (the ladder and section sized together), circuit, cells, netlist, layout (bit cell), column_layout, trim_layout, ladder_layout, mux_layout, lef, wells, bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration, trim_view (the calibration view's reader), ngspice, cli |
 | designs/ | typed cell descriptions (TOML) and the study's sized cell |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views, compared with the rebuilt ones by signoff |

@@ -12,7 +12,7 @@ Stored nodes are reached by their flat extracted names (`xdut.xxcolumn_xx{row}_q
 
 ## Hold
 
-The word lines are off. The bench sweeps a source that a switch puts on every Q at once and reads every QB, then puts it on every QB and reads every Q, from 0.1 V below VSS to 0.1 V above VDD in 20 mV steps. Each cell's butterfly gives the largest square in each lobe (Seevinck's construction, `verify.butterfly_squares`), the cell's SNM is the smaller lobe, and the bench keeps the least of the 16 cells. This is done twice, once with the precharge on and the bitline on the trimmed tap, and once with the bitline clamped to 0 V and the precharge off. The second is the standby state that a ladder switched off will bring. `snm_mv` is the worse of the two.
+The word lines are off. The bench sweeps a source that a switch puts on every Q at once and reads every QB, then puts it on every QB and reads every Q, from 0.1 V below VSS to 0.1 V above VDD in 20 mV steps. Each cell's butterfly gives the largest square in each lobe (Seevinck's construction, `verify.butterfly_squares`), the cell's SNM is the smaller lobe, and the bench keeps the least of the 16 cells. This is done three times: with EN high, the precharge on and the bitline on the trimmed tap; with the bitline clamped to 0 V and the precharge off; and in standby, with EN low and the precharge on, so that the precharge device discharges the bitline to VPC near 0 V. `snm_mv` is the worst of the three.
 
 In a one-off comparison of steps on one die at tt, 1.62 V, 25 C (`hold.sweep_commands` at 1, 10 and 20 mV in one session, not kept as a test), a 20 mV step put the least square 0.5 mV under a 1 mV step and 0.15 mV under a 10 mV step that took two thirds more CPU. At that point the slice gives 432.9 mV against 433.4 mV for one schematic cell with its bitline on the same tap on verify's 1 mV sweep, and `tests/test_hold.py` holds the two within 2 mV.
 
@@ -36,15 +36,15 @@ The swing saturates well inside 5 ns. The read currents on the extracted slice a
 
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice (the CI run of the budget below). All five rows are met at every point.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section (the CI run of the budget below). All five rows are met at every point.
 
 | row | limit | result | worst point |
 |---|---|---|---|
 | hold_snm | at least 150 mV | met, 312.2 mV | fs, 1.62 V, 125 C |
-| hold_snm_mismatch | at least 150 mV, 40 samples | met, 415.9 mV | tt, 1.62 V, 25 C, sample 27 |
+| hold_snm_mismatch | at least 150 mV, 40 samples | met, 419.9 mV | tt, 1.62 V, 25 C, sample 21 |
 | write0 | at most 3 ns | met, 2.706 ns | fs, 1.62 V, -40 C |
 | write1 | at most 3 ns | met, 2.734 ns | fs, 1.62 V, -40 C |
-| bitline_swing | at least 100 mV | met, 445.3 mV | ff, 1.62 V, 125 C |
+| bitline_swing | at least 100 mV | met, 419.5 mV | ff, 1.62 V, 125 C |
 
 Least hold SNM per corner, over 1.62, 1.80 and 1.98 V at -40 and 125 C, and the write times at 1.62 V:
 
@@ -56,9 +56,9 @@ Least hold SNM per corner, over 1.62, 1.80 and 1.98 V at -40 and 125 C, and the 
 | sf | 391.7 | 1.62 V, 125 C | 1.404 | 1.173 | 2.073 | 1.703 |
 | fs | 312.2 | 1.62 V, 125 C | 2.734 | 1.532 | 2.706 | 2.020 |
 
-In every one of the 70 runs the least SNM is that of the stored 0 lobe, and the two bitline states give the same figure to the 0.1 mV printed, because only the access device's leakage sees the bitline. The mismatch samples span 415.9 to 427.1 mV. Each sample's production procedure, run in the hold bench's own session, chose the same code as the disturb bench's for the same sample at 1.62 V in that run (31 samples at code 8, 9 at code 7). Rows 0 and 15 write within 3 ps of each other at every point.
+In every one of the 70 runs the least SNM is that of the stored 0 lobe, and the three bitline states give the same figure to the 0.1 mV printed, because only the access device's leakage sees the bitline. `tests/test_hold.py` holds the standby state within 1 mV of the clamp at 0 V at tt, 1.62 V, 25 C. The mismatch samples span 419.9 to 428.4 mV. Each sample's production procedure, run in the hold bench's own session, chose the same code as the disturb bench's for the same sample at 1.62 V in that run (29 samples at code 7, 11 at code 6). Rows 0 and 15 write within 3 ps of each other at every point.
 
-The least swing per corner is 464.1 mV at tt, 463.0 mV at ss (1.62 V, -40 C, a read 1), 445.3 mV at ff, 451.1 mV at sf and 457.0 mV at fs, all at 1.62 V and all reads of 0 except at ss. Rows 0 and 15 agree within 0.1 mV, and no read flipped a cell.
+The least swing per corner is 441.4 mV at tt, 454.1 mV at ss, 419.5 mV at ff, 430.6 mV at sf and 428.2 mV at fs, all reads of 0 at 1.62 V and 125 C, where the section holds VPC lowest. Rows 0 and 15 agree within 0.1 mV, and no read flipped a cell.
 
 Write 1 and write 0 at fs, 1.62 V, -40 C leave only about 9 % of the 3 ns. That point also bounded the sizing study, whose equations held writes to 2.0 ns against a 1.5 factor for ngspice, and the extraction takes most of that factor (1.32 times the schematic cell).
 

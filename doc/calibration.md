@@ -1,6 +1,6 @@
 # Trim calibration and the read-disturb bench
 
-A 5T read precharges the bitline to VPC and then opens the word line. The cell survives only while VPC lies inside its read window: above V_lo, the highest bitline level at which a stored 1 is lost, and below V_hi, the lowest level at which a stored 0 is lost. Both edges are DC quantities, found with the bitline clamped and the word line fully on. The trim code TRIM[3:0] picks one of 16 ladder taps, VPC = (50 + c) / 200 x VDD (`doc/trim.md`). A die does not know its process corner, so the code is found at test from the tile's pins alone.
+A 5T read precharges the bitline to VPC and then opens the word line. The cell survives only while VPC lies inside its read window: above V_lo, the highest bitline level at which a stored 1 is lost, and below V_hi, the lowest level at which a stored 0 is lost. Both edges are DC quantities, found with the bitline clamped and the word line fully on. The trim code TRIM[3:0] picks one of 16 ladder taps, VPC = (55 + c) / 183 of the ladder's top, which a triode pfet section holds about 14 % below VDD (`doc/trim.md`). A die does not know its process corner, so the code is found at test from the tile's pins alone.
 
 ## Procedure as a tester runs it
 
@@ -28,33 +28,35 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 
 | corner | code | V_lo (mV) | V_hi (mV) | VPC (mV) | margin to V_lo (mV) | margin to V_hi (mV) | offset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 364.5 | 673.5 | 522.0 | 157.5 | 151.5 | 3.0 |
-| ss | 10 | 396.5 | 679.5 | 540.0 | 143.5 | 139.5 | 2.0 |
-| ff | 6 | 336.5 | 664.5 | 504.0 | 167.5 | 160.5 | 3.5 |
-| sf | 6 | 390.5 | 625.5 | 504.0 | 113.5 | 121.5 | -4.0 |
-| fs | 9 | 333.5 | 720.5 | 531.0 | 197.5 | 189.5 | 4.0 |
+| tt | 7 | 364.5 | 673.5 | 522.7 | 158.2 | 150.8 | 3.7 |
+| ss | 9 | 396.5 | 679.5 | 539.1 | 142.6 | 140.4 | 1.1 |
+| ff | 5 | 336.5 | 664.5 | 503.0 | 166.5 | 161.5 | 2.5 |
+| sf | 7 | 390.5 | 625.5 | 506.8 | 116.3 | 118.7 | -1.2 |
+| fs | 6 | 333.5 | 720.5 | 524.3 | 190.8 | 196.2 | -2.7 |
 
-These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (50 + 8) / 200 x 1.80 V = 522.0 mV. The sizing study had chosen codes 7, 10, 5, 7 and 7 from schematic-level centres over the sign-off points (`python -m jambit.precharge designs/sram5t.toml`, `runs/sram5t_precharge.md`). The calibration view replaces them for every bench and view. `designs/sram5t.trim.toml` holds no codes, and the settling benches of `jambit.precharge` read theirs from the view (`runs/sram5t_precharge_extracted.md`).
+These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (55 + 7) / 183 x 1.80 V x (1 - 0.138) = 525.7 mV within 3 mV, where 0.138 is the section's share as the fitted models size it (`tests/test_disturb.py`). The VPC source study had chosen codes 7, 10, 3, 7 and 6 from schematic-level windows and tabulated ladder ends (`designs/sram5t.source.toml`). The calibration view replaces them for every bench and view. `designs/sram5t.source.trim.toml` holds no codes, and the settling benches of `jambit.precharge` read theirs from the view (`runs/sram5t_precharge_extracted.md`).
 
 ## Disturb bench
 
 The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. A nominal die takes its corner's code from the committed calibration view, which the procedure wrote for that same die, and a mismatch sample runs the procedure at the test condition first. The run then measures the window of the 16 cells and VPC at that code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
 
-In the sign-off run at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.34 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.15 mV below VPC under ones. On the schematic slice the load model moves VPC by -153.8 uV under all zeros, against -154.1 uV in a one-off simulation of 16 schematic columns on the schematic trim neighbour (`test_column_load_against_sixteen_schematic_columns`). Under all ones both shifts are below 3 uV, but they differ: -0.3 uV from the model against -2.4 uV from the 16 columns. We have not traced that difference, and it is under 2 % of the zeros shift.
+In the sign-off run at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.33 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.14 mV below VPC under ones.
+
+The load model's sweep moves the clamp from the written rail to VPC in eight steps, with the word lines off. In one step, at tt and ff, 1.98 V, -40 C, ngspice landed every cell of the slice on the same false operating point (Q 0.645 V, QB 1.108 V at tt), which an operating point with the same sources and the cells' nodesets does not give. On the schematic slice the load model moves VPC by -153.8 uV under all zeros, against -154.1 uV in a one-off simulation of 16 schematic columns on the schematic trim neighbour (`test_column_load_against_sixteen_schematic_columns`). Under all ones both shifts are below 3 uV, but they differ: -0.3 uV from the model against -2.4 uV from the 16 columns. We have not traced that difference, and it is under 2 % of the zeros shift.
 
 ## Tracking over supply and temperature
 
-A fixed code can't follow the window. VPC is a fixed fraction of VDD at every temperature, while the window centre rises faster than that with the supply and falls as the die warms. The table gives the worst offset and the least margin over the six sign-off points (1.62, 1.80 and 1.98 V, at -40 and 125 C) at each corner's tester code, from `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md`. The best fixed code is the code that a die knowing its corner would take.
+The section makes VPC follow the window. Its pfet takes a larger share of the supply as the die warms and a smaller one as the supply rises, as the cell's devices move the window centre (`doc/sizing.md`). The table gives the worst offset and the least margin over the six sign-off points (1.62, 1.80 and 1.98 V, at -40 and 125 C) at each corner's tester code, from `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md`. The best fixed code is the code that a die knowing its corner would take.
 
 | corner | tester's code | worst offset (mV) | at | least margin (mV) | at | best fixed code | its worst offset (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 17.3 | 1.62 V, 125 C | 121.7 | 1.62 V, -40 C | 8 | 17.3 |
-| ss | 10 | 16.0 | 1.98 V, -40 C | 108.5 | 1.62 and 1.98 V, -40 C | 10 | 16.0 |
-| ff | 6 | 20.1 | 1.62 V, 125 C | 132.9 | 1.62 V, -40 C | 6 | 20.1 |
-| sf | 6 | 24.1 | 1.98 V, -40 C | 79.9 | 1.98 V, -40 C | 7 | 18.7 |
-| fs | 9 | 25.6 | 1.98 V, 125 C | 165.6 | 1.98 V, -40 C | 8 | 22.3 |
+| tt | 7 | 11.0 | 1.98 V, 125 C | 119.8 | 1.62 V, -40 C | 7 | 11.0 |
+| ss | 9 | 8.6 | 1.62 V, 125 C | 109.1 | 1.62 V, -40 C | 9 | 8.6 |
+| ff | 5 | 11.5 | 1.98 V, 125 C | 132.2 | 1.62 V, -40 C | 5 | 11.5 |
+| sf | 7 | 10.0 | 1.62 V, 125 C | 84.3 | 1.62 V, -40 C | 7 | 10.0 |
+| fs | 6 | 12.3 | 1.98 V, 125 C | 168.9 | 1.62 V, -40 C | 6 | 12.3 |
 
-The tester's code is the best fixed code at tt, ss and ff and one step off at sf and fs, where it costs 5.4 and 3.3 mV of worst offset. At sf the best fixed code would lower the least margin from 79.9 to 76.8 mV, because code 7 puts VPC at 57 / 200 x 1.62 V = 461.7 mV against a V_hi of 538.5 mV at -40 C. The residual of even the best fixed code, 16.0 to 22.3 mV, is over the 15 mV of vpc_centring at every corner, so that row needs a VPC source that follows the cell rather than another code or test condition.
+The tester's code is the best fixed code at every corner. The ratio ladder without a section left 16.0 to 25.6 mV here, worst at fs, 1.98 V, 125 C, because its VPC was a fixed fraction of VDD at every temperature.
 
 ## Sign-off figures
 
@@ -62,31 +64,37 @@ The tester's code is the best fixed code at tt, ss and ff and one step off at sf
 
 | corner | code | least margin (mV) | at | worst offset (mV) | at |
 |---|---|---|---|---|---|
-| tt | 8 | 121.7 | 1.62 V, -40 C | 17.3 | 1.62 V, 125 C |
-| ss | 10 | 108.5 | 1.62 and 1.98 V, -40 C | 16.0 | 1.98 V, -40 C |
-| ff | 6 | 132.9 | 1.62 V, -40 C | 20.1 | 1.62 V, 125 C |
-| sf | 6 | 79.9 | 1.98 V, -40 C | 24.1 | 1.98 V, -40 C |
-| fs | 9 | 165.6 | 1.98 V, -40 C | 25.6 | 1.98 V, 125 C |
+| tt | 7 | 119.8 | 1.62 V, -40 C | 11.0 | 1.98 V, 125 C |
+| ss | 9 | 109.1 | 1.62 V, -40 C | 8.7 | 1.62 V, 125 C |
+| ff | 5 | 132.2 | 1.62 V, -40 C | 11.5 | 1.98 V, 125 C |
+| sf | 7 | 84.3 | 1.62 V, -40 C | 10.3 | 1.62 V, 125 C |
+| fs | 6 | 168.9 | 1.62 V, -40 C | 12.3 | 1.98 V, 125 C |
 
 | row | limit | result | worst point |
 |---|---|---|---|
-| read_margin | at least 100 mV | missed at 3 of 30 points, 79.9 mV | sf, 1.98 V, -40 C |
-| read_margin_mismatch | at least 100 mV, 40 samples | met, 120.8 mV | tt, 1.62 V, 25 C, sample 24 |
-| vpc_centring | at most 15 mV | missed at 13 of 30 points, 25.6 mV | fs, 1.98 V, 125 C |
+| read_margin | at least 100 mV | missed at 2 of 30 points, 84.3 mV | sf, 1.62 V, -40 C |
+| read_margin_mismatch | at least 100 mV, 40 samples | met, 129.7 mV | tt, 1.62 V, 25 C, sample 18 |
+| vpc_centring | at most 15 mV | met, 12.3 mV | fs, 1.98 V, 125 C |
 
-Under mismatch, 31 of the 40 dies take code 8 and 9 take code 7. The least margin at 1.98 V is 139.2 mV (sample 37). The leakage load moves these figures by at most 0.15 mV against the record above, which has no load.
+The second miss of read_margin is sf, 1.80 V, -40 C at 98.5 mV. Under mismatch, 29 of the 40 dies take code 7 and 11 take code 6. The least margin at 1.98 V is 140.0 mV (sample 30). The leakage load moves the figures by at most 0.3 mV against the record above, which has no load.
+
+The specification pairs ss with high resistors and ff with low ones, and the other corners with typical resistors. The VPC source study also crossed every device corner with the other resistor corners, and there it found up to 18.1 mV (ss with low resistors, 1.62 V, 125 C, at schematic level, `runs/sram5t_vpc_source.md`). Those dies are outside the specification's corners and are not signed off.
 
 ## Limiting points
 
 - read_margin is limited at sf and -40 C, where the half-window itself is 92.5 mV at 1.62 V (V_lo 353.5 mV, V_hi 538.5 mV). No code can meet 100 mV there. This agrees with the sizing study, which found 93.0 mV at schematic level (`doc/sizing.md`).
-- vpc_centring is limited by tracking, worst at fs, 1.98 V, 125 C.
+- vpc_centring is worst at fs, 1.98 V, 125 C, where the window centre rises with the supply more slowly than the section's ladder.
 - The margin under mismatch at tt is set by the worst of the 16 cells on each edge and by the one-step quantisation of each die's own code.
 
 ## Ladder-open fault
 
-The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.250 to 0.400 VDD, 720 mV at the test condition. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the sign-off run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -157.0 mV at sf, 1.98 V, -40 C to -46.8 mV at fs, 1.62 V, 125 C (CI run of `doc/benches.md`). At sf the code puts VPC at 839.5 mV at 1.98 V, above V_hi. While the bench still ran the procedure on every die, the patched copy gave -109.5 to 11.6 mV. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -94.5 mV at sf and 0.5 mV at fs).
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.301 to 0.462 of the ladder's top, 739 mV at the test condition in an ngspice operating point of the patched trim neighbour. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the sign-off run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -186.6 mV at sf, 1.98 V, -40 C to -25.6 mV at fs, 1.62 V, 125 C. At sf the code puts VPC at 869.1 mV at 1.98 V, above V_hi. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -97.7 mV at sf and -29.8 mV at fs).
 
 signoff counts a catch only on a row that passes without the fault. read_margin misses at sf and -40 C on the design, so the entry `ladder_segment_open` stays in `signoff/pending`. The second entry, `ladder_segment_open_trim_test`, rebuilds the calibration view in the patched copy and runs `--check`, which fails as a tester's trim test would.
+
+## Enable fault
+
+The planted fault `tests/faults/enable_stuck_off.patch` ties the section's gate to VDD in the schematic and in the layout, so the section is off while EN is high. The ladder's top and every tap then fall to VSS. The faults entry `enable_stuck_off` rebuilds the calibration view in the patched copy and runs `--check`. Every corner fails its trim test, code 15 leaving -333.5 mV (fs) to -396.5 mV (ss) to the window.
 
 ## Budget
 

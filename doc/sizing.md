@@ -154,11 +154,13 @@ The last column adds half of each die's largest tap step to its unquantised offs
 
 We choose option 4. The section takes 14 % of the supply at tt, 1.80 V, 25 C, so the ladder's ratio follows temperature and supply as the cell's devices do, and it leaves 7.6 to 18.1 mV per die against 16.0 to 25.6 mV for the ratio ladder. The search tried pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt at 0.35 to 1.5 um in 2 um fingers on the drawn ladder. Only the lvt device helps: the other two flavours are best made so wide that they vanish. No second element helped. A parallel pfet of another flavour or length, or an nfet section at the bottom, left 16.6 to 25.5 mV unquantised against 16.2 mV for the section alone.
 
-The vpc_centring row (15 mV) stays out of reach. The limit of this source is the fs corner and not a compromise between corners: fs on its own, with its own best section, still leaves 16.2 mV unquantised (tt 8.3, ss 7.1, ff 10.4, sf 8.9 mV). At fs the window centre rises with the supply more slowly at 125 C than the section's ladder does (offsets of -9.8, +4.9 and +17.2 mV at 1.62, 1.80 and 1.98 V with low resistors). A trim code that changed with temperature could not remove that, because 27 mV of it lies along the supply at one temperature. This is the fourth recorded attempt on the row: the ratio ladder (25.6 mV on the extracted slice, `runs/sram5t_calibration.md`), diodes (53.3 mV) and the replica (93.0 mV, both at schematic level in `runs/sram5t_vpc_source.md`), and now the MOS section (18.1 mV on its taps, at most 21.3 mV).
+Over all 15 dies the vpc_centring row (15 mV) stays out of reach at schematic level. The limit of this source is the fs corner and not a compromise between corners: fs on its own, with its own best section, still leaves 16.2 mV unquantised (tt 8.3, ss 7.1, ff 10.4, sf 8.9 mV). At fs the window centre rises with the supply more slowly at 125 C than the section's ladder does (offsets of -9.8, +4.9 and +17.2 mV at 1.62, 1.80 and 1.98 V with low resistors). A trim code that changed with temperature could not remove that, because 27 mV of it lies along the supply at one temperature. This is the fourth recorded attempt on the row: the ratio ladder (25.6 mV on the extracted slice, `runs/sram5t_calibration.md`), diodes (53.3 mV) and the replica (93.0 mV, both at schematic level in `runs/sram5t_vpc_source.md`), and now the MOS section (18.1 mV on its taps, at most 21.3 mV).
 
 The section moves the taps. The dies' ratios at the test condition span 0.314 to 0.368 of the ladder, so code 0 moves from unit 50 to unit 55 of 183, the least units that meet the step limit, with one code spare at each end. The finest step that still holds every die (239 units) would lower the bound to 20.1 mV, but its ladder needs 2.5 times the area to settle in time (`doc/trim.md`). 40 mismatch samples of the drawn ladder and section at tt, each trimmed at the test condition, all took code 7 and left at most 11.9 mV, against 10.9 mV for the nominal tt die.
 
 The sizes go to the trim neighbour in `designs/sram5t.source.toml`, and the ladder and section are sized together for the precharge time in `doc/trim.md`. The re-run of the cell study with this source is described under "Limiting point".
+
+Drawn with 5 fingers on the 183-unit ladder and extracted, the section meets vpc_centring at the specification's corners: 12.3 mV at worst, at fs, 1.98 V, 125 C (`doc/calibration.md`). Those corners pair ss with high resistors, ff with low ones and the other three with typical ones, so they leave out the worst dies of the study above (ss with low resistors, 18.1 mV). At fs with typical resistors the study gave 12.3 mV, the same as the extracted slice.
 
 ## Equations
 
