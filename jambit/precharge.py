@@ -756,6 +756,22 @@ def drawn_path(description):
     return source.with_name(source.stem + DRAWN_SUFFIX)
 
 
+def entries(path, data, kinds):
+    """The entries of data named in kinds (name -> int, float or str), an int taken as a float
+    where a float is asked for; raise ValueError naming a missing or mistyped one."""
+    values = {}
+    for name, kind in kinds.items():
+        if name not in data:
+            raise ValueError(f"{path}: {name} missing")
+        value = data[name]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise ValueError(f"{path}: {name} must be {kind.__name__}, got {value!r}")
+        values[name] = value
+    return values
+
+
 def _pair(path, data, name):
     pair = data.get(name)
     if (not isinstance(pair, list) or len(pair) != 2
@@ -782,16 +798,7 @@ def read_trim(path, view=trim_view.VIEW, codes=None):
     if sectioned:
         kinds.update(SECTION_FIELDS)
         kinds["spacing"] = int
-    values = {}
-    for name, kind in kinds.items():
-        if name not in data:
-            raise ValueError(f"{path}: {name} missing")
-        value = data[name]
-        if kind is float and isinstance(value, int) and not isinstance(value, bool):
-            value = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise ValueError(f"{path}: {name} must be {kind.__name__}, got {value!r}")
-        values[name] = value
+    values = entries(path, data, kinds)
     for name in ("inverter_n", "inverter_p") + (("enable_n", "enable_p") if sectioned else ()):
         values[name] = _pair(path, data, name)
     if "codes" in data:

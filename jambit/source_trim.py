@@ -65,20 +65,6 @@ def source_trim_path(description):
     return source.with_name(source.stem + SOURCE_TRIM_SUFFIX)
 
 
-def _entries(path, data, kinds):
-    values = {}
-    for name, kind in kinds.items():
-        if name not in data:
-            raise ValueError(f"{path}: {name} missing")
-        value = data[name]
-        if kind is float and isinstance(value, int) and not isinstance(value, bool):
-            value = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise ValueError(f"{path}: {name} must be {kind.__name__}, got {value!r}")
-        values[name] = value
-    return values
-
-
 def _check_taps(path, units, first, spacing):
     if spacing < 1:
         raise ValueError(f"{path}: spacing must be at least 1 unit, got {spacing}")
@@ -97,7 +83,7 @@ def read_source(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: not valid TOML ({error})")
-    values = _entries(path, data, {"flavour": str, "finger_w": float, "l": float,
+    values = precharge.entries(path, data, {"flavour": str, "finger_w": float, "l": float,
                                    "share": float, "units": int, "first": int, "spacing": int})
     if ("pfet", values["flavour"]) not in kit.FLAVOURS:
         raise ValueError(f"{path}: flavour must be high, standard or low, "
@@ -735,7 +721,7 @@ def write_source_record(path, command, description, source_file, source, origin,
 def finest_taps(path):
     """Units per string and code 0 of the finest taps that the source study found to hold."""
     data = tomllib.loads(Path(path).read_text())
-    values = _entries(path, data, {"finest_units": int, "finest_first": int})
+    values = precharge.entries(path, data, {"finest_units": int, "finest_first": int})
     _check_taps(path, values["finest_units"], values["finest_first"], 1)
     return values["finest_units"], values["finest_first"]
 

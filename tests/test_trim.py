@@ -85,3 +85,28 @@ def test_extracted_slice_settles_in_time(settled, temp):
     assert 0.75 < equation / found["settle_ns"] < 1.25
     assert found["ladder_ua"] == pytest.approx(found["top"] / TRIM.ladder_ohm(temp, "high") * 1e6,
                                                rel=0.02)
+
+
+# STANDBY AND WAKE
+
+def test_extracted_standby_and_wake_against_a_second_run_and_by_hand(texts):
+    """tt, 1.80 V, 25 C with PRE high: the tile in standby against the trim neighbour plus 16
+    single columns; ss, 1.62 V, 125 C: the wake against the Elmore estimate."""
+    from jambit import ngspice, standby
+
+    standby_point = ("tt", 1.8, 25.0, None)
+    wake_point = ("ss", 1.62, 125.0, "high")
+    found = [(kind, point, job) for kind, point, job in
+             standby.jobs(TRIM, texts, [standby_point], [wake_point])
+             if kind in ("trim", "tile high", "column high", "wake")]
+    results = ngspice.run_many([job for _, _, job in found], workers=len(found))
+    figures = {(kind, point): result.values for (kind, point, _), result in zip(found, results)}
+    trim_na = 1e3 * standby.figure(figures, ("trim", standby_point), "ladder_ua")
+    tile_na = standby.figure(figures, ("tile high", standby_point), "supply_na")
+    column_na = standby.figure(figures, ("column high", standby_point), "supply_na")
+    assert tile_na == pytest.approx(trim_na + 16 * column_na, rel=0.02)
+    assert standby.figure(figures, ("tile high", standby_point), "vpc") < 1e-3
+
+    wake = standby.figure(figures, ("wake", wake_point), "wake_ns")
+    hand = standby.wake_estimate(TRIM, wake_point, vars(DESIGN.precharge))["wake_ns"]
+    assert 0.75 < hand / wake < 1.25

@@ -64,17 +64,17 @@ Write 1 and write 0 at fs, 1.62 V, -40 C leave only about 9 % of the 3 ns. That 
 
 ## Budget
 
-Every run prints `cpu_s`, and `python -m jambit.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write and read) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit f7ccf9a, pinned to 2 cores (`taskset -c 0,1`).
+Every run prints `cpu_s`, and `python -m jambit.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write and read) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit 400fff1, the first with the section and EN, pinned to 2 cores (`taskset -c 0,1`). The hold bench runs three bitline states since that commit, and the disturb bench's load sweep eight steps per index.
 
 | bench | runs | CPU (s) | per run (s) | mean, nominal (s) | mean, sample (s) |
 |---|---|---|---|---|---|
-| disturb | 110 | 1492 | 7.5 to 25.4 | 10.7 | 14.6 |
-| hold | 70 | 741 | 5.1 to 19.1 | 6.7 | 13.5 |
-| write | 10 | 51 | 4.6 to 5.5 | 5.1 | - |
-| read | 30 | 213 | 6.0 to 9.4 | 7.1 | - |
-| all | 220 | 2497 | | | |
+| disturb | 110 | 1488 | 6.6 to 22.6 | 8.4 | 15.4 |
+| hold | 70 | 720 | 6.7 to 15.9 | 8.8 | 11.4 |
+| write | 10 | 61 | 5.2 to 8.0 | 6.1 | - |
+| read | 30 | 232 | 6.0 to 11.1 | 7.7 | - |
+| all | 220 | 2501 | | | |
 
-The spec check took 1299 s of wall time, the faults check 330 s and pytest 422 s, and the whole `.ci/run` 2111 s (35.2 minutes) against the 40 minutes budgeted. This host is slower than the one of the budget in `doc/calibration.md`. An earlier CI run here (commit a24e157), with the disturb bench's method as it was there, spent 1884 s of CPU on the 110 disturb runs against 1093 s there. Two CI runs here also differed by a fifth in pytest's time (354 and 422 s).
+The spec check took 1304 s of wall time, the faults check 333 s and pytest 385 s, and the whole `.ci/run` 2067 s (34.5 minutes) against the 45 minutes budgeted. The CI run of commit f7ccf9a, before the section, took 2111 s with 2497 s of bench CPU. This host is slower than the one of the budget in `doc/calibration.md`. An earlier CI run here (commit a24e157), with the disturb bench's method as it was there, spent 1884 s of CPU on the 110 disturb runs against 1093 s there. Two CI runs here also differed by a fifth in pytest's time (354 and 422 s).
 
 Five changes made the budget close, and no row, corner or sample was dropped:
 

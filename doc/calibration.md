@@ -40,7 +40,7 @@ These are the figures at the test condition, from the committed view. The tt cod
 
 The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. A nominal die takes its corner's code from the committed calibration view, which the procedure wrote for that same die, and a mismatch sample runs the procedure at the test condition first. The run then measures the window of the 16 cells and VPC at that code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
 
-In the sign-off run at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.33 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.14 mV below VPC under ones.
+In the CI run of commit 400fff1 at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.33 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.14 mV below VPC under ones.
 
 The load model's sweep moves the clamp from the written rail to VPC in eight steps, with the word lines off. In one step, at tt and ff, 1.98 V, -40 C, ngspice landed every cell of the slice on the same false operating point (Q 0.645 V, QB 1.108 V at tt), which an operating point with the same sources and the cells' nodesets does not give. On the schematic slice the load model moves VPC by -153.8 uV under all zeros, against -154.1 uV in a one-off simulation of 16 schematic columns on the schematic trim neighbour (`test_column_load_against_sixteen_schematic_columns`). Under all ones both shifts are below 3 uV, but they differ: -0.3 uV from the model against -2.4 uV from the 16 columns. We have not traced that difference, and it is under 2 % of the zeros shift.
 
@@ -60,7 +60,7 @@ The tester's code is the best fixed code at every corner. The ratio ladder witho
 
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice. Each die of a corner is trimmed at 1.80 V and 25 C (its code taken from the calibration view) and judged at the six points.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice (the CI run of commit 400fff1 in `doc/benches.md`). Each die of a corner is trimmed at 1.80 V and 25 C (its code taken from the calibration view) and judged at the six points.
 
 | corner | code | least margin (mV) | at | worst offset (mV) | at |
 |---|---|---|---|---|---|
@@ -88,13 +88,13 @@ The specification pairs ss with high resistors and ff with low ones, and the oth
 
 ## Ladder-open fault
 
-The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.301 to 0.462 of the ladder's top, 739 mV at the test condition in an ngspice operating point of the patched trim neighbour. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the sign-off run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -186.6 mV at sf, 1.98 V, -40 C to -25.6 mV at fs, 1.62 V, 125 C. At sf the code puts VPC at 869.1 mV at 1.98 V, above V_hi. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -97.7 mV at sf and -29.8 mV at fs).
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.301 to 0.462 of the ladder's top, 739 mV at the test condition in an ngspice operating point of the patched trim neighbour. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the same CI run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -186.6 mV at sf, 1.98 V, -40 C to -25.6 mV at fs, 1.62 V, 125 C. At sf the code puts VPC at 869.1 mV at 1.98 V, above V_hi. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -97.7 mV at sf and -29.8 mV at fs).
 
 signoff counts a catch only on a row that passes without the fault. read_margin misses at sf and -40 C on the design, so the entry `ladder_segment_open` stays in `signoff/pending`. The second entry, `ladder_segment_open_trim_test`, rebuilds the calibration view in the patched copy and runs `--check`, which fails as a tester's trim test would.
 
 ## Enable fault
 
-The planted fault `tests/faults/enable_stuck_off.patch` ties the section's gate to VDD in the schematic and in the layout, so the section is off while EN is high. The ladder's top and every tap then fall to VSS. The faults entry `enable_stuck_off` rebuilds the calibration view in the patched copy and runs `--check`. Every corner fails its trim test, code 15 leaving -333.5 mV (fs) to -396.5 mV (ss) to the window.
+The planted fault `tests/faults/enable_stuck_off.patch` ties the section's gate to VDD in the schematic and in the layout, so the section is off while EN is high. The ladder's top and every tap then fall to VSS. The faults entry `enable_stuck_off` rebuilds the calibration view in the patched copy and runs `--check`. In the CI run of commit 400fff1 every corner failed its trim test, code 15 leaving -333.5 mV (fs) to -396.5 mV (ss) to the window.
 
 ## Budget
 
