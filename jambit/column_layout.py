@@ -1,11 +1,9 @@
-"""GDS of the bit-cell column with its precharge device, and of the slice."""
-
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from jambit import layout
-from jambit.layout import (CUT, HALF_CUT, LayoutError, M1_OVER_MCON_END, M2_OVER_VIA, MODELS,
+from jambit.layout import (CUT, HALF_CUT, LayoutError, M1_OVER_MCON_END, MODELS,
                            NPC_OVER_CUT, POLY_CUT_TO_NDIFF, POLY_OVER_CUT, POLY_OVER_CUT_END,
                            POLY_PAST_DIFF, VIA, VT_OVER_GATE, Canvas, _nm)
 

@@ -1080,16 +1080,22 @@ def write_sizing_record(path, command, description, trim, tried, ladders, rows, 
     return Path(path)
 
 
+def command_description(path):
+    """The description a precharge command runs on, and the design's name for its records;
+    exit when it has no [precharge] table."""
+    description = descriptions.load(path)
+    if description.precharge is None:
+        raise SystemExit(f"{path}: no [precharge] table")
+    return description, description.name.replace("_cell", "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Size the precharge path.")
     parser.add_argument("description")
     args = parser.parse_args(argv)
     command = f"{COMMAND} " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.perf_counter()
-    description = descriptions.load(args.description)
-    if description.precharge is None:
-        raise SystemExit(f"{args.description}: no [precharge] table")
-    name = description.name.replace("_cell", "")
+    description, name = command_description(args.description)
     sizes, flavours = sizing.read_sized(sizing.sized_path(description), description)
     trim, tried, ladders = size(description, sizes, flavours)
     write_trim(trim_path(description), trim, command)

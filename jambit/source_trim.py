@@ -413,6 +413,13 @@ def wake_deck(slice_text, vdd, code, columns=precharge.COLUMNS):
     return "\n".join(lines), "\n".join(commands), ("vpc_final", "drift_mv", "wake_ns")
 
 
+def point_job(prefix, kind, point, deck):
+    """(kind, point, Job) of one deck at a point (corner, vdd, temp, passives)."""
+    corner, vdd, temp, passives = point
+    title = f"{prefix} {kind} {corner} {vdd:g} V {temp:g} C"
+    return kind, point, ngspice.Job(title, *deck, corner=corner, temp=temp, passives=passives)
+
+
 def source_jobs(texts, wired, trim, today=None):
     """Every ngspice job of the section check: (kind, point, Job).
 
@@ -425,10 +432,7 @@ def source_jobs(texts, wired, trim, today=None):
     jobs = []
 
     def add(kind, point, deck):
-        corner, vdd, temp, passives = point
-        title = f"section {kind} {corner} {vdd:g} V {temp:g} C"
-        jobs.append((kind, point, ngspice.Job(title, *deck, corner=corner, temp=temp,
-                                              passives=passives)))
+        jobs.append(point_job("section", kind, point, deck))
 
     for corner, vdd, temp in precharge.SETTLE_POINTS:
         point = (corner, vdd, temp, precharge.SETTLE_PASSIVES)
@@ -769,10 +773,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = f"{COMMAND} " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.perf_counter()
-    description = descriptions.load(args.description)
-    if description.precharge is None:
-        raise SystemExit(f"{args.description}: no [precharge] table")
-    name = description.name.replace("_cell", "")
+    description, name = precharge.command_description(args.description)
     source_file = args.source or source_path(description)
     if args.finest:
         path = run_source(description, source_file, command, started, None,

@@ -132,10 +132,7 @@ def jobs(trim, texts, standby_points=STANDBY_POINTS, wake_points=WAKE_POINTS):
     found = []
 
     def add(kind, point, deck):
-        corner, vdd, temp, passives = point
-        title = f"standby {kind} {corner} {vdd:g} V {temp:g} C"
-        found.append((kind, point, ngspice.Job(title, *deck, corner=corner, temp=temp,
-                                               passives=passives)))
+        found.append(source_trim.point_job("standby", kind, point, deck))
 
     for point in standby_points:
         corner, vdd = point[:2]

@@ -6,7 +6,6 @@ import tomllib
 from pathlib import Path
 
 from jambit import precharge, source_trim, standby, trim_view, vpc
-from jambit import description as descriptions
 
 COMMAND = "python -m jambit.trim_check"
 
@@ -164,10 +163,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = f"{COMMAND} " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.perf_counter()
-    description = descriptions.load(args.description)
-    if description.precharge is None:
-        raise SystemExit(f"{args.description}: no [precharge] table")
-    name = description.name.replace("_cell", "")
+    description, name = precharge.command_description(args.description)
     record = precharge.ROOT / "runs" / f"{name}_precharge_extracted.md"
     source = Path(description.source)
     comment = update_comment(command, record.relative_to(precharge.ROOT))

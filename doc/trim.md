@@ -82,13 +82,15 @@ With the section the mux tiles no longer fit one row, so the mux block has two b
 
 The column stacks 16 bit cells, odd rows mirrored so that neighbours share their VDD or VSS rail and the n-well. The precharge nfet lies on its side in a 1.7 um foot below row 0, between the VPC rail on the bottom edge and the PRE rail. Two met2 straps join the VDD and VSS rails of the rows; they run over the cells 1.8 and 2.7 um from the bitline, which keeps its coupling to them small, and jog in the foot to where the mux block leaves room down to its rails. In the slice the column stands on the trim neighbour at the tile's first column, its VPC rail on the mux's VPC rail.
 
+Sizes as drawn, with the areas that signoff reports (CI run of commit 400fff1, `doc/benches.md`):
+
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
 | sram5t_column | 3.915 | 99.745 | 390.5 |
 | sram5t_trim | 62.64 | 237.215 | 14,859 |
 | sram5t_slice | 62.64 | 336.96 | 21,107 |
 
-The trim neighbour of the ratio ladder before it took 16,664 um2. The two-band mux adds 8.4 um of height, about 530 um2, to the 14,330 um2 of the same ladder under a one-band mux without the section and EN inverter.
+The trim neighbour of the ratio ladder before it took 16,664 um2. The two-band mux adds 8.4 um of height, about 530 um2, to the 14,330 um2 of the same ladder under a one-band mux without the section and EN inverter (a one-off drawing with `jambit.trim_layout`, not kept).
 
 ## Taps and guard rings
 
