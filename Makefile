@@ -24,7 +24,7 @@ extracted: views
 CALIBRATION := build/calibration/sram5t_tile_trim.toml
 
 calibration: extracted
-	$(PY) -m jambit.calibration build/extracted/sram5t_slice.spice $(CALIBRATION)
+	$(PY) -m jambit.benches.calibration build/extracted/sram5t_slice.spice $(CALIBRATION)
 
 $(CALIBRATION):
 	$(MAKE) calibration
@@ -32,8 +32,8 @@ $(CALIBRATION):
 # make test reuses what make built; it builds only when the calibration view is missing
 test: | $(CALIBRATION)
 	$(PY) -m pytest -q
-	$(PY) -m jambit.wells $(GDS)
-	$(PY) -m jambit.calibration --check $(CALIBRATION)
+	$(PY) -m jambit.views.wells $(GDS)
+	$(PY) -m jambit.benches.calibration --check $(CALIBRATION)
 	signoff run $(CONFIG)
 	@echo "Open rows in signoff/pending:"
 	@cat signoff/pending

@@ -21,7 +21,7 @@ The design review of the plan raised twelve findings against the specification. 
      - Centring is lost to the tap step and to the supply slope of the window centre, which a fixed ratio ladder can't follow (17 mV at tt, 60 mV at fs before quantisation).
      - serious
      - Tap step of at most 0.5 % of VDD. The VPC source study judges the plan's four sources on the chosen cell as a tester trims each die, and chose one by its worst offset (``doc/sizing.md``, rows 13 to 17 below). The code with the least worst-case offset among those with 100 mV margin comes with the calibration.
-     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the equation ladders against ngspice), ``tests/test_tracking.py`` (the tester's offset and the option choice) and ``runs/sram5t_vpc_source.md``. The tester's code choice is tested in ``tests/test_disturb.py`` (margins just under and over 100 mV, unequal offsets in both orders, a tie, no code in the window). The vpc_centring row runs on the extracted slice at three supplies and two temperatures and is unmet: 25.6 mV at fs, 1.98 V, 125 C, and even the best fixed code per corner leaves 16.0 to 22.3 mV (``doc/calibration.md``, ``runs/sram5t_calibration.md``).
+     - ``tests/test_vpc.py`` (tap levels against a hand calculation, the code choice in both orders and on a tie, the equation ladders against ngspice), ``tests/test_tracking.py`` (the tester's offset and the option choice) and ``runs/sram5t_vpc_source.md``. The tester's code choice is tested in ``tests/test_trim_rule.py`` (margins just under and over 100 mV, unequal offsets in both orders, a tie, no code in the window). The vpc_centring row runs on the extracted slice at three supplies and two temperatures and is unmet: 25.6 mV at fs, 1.98 V, 125 C, and even the best fixed code per corner leaves 16.0 to 22.3 mV (``doc/calibration.md``, ``runs/sram5t_calibration.md``).
    * - 3
      - The read window had no allowance for mismatch, so a schematic margin 14 mV over the limit can't survive 640 cells of mismatch samples.
      - serious
@@ -51,7 +51,7 @@ The design review of the plan raised twelve findings against the specification. 
      - The ladder-open fault could not turn a passing row into a failing one, and a generator that re-chains the ladder hides the open.
      - serious
      - The fault fails spec:read_margin, and its patch leaves both ladder nodes unconnected.
-     - The fault entries ``ladder_segment_open`` and ``ladder_segment_open_trim_test`` in ``signoff/sram5t_tile.toml``, with the patch ``tests/faults/ladder_segment_open.patch``. With the fault, read_margin falls to -109.5 mV at sf, 1.62 V, -40 C and misses at all 30 points. Since read_margin also misses at sf and -40 C without the fault, signoff can't count that catch, and the first entry stays in ``signoff/pending``. The second entry is caught: every corner's trim test fails (``jambit.calibration --check``).
+     - The fault entries ``ladder_segment_open`` and ``ladder_segment_open_trim_test`` in ``signoff/sram5t_tile.toml``, with the patch ``tests/faults/ladder_segment_open.patch``. With the fault, read_margin falls to -109.5 mV at sf, 1.62 V, -40 C and misses at all 30 points. Since read_margin also misses at sf and -40 C without the fault, signoff can't count that catch, and the first entry stays in ``signoff/pending``. The second entry is caught: every corner's trim test fails (``jambit.benches.calibration --check``).
    * - 9
      - A ramped clamp lags the DC fold (743 mV against 727 mV at tt).
      - minor
@@ -111,12 +111,12 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - The trim code is chosen per corner, but a die can't report its corner.
      - Simulated on the extracted slice at every corner (``calibration/sram5t_tile_trim.toml``). At 1.80 V and 25 C every corner's die is trimmed into the window with at least 113.5 mV to each edge.
      - The sign-off codes come from a production trim procedure that uses the tile's pins only, simulated at every corner.
-     - Built: ``jambit.calibration`` and the disturb bench, which trims each die, mismatch samples included, by the same procedure (``doc/calibration.md``).
+     - Built: ``jambit.benches.calibration`` and the disturb bench, which trims each die, mismatch samples included, by the same procedure (``doc/calibration.md``).
 
 Tracking VPC source, EN and the package folders
 -----------------------------------------------
 
-The second reading of the changed plan (option 4 of the VPC source, the EN input and the package folders) raised findings 13 to 18. The study of the source is schematic level: the cell's window edges are ngspice clamp sweeps, and every source is judged on drawn res_high_po units as the tester trims it (``runs/sram5t_vpc_source.md``, written by ``python -m jambit.vpc designs/sram5t.toml``). The chosen source is drawn into the trim neighbour and signed off with it (``doc/trim.md``).
+The second reading of the changed plan (option 4 of the VPC source, the EN input and the package folders) raised findings 13 to 18. The study of the source is schematic level: the cell's window edges are ngspice clamp sweeps, and every source is judged on drawn res_high_po units as the tester trims it (``runs/sram5t_vpc_source.md``, written by ``python -m jambit.study.vpc designs/sram5t.toml``). The chosen source is drawn into the trim neighbour and signed off with it (``doc/trim.md``).
 
 .. list-table::
    :header-rows: 1

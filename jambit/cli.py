@@ -4,9 +4,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from jambit import (cells, column_layout, description, layout, lef, netlist, precharge, sizing,
-                    trim_layout)
-from jambit.errors import DescriptionError
+from jambit.cells import bit as bits
+from jambit.cells import column as columns
+from jambit.cells import drawing
+from jambit.cells import slice as slices
+from jambit.cells import trim as trims
+from jambit.core import description, netlist
+from jambit.core.errors import DescriptionError
+from jambit.study import precharge, sizing
+from jambit.views import lef
 
 COLUMNS = 16  # the tile's, which sets the trim neighbour's width
 
@@ -20,22 +26,21 @@ def build(design, out):
         trim = precharge.read_trim(precharge.drawn_path(spec))
     except ValueError as error:
         raise DescriptionError(str(error))
-    bit = cells.bit_cell(spec, sizes, flavours)
-    trim_cell = cells.trim_cell(trim)
-    column = cells.column_cell(bit, trim)
-    slice_ = cells.slice_cell(column, trim_cell)
+    bit = bits.bit_cell(spec, sizes, flavours)
+    trim_cell = trims.trim_cell(trim)
+    column = columns.column_cell(bit, trim)
+    slice_ = slices.slice_cell(column, trim_cell)
 
-    bit_drawn = layout.draw(bit)
-    column_drawn, column_plan = column_layout.draw_column(column, bit, bit_drawn)
-    trim_drawn, trim_plan = trim_layout.draw_trim(trim_cell, COLUMNS * column_plan.width)
-    slice_drawn = column_layout.draw_slice(slice_, column_drawn, column_plan, trim_drawn,
-                                           trim_plan)
+    bit_drawn = bits.draw_bit(bit)
+    column_drawn, column_plan = columns.draw_column(column, bit, bit_drawn)
+    trim_drawn, trim_plan = trims.draw_trim(trim_cell, COLUMNS * column_plan.width)
+    slice_drawn = slices.draw_slice(slice_, column_drawn, column_plan, trim_drawn, trim_plan)
 
     out = Path(out)
-    written = [netlist.write(bit, out / "spice"), layout.write(bit, out / "gds", bit_drawn),
+    written = [netlist.write(bit, out / "spice"), drawing.write(bit, out / "gds", bit_drawn),
                lef.write(bit, bit_drawn, out / "lef")]
     for cell, drawn in ((column, column_drawn), (trim_cell, trim_drawn), (slice_, slice_drawn)):
-        written += [netlist.write(cell, out / "spice"), layout.write(cell, out / "gds", drawn)]
+        written += [netlist.write(cell, out / "spice"), drawing.write(cell, out / "gds", drawn)]
     return written
 
 
@@ -56,7 +61,7 @@ def main(argv=None):
         else:
             for path in build(args.design, args.out):
                 print(f"wrote {path}")
-    except (DescriptionError, layout.LayoutError) as error:
+    except (DescriptionError, drawing.LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

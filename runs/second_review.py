@@ -11,7 +11,9 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jambit import cells, description, netlist, ngspice, verify  # noqa: E402
+from jambit.cells import bit as bits  # noqa: E402
+from jambit.core import description, netlist, ngspice  # noqa: E402
+from jambit.study import verify  # noqa: E402
 
 # CELLS
 # The plan's starting cell, and the first cut sized on static levels alone (before the latch
@@ -40,7 +42,7 @@ FLOAT_US = 1.0
 def subcircuits(spec, named):
     text = []
     for label, sizes in named.items():
-        cell = cells.bit_cell(spec, sizes, FLAVOURS)
+        cell = bits.bit_cell(spec, sizes, FLAVOURS)
         text.append(netlist.subcircuit(cell).replace(cell.name, f"cell_{label}"))
     return "\n".join(text)
 
@@ -110,7 +112,7 @@ def main():
     out = ["# Second review of the plan: shortest simulations", "",
            "Written by `python runs/second_review.py`. Schematic-level ngspice on the kit's models. "
            "The cells are the plan's starting cell (plan), the first cut sized on static write levels "
-           "alone (static) and the first cut that `jambit.sizing` chose at tt, 1.80 V and 25 C before "
+           "alone (static) and the first cut that `jambit.study.sizing` chose at tt, 1.80 V and 25 C before "
            "the corner study (sized):", "",
            "| cell | N1 | P1 | N2 | P2 | N3 |", "|---|---|---|---|---|---|"]
     for label, sizes in named.items():

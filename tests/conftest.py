@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from jambit import description, sizing
+from jambit.core import description
+from jambit.study import sizing
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "sram5t.toml"
 

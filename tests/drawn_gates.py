@@ -2,12 +2,12 @@
 
 import klayout.db as db
 
-from jambit import layout
+from jambit.cells import drawing
 
 
 def region(drawn, name):
     top = drawn.top_cell()
-    return db.Region(top.begin_shapes_rec(drawn.layer(*layout.LAYERS[name]))).merged()
+    return db.Region(top.begin_shapes_rec(drawn.layer(*drawing.LAYERS[name]))).merged()
 
 
 def gates(drawn):

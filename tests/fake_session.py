@@ -1,4 +1,4 @@
-from jambit import ngspice
+from jambit.core import ngspice
 
 
 class FakeSession:

@@ -1,7 +1,7 @@
 import pytest
 
-from jambit import bench, disturb, hold, read, write
-from jambit.bench import BenchError
+from jambit.benches import bench, disturb, hold, read, write
+from jambit.benches.bench import BenchError
 
 
 def test_budget_sums_each_run_and_fails_on_a_missing_or_garbled_line(tmp_path, capsys):

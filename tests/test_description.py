@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from jambit import cli, description, kit
-from jambit.errors import DescriptionError
+from jambit import cli
+from jambit.core import description, kit
+from jambit.core.errors import DescriptionError
 
 CASES = Path(__file__).parent / "cases" / "description"
 ROOT = Path(__file__).resolve().parents[1]

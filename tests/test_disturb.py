@@ -1,8 +1,11 @@
 import numpy
 import pytest
 
-from jambit import bench, calibration, disturb, ngspice, trim_view
-from jambit.disturb import Choice, DisturbError, Edge, Leg, Window
+from jambit.benches import bench, calibration, disturb
+from jambit.benches.disturb import DisturbError, Edge, Leg, Window
+from jambit.core import ngspice
+from jambit.study import trim_view
+from jambit.study.trim_rule import Choice
 
 from fake_session import FakeSession
 
@@ -12,74 +15,6 @@ NODES = [(f"xdut.xxcolumn_xx{row}_q", f"xdut.xxcolumn_xx{row}_qb") for row in ra
 
 def taps(first=0.45, step=0.009):
     return [first + step * code for code in range(16)]
-
-
-# CODE CHOICE
-
-def test_code_with_least_offset_in_the_window():
-    # window 0.35 to 0.65, centre 0.50; code 6 sits at 0.504
-    choice = disturb.choose_code(taps(), 0.35, 0.65)
-    assert choice.code == 6
-    assert choice.offset == pytest.approx(0.004)
-    assert choice.margin == pytest.approx(0.146)
-    assert choice.reached
-
-
-def test_margin_just_under_the_least_is_not_in_the_window():
-    # only code 0 is near; 0.45 - 0.3501 = 99.9 mV
-    levels = [0.45] + [0.9] * 15
-    choice = disturb.choose_code(levels, 0.3501, 0.80)
-    assert choice.code == 0
-    assert not choice.reached
-    assert choice.margin == pytest.approx(0.0999)
-
-
-def test_margin_just_over_the_least_is_in_the_window():
-    levels = [0.45] + [0.9] * 15
-    choice = disturb.choose_code(levels, 0.3499, 0.80)
-    assert choice.reached
-    assert choice.code == 0
-
-
-def test_unequal_offsets_in_both_orders():
-    # codes 3 and 9 are inside; 9 is nearer the centre 0.50 in the first order
-    levels = [0.2] * 16
-    levels[3], levels[9] = 0.52, 0.505
-    assert disturb.choose_code(levels, 0.35, 0.65).code == 9
-    levels[3], levels[9] = 0.505, 0.52
-    assert disturb.choose_code(levels, 0.35, 0.65).code == 3
-
-
-def test_a_tie_goes_to_the_lower_code():
-    levels = [0.2] * 16
-    levels[4], levels[11] = 0.49, 0.51
-    assert disturb.choose_code(levels, 0.35, 0.65).code == 4
-    levels[4], levels[11] = 0.51, 0.49
-    assert disturb.choose_code(levels, 0.35, 0.65).code == 4
-
-
-def test_no_code_in_the_window_takes_the_largest_smaller_margin():
-    # window 0.40 to 0.55: no code has 100 mV on both sides; 0.475 has 75 mV
-    levels = [0.30 + 0.02 * code for code in range(16)]
-    levels[5], levels[12] = 0.47, 0.475
-    choice = disturb.choose_code(levels, 0.40, 0.55)
-    assert not choice.reached
-    assert choice.code == 12
-    assert choice.margin == pytest.approx(0.075)
-    levels[5], levels[12] = 0.475, 0.47
-    assert disturb.choose_code(levels, 0.40, 0.55).code == 5
-
-
-def test_a_centred_code_without_the_margin_is_not_reached():
-    # half-window of 100 mV: code 6 is 4 mV off centre and 96 mV from an edge
-    assert disturb.choose_code(taps(), 0.40, 0.60).reached is False
-
-
-def test_code_choice_refuses_a_short_list_and_a_closed_window():
-    with pytest.raises(DisturbError, match="16 codes"):
-        disturb.choose_code(taps()[:15], 0.35, 0.65)
-    with pytest.raises(DisturbError, match="no read window"):
-        disturb.choose_code(taps(), 0.60, 0.50)
 
 
 # LEGS, BRACKETS AND EDGES
@@ -183,6 +118,11 @@ def test_write_failures_are_named_never_a_wide_window():
 def test_procedure_refuses_an_edge_with_no_fold_and_no_failure():
     with pytest.raises(DisturbError, match="no fold"):
         disturb.procedure_result(Window(Edge(0.35, 0), Edge(None, None)), taps())
+
+
+def test_procedure_reports_a_closed_window_as_a_disturb_error():
+    with pytest.raises(DisturbError, match="no read window"):
+        disturb.procedure_result(Window(Edge(0.60, 0), Edge(0.50, 0)), taps())
 
 
 # FIGURES
@@ -335,11 +275,11 @@ def test_corners_come_from_the_specification(tmp_path):
 
 
 def test_committed_view_has_every_corner_and_the_tt_tap_by_hand():
-    from jambit import precharge
+    from jambit.study import precharge
     view = calibration.ROOT / "calibration" / "sram5t_tile_trim.toml"
     tables = {table["name"]: table for table in calibration.read_view(view)}
     assert sorted(tables) == sorted(name for name, _, _ in calibration.corners())
-    from jambit import source_trim
+    from jambit.study import source_trim
     drawn = calibration.ROOT / "designs" / "sram5t.source.trim.toml"
     trim = precharge.read_trim(drawn, view)
     assert trim.codes == {name: table["code"] for name, table in tables.items()}

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import calibration, disturb, ngspice
-from jambit.cells import LEVELS, ROWS
+from jambit.benches import calibration, disturb
+from jambit.cells.column import ROWS
+from jambit.cells.mux import LEVELS
+from jambit.core import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "sram5t_slice.spice"

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import devices, equations, ngspice, verify
+from jambit.core import ngspice
+from jambit.study import devices, equations, verify
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"

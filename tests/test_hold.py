@@ -3,9 +3,11 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import bench, calibration, disturb, hold, ngspice, trim_view, verify
-from jambit.bench import BenchError
-from jambit.disturb import Edge, Window
+from jambit.benches import bench, calibration, disturb, hold
+from jambit.benches.bench import BenchError
+from jambit.benches.disturb import Edge, Window
+from jambit.core import ngspice
+from jambit.study import trim_view, verify
 
 from fake_session import FakeSession
 

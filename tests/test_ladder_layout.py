@@ -3,10 +3,12 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from jambit import cells, layout, precharge
-from jambit.circuit import Cell, Port, Resistor
-from jambit.ladder_layout import HEAD, LINE_HALF, TAPS, draw_ladder, head_slots
-from jambit.layout import LayoutError
+from jambit.cells import drawing
+from jambit.cells import trim as trims
+from jambit.cells.drawing import LayoutError
+from jambit.cells.ladder import HEAD, LINE_HALF, TAPS, draw_ladder, head_slots, ladder_net
+from jambit.core.circuit import Cell, Port, Resistor
+from jambit.study import precharge
 
 WIDTH = 62640
 SPREAD = (tuple(4000 + 3400 * c for c in range(TAPS)), 59000, 60000)
@@ -15,8 +17,8 @@ LEFT = (tuple(1100 + 400 * c for c in range(TAPS)), 8000, 520)
 
 
 def _ladder(count=244, first=62, l=0.55, missing=(), w=2.85, top="VDD"):
-    units = [Resistor(f"R{k}", w, l, cells.ladder_net(k, count, first, top=top),
-                      cells.ladder_net(k + 1, count, first, top=top), "VSS")
+    units = [Resistor(f"R{k}", w, l, ladder_net(k, count, first, top=top),
+                      ladder_net(k + 1, count, first, top=top), "VSS")
              for k in range(count) if k not in missing]
     ports = [Port(f"T{c}", "output") for c in range(TAPS)]
     ports += [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")]
@@ -30,19 +32,19 @@ def _trim(missing=()):
                           precharge_w=1.68, precharge_l=0.15, precharge_flavour="standard",
                           inverter_n=(0.42, 0.15), inverter_p=(0.84, 0.15), strings=1,
                           codes={"tt": 8, "ss": 11, "ff": 5, "sf": 7, "fs": 8})
-    cell = cells.trim_cell(trim)
+    cell = trims.trim_cell(trim)
     kept = [r for r in cell.resistors if int(r.name[1:]) not in missing]
     return dataclasses.replace(cell, resistors=kept)
 
 
 def _draw(cell, columns=SPREAD, origin=(0, 0)):
-    canvas = layout.Canvas()
+    canvas = drawing.Canvas()
     plan = draw_ladder(canvas, cell, WIDTH, *columns, origin=origin)
-    return plan, layout.to_layout("ladder", canvas)
+    return plan, drawing.to_layout("ladder", canvas)
 
 
 def _region(drawn, name):
-    return db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(*layout.LAYERS[name])))
+    return db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(*drawing.LAYERS[name])))
 
 
 def _bodies(drawn):
@@ -54,7 +56,7 @@ def _nets(drawn):
     """Metal nets of the drawing: li through met2, with licon to the guard ring's tap."""
     top = drawn.top_cell()
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(drawn, top, []))
-    layers = {name: netlist.make_layer(drawn.layer(*layout.LAYERS[name]), name)
+    layers = {name: netlist.make_layer(drawn.layer(*drawing.LAYERS[name]), name)
               for name in ("tap", "licon", "li", "mcon", "met1", "via", "met2")}
     for name in layers:
         netlist.connect(layers[name])
@@ -184,7 +186,7 @@ def test_one_string_of_244_units():
     assert len(bodies) == 244
     assert {(box.width(), box.height()) for box in bodies} == {(820, 5730)}
     assert plan.width == WIDTH and plan.height == 145070
-    for name in layout.LAYERS:
+    for name in drawing.LAYERS:
         region = _region(drawn, name)
         if not region.is_empty():
             assert region.bbox().left >= 0 and region.bbox().right <= WIDTH, name
@@ -214,7 +216,7 @@ def test_lines_reach_the_top_edge():
         assert line[0].right == x + LINE_HALF and line[0].top == plan.height
         assert not (_region(drawn, "via") & db.Region(line[0])).is_empty()
     assert len(list(met2.each())) == TAPS + 2
-    for name in layout.LAYERS:
+    for name in drawing.LAYERS:
         region = _region(drawn, name)
         if name != "met2" and not region.is_empty():
             assert region.bbox().top <= plan.height - 500, name
@@ -224,7 +226,7 @@ def test_origin_moves_everything():
     plan, drawn = _draw(_ladder(40, 12))
     moved_plan, moved = _draw(_ladder(40, 12), origin=(1000, 2000))
     assert moved_plan == plan
-    for name in layout.LAYERS:
+    for name in drawing.LAYERS:
         assert (_region(moved, name) ^ _region(drawn, name).moved(1000, 2000)).is_empty(), name
 
 
@@ -347,4 +349,4 @@ def test_empty_and_narrow_fail():
     with pytest.raises(LayoutError):
         _draw(dataclasses.replace(_ladder(40, 12), resistors=[]))
     with pytest.raises(LayoutError):
-        draw_ladder(layout.Canvas(), _ladder(40, 12), 4000, *SPREAD)
+        draw_ladder(drawing.Canvas(), _ladder(40, 12), 4000, *SPREAD)

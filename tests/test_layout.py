@@ -4,8 +4,11 @@ import re
 import klayout.db as db
 import pytest
 
-from jambit import cells, description, layout, lef
-from jambit.circuit import Cell
+from jambit.cells import bit as bits
+from jambit.cells import drawing
+from jambit.core import description
+from jambit.core.circuit import Cell
+from jambit.views import lef
 
 from drawn_gates import gates
 
@@ -18,35 +21,35 @@ SIZES = {
 
 
 def _cell(sizes):
-    return cells.bit_cell(description.load("designs/sram5t.toml"), sizes)
+    return bits.bit_cell(description.load("designs/sram5t.toml"), sizes)
 
 
 def _region(drawn, name):
     top = drawn.top_cell()
-    return db.Region(top.begin_shapes_rec(drawn.layer(*layout.LAYERS[name])))
+    return db.Region(top.begin_shapes_rec(drawn.layer(*drawing.LAYERS[name])))
 
 
 @pytest.mark.parametrize("name", SIZES)
 def test_gates_match_object(name):
     cell = _cell(SIZES[name])
-    drawn = layout.draw(cell)
+    drawn = bits.draw_bit(cell)
     assert drawn.top_cell().name == cell.name
     wanted = sorted((d.model, round(d.w, 3), round(d.l, 3)) for d in cell.devices)
     assert gates(drawn) == wanted
 
 
 def test_ports_labelled_on_metal():
-    drawn = layout.draw(_cell(SIZES["first"]))
+    drawn = bits.draw_bit(_cell(SIZES["first"]))
     labels = {}
     for number in (68, 69):
-        for shape in drawn.top_cell().shapes(drawn.layer(number, layout.LABEL)).each():
+        for shape in drawn.top_cell().shapes(drawn.layer(number, drawing.LABEL)).each():
             labels[shape.text_string] = number
     assert labels == {"BL": 69, "WL": 68, "VDD": 68, "VSS": 68}
 
 
 def test_lef_pins_and_size(tmp_path):
     cell = _cell(SIZES["least"])
-    drawn = layout.draw(cell)
+    drawn = bits.draw_bit(cell)
     path = lef.write(cell, drawn, tmp_path)
     text = path.read_text()
     box = drawn.top_cell().bbox()
@@ -64,20 +67,20 @@ def test_lef_pins_and_size(tmp_path):
 def test_unknown_model_raises(change, reason):
     cell = _cell(SIZES["first"])
     devices = [dataclasses.replace(d, **change) if d.name == "N3" else d for d in cell.devices]
-    with pytest.raises(layout.LayoutError, match=f"N3: {reason}"):
-        layout.draw(Cell(cell.name, cell.ports, devices))
+    with pytest.raises(drawing.LayoutError, match=f"N3: {reason}"):
+        bits.draw_bit(Cell(cell.name, cell.ports, devices))
 
 
 def test_other_topology_raises():
     cell = _cell(SIZES["first"])
-    with pytest.raises(layout.LayoutError, match="5T bit cell only"):
-        layout.draw(Cell(cell.name, cell.ports, cell.devices[:4]))
+    with pytest.raises(drawing.LayoutError, match="5T bit cell only"):
+        bits.draw_bit(Cell(cell.name, cell.ports, cell.devices[:4]))
 
 
 def test_sized_cell_gates_match_object(cell_description, sized):
-    cell = cells.bit_cell(cell_description, sized.sizes, sized.flavours)
+    cell = bits.bit_cell(cell_description, sized.sizes, sized.flavours)
     wanted = sorted((d.model, round(d.w, 3), round(d.l, 3)) for d in cell.devices)
-    assert gates(layout.draw(cell)) == wanted
+    assert gates(bits.draw_bit(cell)) == wanted
 
 
 def test_lef_refuses_a_missing_gds(tmp_path):

@@ -3,9 +3,11 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from jambit import cells, layout, precharge
-from jambit.section import Section
-from jambit.mux_layout import draw_mux, least_width
+from jambit.cells import drawing
+from jambit.cells import trim as trims
+from jambit.cells.mux import draw_mux, least_width
+from jambit.study import precharge
+from jambit.study.section import Section
 
 from drawn_gates import gates
 
@@ -23,7 +25,7 @@ SECTION = {"section": Section("low", 2.0, 1.5, 5), "enable_n": (0.42, 0.15),
 
 
 def _cell(**change):
-    return cells.trim_cell(dataclasses.replace(TRIM, **change))
+    return trims.trim_cell(dataclasses.replace(TRIM, **change))
 
 
 def _changed(cell, change):
@@ -56,9 +58,9 @@ CASES = {
 
 
 def _draw(cell, width=WIDTH, origin=(0, 0)):
-    canvas = layout.Canvas()
+    canvas = drawing.Canvas()
     plan = draw_mux(canvas, cell, width, origin)
-    return layout.to_layout(cell.name, canvas), plan
+    return drawing.to_layout(cell.name, canvas), plan
 
 
 def _same(one, other):
@@ -67,7 +69,7 @@ def _same(one, other):
 
 def _region(drawn, name):
     top = drawn.top_cell()
-    return db.Region(top.begin_shapes_rec(drawn.layer(*layout.LAYERS[name]))).merged()
+    return db.Region(top.begin_shapes_rec(drawn.layer(*drawing.LAYERS[name]))).merged()
 
 
 @pytest.mark.parametrize("name", CASES)
@@ -107,7 +109,7 @@ def test_columns_reach_the_bottom_edge(name):
 def test_other_shapes_keep_off_the_bottom_edge(name):
     drawn, plan = _draw(CASES[name]())
     clear = db.Region(db.Box(0, 0, plan.width, 500))
-    for name in layout.LAYERS:
+    for name in drawing.LAYERS:
         if name != "met2":
             assert (_region(drawn, name) & clear).is_empty(), name
     half = plan.line_width // 2
@@ -150,7 +152,7 @@ def test_origin_moves_every_shape():
     drawn, plan = _draw(cell)
     moved, moved_plan = _draw(cell, origin=(1000, 2500))
     assert moved_plan == dataclasses.replace(plan, origin=(1000, 2500))
-    for name in layout.LAYERS:
+    for name in drawing.LAYERS:
         assert _same(_region(moved, name), _region(drawn, name).moved(1000, 2500)), name
 
 
@@ -158,7 +160,7 @@ def test_least_width_is_the_limit():
     cell = CASES["chosen"]()
     least = least_width(cell)
     assert _draw(cell, least)[1].width == least
-    with pytest.raises(layout.LayoutError, match="of width"):
+    with pytest.raises(drawing.LayoutError, match="of width"):
         _draw(cell, least - 5)
 
 
@@ -185,7 +187,7 @@ def _rename(old, new):
     (_rename("TP3_1_0", "XP3_1_0"), "XP3_1_0: not a device of the trim mux"),
 ])
 def test_wrong_object_raises(change, reason):
-    with pytest.raises(layout.LayoutError, match=reason):
+    with pytest.raises(drawing.LayoutError, match=reason):
         _draw(_changed(CASES["chosen"](), change))
 
 
@@ -203,7 +205,7 @@ def test_wrong_object_raises(change, reason):
      "ENP: gate ENB, expected EN"),
 ])
 def test_wrong_section_raises(change, reason):
-    with pytest.raises(layout.LayoutError, match=reason):
+    with pytest.raises(drawing.LayoutError, match=reason):
         _draw(_changed(CASES["section"](), change))
 
 
@@ -217,5 +219,5 @@ def test_rows_follow_the_finger_count(fingers, bands):
 
 
 def test_too_many_fingers_raise():
-    with pytest.raises(layout.LayoutError, match="of width"):
+    with pytest.raises(drawing.LayoutError, match="of width"):
         _draw(_cell(mux_fingers=9))

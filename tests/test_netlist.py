@@ -1,12 +1,13 @@
 import re
 
-from jambit import cells, description, netlist
+from jambit.cells import bit as bits
+from jambit.core import description, netlist
 
 SIZES = {"N1": (0.42, 0.3), "P1": (1.2, 0.5), "N2": (1.26, 0.3), "P2": (0.6, 1.2), "N3": (1.68, 0.3)}
 
 
 def _cell(sizes=SIZES):
-    return cells.bit_cell(description.load("designs/sram5t.toml"), sizes)
+    return bits.bit_cell(description.load("designs/sram5t.toml"), sizes)
 
 
 def test_netlist_matches_object():
@@ -32,7 +33,7 @@ def test_topology_of_5t():
 
 
 def test_sized_cell_netlist_matches_sizing(cell_description, sized, tmp_path):
-    path = netlist.write(cells.bit_cell(cell_description, sized.sizes, sized.flavours), tmp_path)
+    path = netlist.write(bits.bit_cell(cell_description, sized.sizes, sized.flavours), tmp_path)
     text = path.read_text()
     for name, (w, l) in sized.sizes.items():
         assert re.search(rf"^X{name} .* w={w:.4g} l={l:.4g}$", text, re.M)

@@ -4,7 +4,8 @@ from dataclasses import replace
 import numpy
 import pytest
 
-from jambit import devices, ngspice, precharge, trim_view
+from jambit.core import ngspice
+from jambit.study import devices, precharge, trim_view
 
 TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers=3, mux_w=2.0,
                       mux_l=0.15, mux_flavour="low", pull_up_w=0.84, pull_up_l=0.15,

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import bench, calibration, disturb, read, trim_view, verify
-from jambit.cells import ROWS
+from jambit.benches import bench, calibration, disturb, read
+from jambit.cells.column import ROWS
+from jambit.study import trim_view, verify
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "sram5t_slice.spice"

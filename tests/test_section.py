@@ -1,8 +1,9 @@
 import numpy
 import pytest
 
-from jambit import devices, ngspice, section
-from jambit.errors import DescriptionError
+from jambit.core import ngspice
+from jambit.core.errors import DescriptionError
+from jambit.study import devices, section
 
 VDD = 1.8
 DROP = 0.27

@@ -1,6 +1,6 @@
 import pytest
 
-from jambit import ngspice
+from jambit.core import ngspice
 
 DIVIDER = "v1 a 0 1\nr1 a b 1k\nr2 b 0 3k"
 

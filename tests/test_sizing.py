@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import description, kit, sizing, verify
+from jambit.core import description, kit
+from jambit.study import sizing, verify
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 DESIGN = Path(__file__).parents[1] / "designs" / "sram5t.toml"

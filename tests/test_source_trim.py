@@ -3,8 +3,9 @@ from dataclasses import replace
 
 import pytest
 
-from jambit import devices, equations, ngspice, precharge, source_trim, vpc
-from jambit import section as section_module
+from jambit.core import ngspice
+from jambit.study import devices, equations, precharge, source_trim, vpc
+from jambit.study import section as section_module
 
 TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers=3, mux_w=2.0,
                       mux_l=0.15, mux_flavour="low", pull_up_w=0.84, pull_up_l=0.15,

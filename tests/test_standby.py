@@ -3,8 +3,9 @@ from dataclasses import replace
 
 import pytest
 
-from jambit import devices, ngspice, precharge, standby
-from jambit import section as sections
+from jambit.core import ngspice
+from jambit.study import devices, precharge, standby
+from jambit.study import section as sections
 
 DESIGN = precharge.ROOT / "designs" / "sram5t.toml"
 TRIM = precharge.Trim(units=244, first=62, unit_w=5.73, unit_l=0.82, mux_fingers=3, mux_w=2.0,

@@ -5,8 +5,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy
 import pytest
 
-from jambit import cells, devices, equations, kit, ngspice, sizing, verify
-from jambit.errors import DescriptionError
+from jambit.cells import bit as bits
+from jambit.core import kit, ngspice
+from jambit.core.errors import DescriptionError
+from jambit.study import devices, equations, sizing, verify
 
 SNM_TOLERANCE_MV = 30.0
 SWING_FACTOR = 1.5
@@ -316,7 +318,7 @@ def simulated(cell_description):
     read, and the threshold moves at the first point; one deck per task, three at a time."""
     description = cell_description
     sizes, flavours = study_cell(description)
-    cell = cells.bit_cell(description, sizes, flavours)
+    cell = bits.bit_cell(description, sizes, flavours)
     sigmas = device_sigmas(description, sizes, flavours)
     short = dataclasses.replace(description, study=dataclasses.replace(description.study,
                                                                        read_ns=SHORT_READ_NS))

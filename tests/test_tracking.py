@@ -3,7 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from jambit import description, tracking, vpc
+from jambit.core import description
+from jambit.study import tracking, vpc
 
 ROOT = Path(__file__).resolve().parents[1]
 

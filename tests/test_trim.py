@@ -2,7 +2,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from jambit import description, devices, precharge, trim_view, vpc
+from jambit.core import description
+from jambit.study import devices, precharge, trim_view, vpc
 
 DESIGN = description.load("designs/sram5t.toml")
 TRIM = precharge.read_trim(precharge.drawn_path(DESIGN))
@@ -41,7 +42,7 @@ def test_extracted_tap_levels_at_tt_by_hand(texts):
     taps = chain.nodes[TRIM.first:TRIM.first + vpc.TAPS]
     job = precharge.ngspice_job("taps tt", precharge.ladder_deck(texts[2], 1.8, TRIM.codes["tt"],
                                                                   taps, "1.8", chain.nodes[-1]))
-    from jambit import ngspice
+    from jambit.core import ngspice
     values = ngspice.run(job).values
     # the section takes a share of VDD; below it the strings divide the ladder's top
     assert 1.8 * 0.8 < values["top"] < 1.8 * 0.95
@@ -92,7 +93,8 @@ def test_extracted_slice_settles_in_time(settled, temp):
 def test_extracted_standby_and_wake_against_a_second_run_and_by_hand(texts):
     """tt, 1.80 V, 25 C with PRE high: the tile in standby against the trim neighbour plus 16
     single columns; ss, 1.62 V, 125 C: the wake against the Elmore estimate."""
-    from jambit import ngspice, standby
+    from jambit.core import ngspice
+    from jambit.study import standby
 
     standby_point = ("tt", 1.8, 25.0, None)
     wake_point = ("ss", 1.62, 125.0, "high")

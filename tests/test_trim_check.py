@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from jambit import precharge, trim_check
+from jambit.study import precharge, trim_check
 
 DESIGN = precharge.ROOT / "designs" / "sram5t.toml"
 

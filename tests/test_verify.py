@@ -3,8 +3,10 @@ import math
 import numpy
 import pytest
 
-from jambit import cells, netlist, ngspice, verify
-from jambit.ngspice import SimulationError
+from jambit.cells import bit as bits
+from jambit.core import netlist, ngspice
+from jambit.core.ngspice import SimulationError
+from jambit.study import sizing, verify
 
 VDD = 1.8
 SIZES = {"N1": (0.42, 0.43), "P1": (1.71, 0.44), "N2": (0.79, 0.35), "P2": (0.99, 0.53),
@@ -274,7 +276,7 @@ def test_seed_takes_the_mismatch_section():
 
 
 def test_swapped_run_keeps_the_netlist(cell_description):
-    cell = cells.bit_cell(cell_description, SIZES, FLAVOURS)
+    cell = bits.bit_cell(cell_description, SIZES, FLAVOURS)
     decks = []
     for swapped in (False, True):
         parts = [verify.clamp_part(cell, VDD, swapped)]
@@ -290,7 +292,7 @@ HOLD_TEST_NS = 2000  # long enough for a lost state to flip through the access d
 
 def fixed_clamp_job(description, sizes, flavours, corner, vdd, temp, levels):
     """One copy per clamp level, each starting from a stored 1 with BL held at its level."""
-    cell = cells.bit_cell(description, sizes, flavours)
+    cell = bits.bit_cell(description, sizes, flavours)
     lines = [netlist.subcircuit(cell).rstrip(), f"vdd vdd 0 {vdd}"]
     start = []
     for k, level in enumerate(levels):
@@ -318,3 +320,25 @@ def test_clamp_sweep_edge_lies_between_fixed_clamp_transients(cell_description, 
                                          vdd, temp, levels)).values
     assert values["qb0"] > vdd / 2  # below V_lo the stored 1 is lost
     assert values["qb1"] < vdd / 2  # above it, it holds
+
+
+# EQUATIONS BESIDE NGSPICE
+
+def test_check_writes_the_equations_beside_ngspice(monkeypatch, tmp_path, cell_description):
+    def run_points(description, sizes, flavours, points, workers=3):
+        assert workers == sizing.WORKERS
+        return [{"corner": corner, "vdd": vdd, "temp": temp, "error": None, "v_lo_mv": 400.0,
+                 "write1_ns": 1.5} for corner, vdd, temp in points]
+
+    monkeypatch.setattr(verify, "run_points", run_points)
+    monkeypatch.setattr(verify, "ROOT", tmp_path)
+    (tmp_path / "runs").mkdir()
+    assert verify.main(["designs/sram5t.toml", "--check"]) == 0
+    lines = (tmp_path / "runs" / "sram5t_cell_study_check.md").read_text().splitlines()
+    assert lines[2].startswith("Written by `python -m jambit.study.verify designs/sram5t.toml "
+                               "--check`")
+    rows = [line for line in lines if line.startswith("| tt ")]
+    writes = {f"{point.corner} {point.vdd:.2f}" for point in sizing.write_points(cell_description)}
+    assert rows and all((" / 400.0 |" in row) for row in rows)
+    assert all((" / 1.50 |" in row) == any(row.startswith(f"| {w}") for w in writes)
+               for row in rows)

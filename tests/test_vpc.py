@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from jambit import devices, equations, vpc
+from jambit.study import devices, equations, vpc
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = (1.62, 1.80, 1.98)

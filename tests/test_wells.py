@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from jambit import cli, wells
+from jambit import cli
+from jambit.views import wells
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from jambit import bench, calibration, disturb, verify, write
+from jambit.benches import bench, calibration, disturb, write
+from jambit.study import verify
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "sram5t_slice.spice"

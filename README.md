@@ -23,26 +23,26 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 
 `.ci/run` calls both with an empty HOME and fails when either fails.
 
-`make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.source.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. These commands write the committed records and are not part of `make`. Each record names the command that wrote it.
+`make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.source.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.views.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. These commands write the committed records and are not part of `make`. Each record names the command that wrote it. Records written before the package moved into folders name the commands by their flat module names, for example `python -m jambit.calibration` for what is now `python -m jambit.benches.calibration`.
 
 | command | writes | time on 8 cores |
 |---|---|---|
-| `python -m jambit.devices fit designs/sram5t.toml --all` | the device fits `jambit/fits/sky130_CORNER_TEMPC.toml`, from ngspice sweeps | 6 min |
-| `python -m jambit.sizing designs/sram5t.toml --study` | `designs/sram5t.sized.toml` and `runs/sram5t_cell_study.md` with the description's allowances | 13 min |
-| `python -m jambit.sizing designs/sram5t.toml --check` | `runs/sram5t_cell_study_check.md`, equations beside ngspice at every point | 6 min |
-| `python -m jambit.verify designs/sram5t.toml --points all` | `runs/sram5t_cell_points.md`, every ngspice figure at every point | 5 min |
-| `python -m jambit.verify designs/sram5t.toml --mismatch 40` | `runs/sram5t_cell_mismatch.md`, 40 mismatch samples at tt | 6 min |
-| `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` | `runs/sram5t_cell_write_mismatch.md`, write mismatch at ss and fs | 3 min |
-| `python -m jambit.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md` and `designs/sram5t.source.toml`, the four VPC sources judged as a tester trims them, and the chosen section and taps | 1 min |
-| `python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml` | the study above with the chosen source's own offset in the window budget in place of the quantisation and tracking allowances; the committed record is from this run | 51 min on 4 workers, machine shared with other runs |
-| `python -m jambit.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml`, the drawn ladder and section sized together for the precharge time, and `runs/sram5t_source_precharge.md` with the schematic study's standby current and wake time | 9 min, machine shared |
-| `python -m jambit.source_trim designs/sram5t.toml --finest` | `runs/sram5t_source_precharge_finest.md`, the same on the finest taps, for comparison | 15 min, machine shared |
-| `python -m jambit.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ratio ladder without a section, kept as the equations' reference and not drawn | 12 min |
-| `python -m jambit.trim_check designs/sram5t.toml --update` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps, capacitances, standby current and wake time on the extracted slice, after `make`, and the `[precharge]` capacitances of `designs/sram5t.toml` (without `--update` the description is left alone) | 5 min |
-| `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 2 min |
+| `python -m jambit.study.devices fit designs/sram5t.toml --all` | the device fits `jambit/study/fits/sky130_CORNER_TEMPC.toml`, from ngspice sweeps | 6 min |
+| `python -m jambit.study.sizing designs/sram5t.toml --study` | `designs/sram5t.sized.toml` and `runs/sram5t_cell_study.md` with the description's allowances | 13 min |
+| `python -m jambit.study.verify designs/sram5t.toml --check` | `runs/sram5t_cell_study_check.md`, equations beside ngspice at every point | 6 min |
+| `python -m jambit.study.verify designs/sram5t.toml --points all` | `runs/sram5t_cell_points.md`, every ngspice figure at every point | 5 min |
+| `python -m jambit.study.verify designs/sram5t.toml --mismatch 40` | `runs/sram5t_cell_mismatch.md`, 40 mismatch samples at tt | 6 min |
+| `python -m jambit.study.verify designs/sram5t.toml --write-mismatch 40` | `runs/sram5t_cell_write_mismatch.md`, write mismatch at ss and fs | 3 min |
+| `python -m jambit.study.vpc designs/sram5t.toml` | `runs/sram5t_vpc_source.md` and `designs/sram5t.source.toml`, the four VPC sources judged as a tester trims them, and the chosen section and taps | 1 min |
+| `python -m jambit.study.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml` | the study above with the chosen source's own offset in the window budget in place of the quantisation and tracking allowances; the committed record is from this run | 51 min on 4 workers, machine shared with other runs |
+| `python -m jambit.study.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml`, the drawn ladder and section sized together for the precharge time, and `runs/sram5t_source_precharge.md` with the schematic study's standby current and wake time | 9 min, machine shared |
+| `python -m jambit.study.source_trim designs/sram5t.toml --finest` | `runs/sram5t_source_precharge_finest.md`, the same on the finest taps, for comparison | 15 min, machine shared |
+| `python -m jambit.study.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ratio ladder without a section, kept as the equations' reference and not drawn | 12 min |
+| `python -m jambit.study.trim_check designs/sram5t.toml --update` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps, capacitances, standby current and wake time on the extracted slice, after `make`, and the `[precharge]` capacitances of `designs/sram5t.toml` (without `--update` the description is left alone) | 5 min |
+| `python -m jambit.benches.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 2 min |
 | `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan | 1 min |
 
-`python -m jambit.sizing designs/sram5t.toml` without options prints the equation figures of the committed cell at every point.
+`python -m jambit.study.sizing designs/sram5t.toml` without options prints the equation figures of the committed cell at every point.
 
 ## Tools
 
@@ -54,7 +54,12 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 
 | folder | contents |
 |---|---|
-| jambit/ | the tool: description, kit, devices, equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), source_trim (the ladder and section sized together), circuit, cells, netlist, layout (bit cell), column_layout, trim_layout, ladder_layout, mux_layout, lef, wells, bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration, trim_view (the calibration view's reader), ngspice, cli |
+| jambit/ | the command line (cli), above every folder below |
+| jambit/core/ | errors, kit, description, circuit (the `Cell` object), netlist, ngspice |
+| jambit/cells/ | one module per cell that builds its `Cell` object and draws it: bit, column, ladder, mux, trim (the trim neighbour) and slice, with drawing (the kit's rules, the canvas and the GDS writer that they share) |
+| jambit/study/ | devices (with the fits in fits/), equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), trim_view (the calibration view's reader), trim_rule (the tester's choice of code) |
+| jambit/benches/ | bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration |
+| jambit/views/ | lef, wells (the tap and guard-ring check) |
 | designs/ | typed cell descriptions (TOML) and the study's sized cell |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views, compared with the rebuilt ones by signoff |
@@ -62,6 +67,8 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 | doc/ | sizing study, trim neighbour, calibration and the disturb bench, the hold, write and read benches, design review table |
 | runs/ | records of ngspice runs that documents cite |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
+
+The folders of jambit/ are layered in the order core, cells, study, benches, views. A module imports only from its own folder or an earlier one, and no two modules import each other, directly or through others. `tests/test_layers.py` holds the package to both.
 
 ## Threshold flavours
 

@@ -4,11 +4,11 @@ Three command benches of `signoff/sram5t_tile.toml` hold the hold, write and bit
 
 | bench | command | figures | rows |
 |---|---|---|---|
-| hold | `python -m jambit.hold` | snm_mv | hold_snm, hold_snm_mismatch |
-| write | `python -m jambit.write` | write0_ns, write1_ns | write0, write1 |
-| read | `python -m jambit.read` | swing_mv | bitline_swing |
+| hold | `python -m jambit.benches.hold` | snm_mv | hold_snm, hold_snm_mismatch |
+| write | `python -m jambit.benches.write` | write0_ns, write1_ns | write0, write1 |
+| read | `python -m jambit.benches.read` | swing_mv | bitline_swing |
 
-Stored nodes are reached by their flat extracted names (`xdut.xxcolumn_xx{row}_q` and `_qb`). The write and read benches set each cell's data by switches that force Q and QB for the operating point and open 0.1 ns into the transient, so a run never depends on the nodesets. `python -m jambit.hold --budget FOLDER` (and the same for write, read and disturb) sums the `cpu_s` of a signoff bench folder.
+Stored nodes are reached by their flat extracted names (`xdut.xxcolumn_xx{row}_q` and `_qb`). The write and read benches set each cell's data by switches that force Q and QB for the operating point and open 0.1 ns into the transient, so a run never depends on the nodesets. `python -m jambit.benches.hold --budget FOLDER` (and the same for write, read and disturb) sums the `cpu_s` of a signoff bench folder.
 
 ## Hold
 
@@ -64,7 +64,7 @@ Write 1 and write 0 at fs, 1.62 V, -40 C leave only about 9 % of the 3 ns. That 
 
 ## Budget
 
-Every run prints `cpu_s`, and `python -m jambit.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write and read) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit 400fff1, the first with the section and EN, pinned to 2 cores (`taskset -c 0,1`). The hold bench runs three bitline states since that commit, and the disturb bench's load sweep eight steps per index.
+Every run prints `cpu_s`, and `python -m jambit.benches.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write and read) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit 400fff1, the first with the section and EN, pinned to 2 cores (`taskset -c 0,1`). The hold bench runs three bitline states since that commit, and the disturb bench's load sweep eight steps per index.
 
 | bench | runs | CPU (s) | per run (s) | mean, nominal (s) | mean, sample (s) |
 |---|---|---|---|---|---|

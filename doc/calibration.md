@@ -24,7 +24,7 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 
 ## Calibration
 
-`python -m jambit.calibration build/extracted/sram5t_slice.spice build/calibration/sram5t_tile_trim.toml` runs the procedure at each corner of the specification on the extracted slice. The slice is the extracted column and trim neighbour as they are placed together. `make` writes the view, and signoff compares it with the committed copy `calibration/sram5t_tile_trim.toml`. `make test` runs `python -m jambit.calibration --check`, which fails when a corner's die fails its trim test or no code reaches the window.
+`python -m jambit.benches.calibration build/extracted/sram5t_slice.spice build/calibration/sram5t_tile_trim.toml` runs the procedure at each corner of the specification on the extracted slice. The slice is the extracted column and trim neighbour as they are placed together. `make` writes the view, and signoff compares it with the committed copy `calibration/sram5t_tile_trim.toml`. `make test` runs `python -m jambit.benches.calibration --check`, which fails when a corner's die fails its trim test or no code reaches the window.
 
 | corner | code | V_lo (mV) | V_hi (mV) | VPC (mV) | margin to V_lo (mV) | margin to V_hi (mV) | offset (mV) |
 |---|---|---|---|---|---|---|---|
@@ -34,11 +34,11 @@ In ngspice the procedure is a set of DC analyses on one die, sent to one ngspice
 | sf | 7 | 390.5 | 625.5 | 506.8 | 116.3 | 118.7 | -1.2 |
 | fs | 6 | 333.5 | 720.5 | 524.3 | 190.8 | 196.2 | -2.7 |
 
-These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (55 + 7) / 183 x 1.80 V x (1 - 0.138) = 525.7 mV within 3 mV, where 0.138 is the section's share as the fitted models size it (`tests/test_disturb.py`). The VPC source study had chosen codes 7, 10, 3, 7 and 6 from schematic-level windows and tabulated ladder ends (`designs/sram5t.source.toml`). The calibration view replaces them for every bench and view. `designs/sram5t.source.trim.toml` holds no codes, and the settling benches of `jambit.precharge` read theirs from the view (`runs/sram5t_precharge_extracted.md`).
+These are the figures at the test condition, from the committed view. The tt code and VPC agree with the hand calculation (55 + 7) / 183 x 1.80 V x (1 - 0.138) = 525.7 mV within 3 mV, where 0.138 is the section's share as the fitted models size it (`tests/test_disturb.py`). The VPC source study had chosen codes 7, 10, 3, 7 and 6 from schematic-level windows and tabulated ladder ends (`designs/sram5t.source.toml`). The calibration view replaces them for every bench and view. `designs/sram5t.source.trim.toml` holds no codes, and the settling benches of `jambit.study.precharge` read theirs from the view (`runs/sram5t_precharge_extracted.md`).
 
 ## Disturb bench
 
-The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. A nominal die takes its corner's code from the committed calibration view, which the procedure wrote for that same die, and a mismatch sample runs the procedure at the test condition first. The run then measures the window of the 16 cells and VPC at that code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
+The `disturb` bench of `signoff/sram5t_tile.toml` runs `python -m jambit.benches.disturb` on the extracted slice once for each corner, supply, temperature and mismatch sample. Each run is one die in one ngspice session. A nominal die takes its corner's code from the committed calibration view, which the procedure wrote for that same die, and a mismatch sample runs the procedure at the test condition first. The run then measures the window of the 16 cells and VPC at that code at its own supply and temperature. VPC is the DC operating point with the precharge on. It is loaded by 15 more columns, each drawing what the slice's own column draws from a clamp at VPC with the precharge off, once with all cells at 0 and once at 1. The bench prints the worse of the two as `margin_mv` and `vpc_offset_mv`, with the chosen code and its CPU time (`cpu_s`). A write failure prints `margin_mv = 0` and no offset, together with a line naming the row and the write, so both rows fail at that point with a readable reason.
 
 In the CI run of commit 400fff1 at ff, 1.98 V, 125 C, a column of the extracted slice draws 3.33 nA with all zeros and 0.39 nA with all ones, and VPC under zeros lies 0.14 mV below VPC under ones.
 
@@ -46,7 +46,7 @@ The load model's sweep moves the clamp from the written rail to VPC in eight ste
 
 ## Tracking over supply and temperature
 
-The section makes VPC follow the window. Its pfet takes a larger share of the supply as the die warms and a smaller one as the supply rises, as the cell's devices move the window centre (`doc/sizing.md`). The table gives the worst offset and the least margin over the six sign-off points (1.62, 1.80 and 1.98 V, at -40 and 125 C) at each corner's tester code, from `python -m jambit.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md`. The best fixed code is the code that a die knowing its corner would take.
+The section makes VPC follow the window. Its pfet takes a larger share of the supply as the die warms and a smaller one as the supply rises, as the cell's devices move the window centre (`doc/sizing.md`). The table gives the worst offset and the least margin over the six sign-off points (1.62, 1.80 and 1.98 V, at -40 and 125 C) at each corner's tester code, from `python -m jambit.benches.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md`. The best fixed code is the code that a die knowing its corner would take.
 
 | corner | tester's code | worst offset (mV) | at | least margin (mV) | at | best fixed code | its worst offset (mV) |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The specification pairs ss with high resistors and ff with low ones, and the oth
 
 ## Ladder-open fault
 
-The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.301 to 0.462 of the ladder's top, 739 mV at the test condition in an ngspice operating point of the patched trim neighbour. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the same CI run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -186.6 mV at sf, 1.98 V, -40 C to -25.6 mV at fs, 1.62 V, 125 C. At sf the code puts VPC at 869.1 mV at 1.98 V, above V_hi. On a copy with the patch, `python -m jambit.calibration --check` found every corner out of the window (code 0 leaves -97.7 mV at sf and -29.8 mV at fs).
+The planted fault `tests/faults/ladder_segment_open.patch` leaves unit R25 of string 0 out of the trim neighbour and leaves its two nodes unconnected. Below T0 only string 1 carries the taps, so T0 moves from 0.301 to 0.462 of the ladder's top, 739 mV at the test condition in an ngspice operating point of the patched trim neighbour. V_hi at the test condition is at most 720.5 mV at every corner, so no code reaches the window. In the faults check of the same CI run, each patched die at its corner's code from the calibration view gave read_margin below 100 mV at all 30 points, from -186.6 mV at sf, 1.98 V, -40 C to -25.6 mV at fs, 1.62 V, 125 C. At sf the code puts VPC at 869.1 mV at 1.98 V, above V_hi. On a copy with the patch, `python -m jambit.benches.calibration --check` found every corner out of the window (code 0 leaves -97.7 mV at sf and -29.8 mV at fs).
 
 signoff counts a catch only on a row that passes without the fault. read_margin misses at sf and -40 C on the design, so the entry `ladder_segment_open` stays in `signoff/pending`. The second entry, `ladder_segment_open_trim_test`, rebuilds the calibration view in the patched copy and runs `--check`, which fails as a tester's trim test would.
 
@@ -98,7 +98,7 @@ The planted fault `tests/faults/enable_stuck_off.patch` ties the section's gate 
 
 ## Budget
 
-Each disturb run prints its CPU time as `cpu_s`. `python -m jambit.disturb --budget build/signoff/sram5t_tile/spec/disturb` sums them after a sign-off run. In a CI run on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of the commit that made each die one ngspice session), the 110 runs of the three rows (30 points, and 40 samples at two supplies) took 1093 s of CPU, 7.5 to 17.3 s each, and the spec check 569 s of wall time. The faults check, which simulates read_margin once more on the patched copy and rebuilds the calibration view there, took 267 s. The whole `.ci/run` took 1229 s, against 45 minutes.
+Each disturb run prints its CPU time as `cpu_s`. `python -m jambit.benches.disturb --budget build/signoff/sram5t_tile/spec/disturb` sums them after a sign-off run. In a CI run on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of the commit that made each die one ngspice session), the 110 runs of the three rows (30 points, and 40 samples at two supplies) took 1093 s of CPU, 7.5 to 17.3 s each, and the spec check 569 s of wall time. The faults check, which simulates read_margin once more on the patched copy and rebuilds the calibration view there, took 267 s. The whole `.ci/run` took 1229 s, against 45 minutes.
 
 Since then, a nominal die takes its code from the calibration view and only the 80 mismatch samples run the procedure. In the CI run of `doc/benches.md` on a slower host, the 110 runs took 1492 s of CPU, 10.7 s on average for a nominal die and 14.6 s for a sample, and `doc/benches.md` gives the budget with the hold, write and read benches.
 

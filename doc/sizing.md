@@ -14,7 +14,7 @@ The study does not reach the read window that the read_margin row needs once its
 | P2 | pull-up of QB | standard | sky130_fd_pr__pfet_01v8 | 1.85 | 0.97 |
 | N3 | access | low | sky130_fd_pr__nfet_01v8_lvt | 1.92 | 0.53 |
 
-The sizes are in `designs/sram5t.sized.toml`, written by `python -m jambit.sizing designs/sram5t.toml --study`, and `make` draws the cell from that file. The gate area (sum of W L) is 5.43 um2, and the drawn cell is 23.98 um2 (signoff's lvs figure on the build of this commit).
+The sizes are in `designs/sram5t.sized.toml`, written by `python -m jambit.study.sizing designs/sram5t.toml --study`, and `make` draws the cell from that file. The gate area (sum of W L) is 5.43 um2, and the drawn cell is 23.98 um2 (signoff's lvs figure on the build of this commit).
 
 The cell keeps the strategy of "A Comparative Study of Single- and Dual-Threshold Voltage SRAM Cells", Section 2.1. N1 is narrow and long and P1 is a wide lvt pfet, which raises the N1-P1 trip point. N2 is a wide lvt nfet against a long standard P2, which lowers the N2-P2 trip point so that the degraded 1 under N3 still flips QB. It departs from the reference's dual-Vt assignment (Section 2.1): all three nfets are lvt, and no device is hvt. The reference's own assignment (nfet_01v8 storage devices, hvt pfets, lvt access) missed the write-1 bound at fs, 1.62 V and -40 C on the best of its screened candidates, and it was not among the assignments carried on to the descent. Every assignment whose access device was nfet_01v8 missed a write bound in the screen.
 
@@ -59,9 +59,9 @@ What was tried:
 
 1. The first cut (the bit-cell issue) was sized at tt, 1.80 V and 25 C alone. It kept a half-window of 145 mV there in ngspice, but lost write 1 at tt, ss and fs at -40 C and 1.62 V (`runs/second_review.md`).
 2. A first run of this study, on fits that were being rewritten while it ran, ended at -50.4 mV at the same point with nearly the same cell. That record was replaced and is not committed.
-3. This study with the description's allowances (`python -m jambit.sizing designs/sram5t.toml --study`, 12.8 minutes on 8 workers). Its record was replaced by the re-run of item 4, and stays in the repository's history. Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. The 13 descended assignments that met the writes all end on the window at the same point, with scores between -50.5 and -92.5 mV. The other three, each with an lvt P2, missed a write.
+3. This study with the description's allowances (`python -m jambit.study.sizing designs/sram5t.toml --study`, 12.8 minutes on 8 workers). Its record was replaced by the re-run of item 4, and stays in the repository's history. Every one of the 72 flavour assignments was screened, the best 16 were descended on the writes and windows at 1.62 V, and the best 4 over all 30 points with every figure. The L ranges were opened to 1.0 um (1.5 um for P2), beyond the first cut's. The 13 descended assignments that met the writes all end on the window at the same point, with scores between -50.5 and -92.5 mV. The other three, each with an lvt P2, missed a write.
 
-4. This study again, with the quantisation and tracking allowances replaced at each point by the chosen VPC source's own offset there (the ladder under the triode section, below), its worst unquantised offset plus half a tap step over the resistor corners, 6.2 to 21.1 mV (`python -m jambit.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml`, `runs/sram5t_cell_study.md`, 50.8 minutes on 4 workers while other runs shared the machine). Every write and hold bound is unchanged. It ends on the same cell, so `designs/sram5t.sized.toml` changed only in its first line and the drawn cell is unchanged.
+4. This study again, with the quantisation and tracking allowances replaced at each point by the chosen VPC source's own offset there (the ladder under the triode section, below), its worst unquantised offset plus half a tap step over the resistor corners, 6.2 to 21.1 mV (`python -m jambit.study.sizing designs/sram5t.toml --study --source designs/sram5t.source.toml`, `runs/sram5t_cell_study.md`, 50.8 minutes on 4 workers while other runs shared the machine). Every write and hold bound is unchanged. It ends on the same cell, so `designs/sram5t.sized.toml` changed only in its first line and the drawn cell is unchanged.
 
 | figure of the re-run, equations | value |
 |---|---|
@@ -75,7 +75,7 @@ The plan's earlier search had reached a smallest half-window of 47 mV with write
 
 ## Every point, equations beside ngspice
 
-The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figures from `runs/sram5t_cell_study_check.md`, written by `python -m jambit.sizing designs/sram5t.toml --check`, which holds the read currents too. Each entry reads equations / ngspice. The hold SNM and the swing are taken at each side's own window centre. Write times are at 1.62 V only.
+The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figures from `runs/sram5t_cell_study_check.md`, written by `python -m jambit.study.verify designs/sram5t.toml --check` (the record names it `python -m jambit.sizing designs/sram5t.toml --check`, as the check was called before the package moved into folders), which holds the read currents too. Each entry reads equations / ngspice. The hold SNM and the swing are taken at each side's own window centre. Write times are at 1.62 V only.
 
 | point | V_lo (mV) | V_hi (mV) | half-window (mV) | hold SNM (mV) | swing (mV) | write 1 (ns) | write 0 (ns) |
 |---|---|---|---|---|---|---|---|
@@ -110,13 +110,13 @@ The equation figures are from `runs/sram5t_cell_study.md`, and the ngspice figur
 | fs 1.98 V -40 C | 413.8 / 418.0 | 755.8 / 775.0 | 171.0 / 178.5 | 505.6 / 520.6 | 584.8 / 596.5 | | |
 | fs 1.98 V 125 C | 334.1 / 345.0 | 758.5 / 772.0 | 212.2 / 213.5 | 348.0 / 367.3 | 529.2 / 541.6 | | |
 
-Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV by the equations and 312 mV in ngspice, and the read swing at least 424 mV, so neither binds. The read current with BL held at VPC is 21.9 to 78.9 uA for a stored 0 and 85.1 to 223.0 uA for a stored 1 in ngspice, least at ss, 1.62 V, 125 C, and the equations lie within 8 % of it. The equations put the half-window up to 19 mV narrower than ngspice (12 mV at the limiting point), which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
+Both writes complete within the 3 ns word line at every corner and both temperatures in ngspice, the slowest being write 0 at fs, 1.62 V, -40 C (2.08 ns) and write 1 at the same point (2.07 ns). Hold SNM is at least 306 mV by the equations and 312 mV in ngspice, and the read swing at least 424 mV, so neither binds. The read current with BL held at VPC is 21.9 to 78.9 uA for a stored 0 and 85.1 to 223.0 uA for a stored 1 in ngspice, least at ss, 1.62 V, 125 C, and the equations lie within 8 % of it. The equations put the half-window up to 19 mV narrower than ngspice (12 mV at the limiting point), which makes the search conservative on the window. `runs/sram5t_cell_points.md` (written by `python -m jambit.study.verify designs/sram5t.toml --points all`) holds every ngspice figure of the 30 points, with the trip points, the static write levels, the latch times and the leakage.
 
 The ngspice window edges come from a DC sweep of the bitline clamp run as a continuation. Under the kit's recommended `ngbehavior=hsa`, ngspice starts every point of a DC sweep from the nodesets, and the stored 1 then jumped to its other state early: V_lo read 450 mV at ss, 1.62 V, -40 C, where a 2 us transient at fixed clamp levels holds the 1 at 380 mV and loses it at 360 mV. The clamp deck therefore runs without that setting, and `tests/test_verify.py` holds the swept edge between two such transients 10 mV either side.
 
 ## Mismatch
 
-We ran 40 fixed-seed samples at tt and 25 C on the kit's tt_mm section with `python -m jambit.verify designs/sram5t.toml --mismatch 40` (`runs/sram5t_cell_mismatch.md`). Each sample is a fresh ngspice run, and every device instance draws its own mismatch from `.options seed=N`. Each sample is held at the nominal window centre of its supply, which is what the column's VPC would be.
+We ran 40 fixed-seed samples at tt and 25 C on the kit's tt_mm section with `python -m jambit.study.verify designs/sram5t.toml --mismatch 40` (`runs/sram5t_cell_mismatch.md`). Each sample is a fresh ngspice run, and every device instance draws its own mismatch from `.options seed=N`. Each sample is held at the nominal window centre of its supply, which is what the column's VPC would be.
 
 | figure | 1.62 V mean | sigma | least | 1.98 V mean | sigma | least |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ We ran 40 fixed-seed samples at tt and 25 C on the kit's tt_mm section with `pyt
 
 No sample lost an edge. At this point the equations give edge sigmas of 5.1 mV (V_lo) and 4.1 mV (V_hi) at 1.62 V, and 5.1 and 3.8 mV at 1.98 V, against 4.4, 4.6, 5.0 and 4.1 mV from the samples, whose edges are on a 1 mV grid. The mismatch term of the budget is therefore about 16 mV at tt, well inside the 100 mV row, and the least read margin is 140.5 mV. The mismatch rows are defined at tt only, where the window is wide. The budget applies the same sigmas at sf and -40 C, where the nominal window is already short.
 
-Both writes were sampled the same way at ss and fs, 1.62 V, -40 C on the kit's ss_mm and fs_mm sections (second review, case 3), with `python -m jambit.verify designs/sram5t.toml --write-mismatch 40` (`runs/sram5t_cell_write_mismatch.md`).
+Both writes were sampled the same way at ss and fs, 1.62 V, -40 C on the kit's ss_mm and fs_mm sections (second review, case 3), with `python -m jambit.study.verify designs/sram5t.toml --write-mismatch 40` (`runs/sram5t_cell_write_mismatch.md`).
 
 | point | figure | mean (ns) | sigma (ns) | slowest (ns) |
 |---|---|---|---|---|
@@ -141,7 +141,7 @@ Every sample completed both writes within the 3 ns word line and held the new va
 
 ## VPC source
 
-The four VPC sources of the plan were judged on this cell with `python -m jambit.vpc designs/sram5t.toml` (`runs/sram5t_vpc_source.md`), as a tester trims them. Each die, one of the five device corners crossed with typical, high or low resistors, takes its code at 1.80 V and 25 C by the production rule (least offset among the codes with 100 mV to each edge), and its offset from the window centre is then taken at 1.62, 1.80 and 1.98 V and -40, 25 and 125 C. The window edges are ngspice clamp sweeps of the schematic cell at those 45 points. The ladders are drawn res_high_po units, heads included, at the kit's resistance of each resistor corner and temperature. Every element at a ladder end is tabulated in ngspice on the kit's models, and the drawn ladder of the chosen source, simulated unit by unit, agrees with that solve within 0.25 mV.
+The four VPC sources of the plan were judged on this cell with `python -m jambit.study.vpc designs/sram5t.toml` (`runs/sram5t_vpc_source.md`), as a tester trims them. Each die, one of the five device corners crossed with typical, high or low resistors, takes its code at 1.80 V and 25 C by the production rule (least offset among the codes with 100 mV to each edge), and its offset from the window centre is then taken at 1.62, 1.80 and 1.98 V and -40, 25 and 125 C. The window edges are ngspice clamp sweeps of the schematic cell at those 45 points. The ladders are drawn res_high_po units, heads included, at the kit's resistance of each resistor corner and temperature. Every element at a ladder end is tabulated in ngspice on the kit's models, and the drawn ladder of the chosen source, simulated unit by unit, agrees with that solve within 0.25 mV.
 
 | option | source | worst offset (mV) | at | unquantised (mV) | with half a step (mV) |
 |---|---|---|---|---|---|
@@ -164,7 +164,7 @@ Drawn with 5 fingers on the 183-unit ladder and extracted, the section meets vpc
 
 ## Equations
 
-`jambit.equations` solves every figure by vectorised bisection or time stepping on the fitted device models, so a batch of candidates is solved at once.
+`jambit.study.equations` solves every figure by vectorised bisection or time stepping on the fitted device models, so a batch of candidates is solved at once.
 
 - The trip points, static write levels, read window and time to latch are those of the first cut, now at any point and flavour.
 - Hold SNM is the smaller of the largest squares in the two lobes of the butterfly, with the word line off and BL at VPC, parametrised along the diagonal Q - QB.
@@ -184,17 +184,17 @@ Known weak points:
 
 ## Device fits
 
-`python -m jambit.devices fit designs/sram5t.toml --all` sweeps every flavour at every corner and at -40, 25 and 125 C in ngspice (V_GS and V_DS from 0 to 2.0 V in 50 mV steps, four body biases) and fits the compact model at each node of a grid of 5 widths and 8 lengths. It writes `jambit/fits/sky130_CORNER_TEMPC.toml` in about 6 minutes on 3 workers. Between nodes the rms error in ln(I) from 100 nA up is 0.05 to 0.15 everywhere, except for pfet_01v8_hvt at ss (0.23 to 0.28). There the kit's own model leaks heavily at high V_DS in a patch around W = 0.42 to 0.43 um and L = 0.35 to 0.5 um, which the compact model can't follow. The chosen cell has no hvt device.
+`python -m jambit.study.devices fit designs/sram5t.toml --all` sweeps every flavour at every corner and at -40, 25 and 125 C in ngspice (V_GS and V_DS from 0 to 2.0 V in 50 mV steps, four body biases) and fits the compact model at each node of a grid of 5 widths and 8 lengths. It writes `jambit/study/fits/sky130_CORNER_TEMPC.toml` in about 6 minutes on 3 workers. Between nodes the rms error in ln(I) from 100 nA up is 0.05 to 0.15 everywhere, except for pfet_01v8_hvt at ss (0.23 to 0.28). There the kit's own model leaks heavily at high V_DS in a patch around W = 0.42 to 0.43 um and L = 0.35 to 0.5 um, which the compact model can't follow. The chosen cell has no hvt device.
 
 ## Search
 
-`python -m jambit.sizing designs/sram5t.toml --study` searches the description's 0.01 um grid in three stages, on a pool of processes:
+`python -m jambit.study.sizing designs/sram5t.toml --study` searches the description's 0.01 um grid in three stages, on a pool of processes:
 
 1. Screen. Every flavour assignment is scored on the best of the strategy start (N1 and P2 weakest, P1 and N2 strongest, N3 in the middle) and 96 fixed-seed candidates, on the coarse figures: the window and writes at 1.62 V, with the sigmas of tt, 1.62 V, -40 C standing in at every point.
 2. Coarse descent. The best 16 assignments are descended on the same figures.
 3. Full descent. The best 4 are descended on every figure at all 30 points.
 
-Each descent sweep tries every single-axis move (1 to 81 grid steps in the coarse descent, 1 to 8 in the full one) in one batch, then the best moves of the improving axes added up in the order of their gain, and keeps the best. The score is the soft minimum (5 mV) of every slack when every write slack is met, and below -10000 otherwise, so that a cell that misses a write never outranks one that meets them. Among the candidates within 1 mV of the best score the least gate area is chosen. `python -m jambit.sizing designs/sram5t.toml` without `--study` evaluates the committed cell at every point in about 9 s and prints the table.
+Each descent sweep tries every single-axis move (1 to 81 grid steps in the coarse descent, 1 to 8 in the full one) in one batch, then the best moves of the improving axes added up in the order of their gain, and keeps the best. The score is the soft minimum (5 mV) of every slack when every write slack is met, and below -10000 otherwise, so that a cell that misses a write never outranks one that meets them. Among the candidates within 1 mV of the best score the least gate area is chosen. `python -m jambit.study.sizing designs/sram5t.toml` without `--study` evaluates the committed cell at every point in about 9 s and prints the table.
 
 ## What this study leaves out
 

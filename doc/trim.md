@@ -42,7 +42,7 @@ The wake time runs from EN rising, with PRE high and VPC and the 16 bitlines at 
 | ss, high R | 1.62 | -40 | 33.6 | 32.9 |
 | ss, high R | 1.62 | 125 | 38.4 | 36.4 |
 
-Both tables come from `python -m jambit.trim_check designs/sram5t.toml --update` on the extracted netlists (`runs/sram5t_precharge_extracted.md`). The datasheet takes them from there.
+Both tables come from `python -m jambit.study.trim_check designs/sram5t.toml --update` on the extracted netlists (`runs/sram5t_precharge_extracted.md`). The datasheet takes them from there.
 
 ## Sizing
 
@@ -52,17 +52,17 @@ After a write of all ones, every bitline of a 16-column tile must come back to w
 - the 16 bitlines, 37.4 fF each on the extracted column (16 cells, the precharge device and the wiring);
 - the ladder's own capacitance, which is large. Each unit carries about 1.9 fF to the substrate in the kit's model and 3.45 fF of extracted wiring on its heads, so the ladder holds as much charge as the bitlines.
 
-The section's flavour, finger and share and the taps come from the VPC source study (`doc/sizing.md`, `runs/sram5t_vpc_source.md`). The dies' ideal ratios at the test condition span 0.314 to 0.368 of the ladder, and the taps are centred on that span with one code spare at each end. We take the 183 units per string that just meet the 0.5 % step limit. The finest step that still holds every die, 239 units per string, would lower the study's bound on the centring offset from 21.3 to 20.1 mV, but every unit adds its heads' capacitance. Sized for the same settling, that ladder needs 4 strings and a trim neighbour of 35,766 um2 (`python -m jambit.source_trim designs/sram5t.toml --finest`, `runs/sram5t_source_precharge_finest.md`).
+The section's flavour, finger and share and the taps come from the VPC source study (`doc/sizing.md`, `runs/sram5t_vpc_source.md`). The dies' ideal ratios at the test condition span 0.314 to 0.368 of the ladder, and the taps are centred on that span with one code spare at each end. We take the 183 units per string that just meet the 0.5 % step limit. The finest step that still holds every die, 239 units per string, would lower the study's bound on the centring offset from 21.3 to 20.1 mV, but every unit adds its heads' capacitance. Sized for the same settling, that ladder needs 4 strings and a trim neighbour of 35,766 um2 (`python -m jambit.study.source_trim designs/sram5t.toml --finest`, `runs/sram5t_source_precharge_finest.md`).
 
-`python -m jambit.source_trim designs/sram5t.toml` sizes ladder and section together (`runs/sram5t_source_precharge.md`). The settling equations carry the ladder's top as a node of its own, fed through the section on the fitted device models, and the section's finger count follows each ladder tried so that its share stays at the study's 0.144. The search tried every res_high_po width class with 1 to 40 strings for the least area of the trim neighbour. The least area that settles is 2 strings of 0.80 um units of the 5.73 um class, 10.80 kOhm at 25 C, with 5 fingers. The equations are held to 35 ns, because on an earlier ladder they came out up to 10 % under ngspice on the extracted slice.
+`python -m jambit.study.source_trim designs/sram5t.toml` sizes ladder and section together (`runs/sram5t_source_precharge.md`). The settling equations carry the ladder's top as a node of its own, fed through the section on the fitted device models, and the section's finger count follows each ladder tried so that its share stays at the study's 0.144. The search tried every res_high_po width class with 1 to 40 strings for the least area of the trim neighbour. The least area that settles is 2 strings of 0.80 um units of the 5.73 um class, 10.80 kOhm at 25 C, with 5 fingers. The equations are held to 35 ns, because on an earlier ladder they came out up to 10 % under ngspice on the extracted slice.
 
-The equations take the extracted capacitances in the `[precharge]` table of the description. `python -m jambit.trim_check designs/sram5t.toml --update` writes them from the extracted slice, and the table's comment names that command. Against the values of the ratio ladder's layout, the update moved the tap's wiring from 75.0 to 40.7 fF and the mux path's from 36.8 to 42.3 fF. We have not traced the tap's change net by net.
+The equations take the extracted capacitances in the `[precharge]` table of the description. `python -m jambit.study.trim_check designs/sram5t.toml --update` writes them from the extracted slice, and the table's comment names that command. Against the values of the ratio ladder's layout, the update moved the tap's wiring from 75.0 to 40.7 fF and the mux path's from 36.8 to 42.3 fF. We have not traced the tap's change net by net.
 
-The ratio ladder without a section that the trim neighbour carried before (200 units in 2 strings of 5.73 x 1.09 um) is still sized by `python -m jambit.precharge designs/sram5t.toml` into `designs/sram5t.trim.toml`, with the record `runs/sram5t_precharge.md`. It is kept as the reference of the equations and is not drawn.
+The ratio ladder without a section that the trim neighbour carried before (200 units in 2 strings of 5.73 x 1.09 um) is still sized by `python -m jambit.study.precharge designs/sram5t.toml` into `designs/sram5t.trim.toml`, with the record `runs/sram5t_precharge.md`. It is kept as the reference of the equations and is not drawn.
 
 ## Figures on the extracted slice
 
-`python -m jambit.trim_check designs/sram5t.toml` simulates the slice that `signoff extract` writes, with 15 more extracted columns on its VPC net and EN high. It runs each corner at its code in the calibration view `calibration/sram5t_tile_trim.toml`.
+`python -m jambit.study.trim_check designs/sram5t.toml` simulates the slice that `signoff extract` writes, with 15 more extracted columns on its VPC net and EN high. It runs each corner at its code in the calibration view `calibration/sram5t_tile_trim.toml`.
 
 | corner | code | supply (V) | temp (C) | settling, equations (ns) | settling, ngspice (ns) | ladder current, hand (uA) | ladder current, ngspice (uA) | VPC (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -90,11 +90,11 @@ Sizes as drawn, with the areas that signoff reports (CI run of commit 400fff1, `
 | sram5t_trim | 62.64 | 237.215 | 14,859 |
 | sram5t_slice | 62.64 | 336.96 | 21,107 |
 
-The trim neighbour of the ratio ladder before it took 16,664 um2. The two-band mux adds 8.4 um of height, about 530 um2, to the 14,330 um2 of the same ladder under a one-band mux without the section and EN inverter (a one-off drawing with `jambit.trim_layout`, not kept).
+The trim neighbour of the ratio ladder before it took 16,664 um2. The two-band mux adds 8.4 um of height, about 530 um2, to the 14,330 um2 of the same ladder under a one-band mux without the section and EN inverter (a one-off drawing with `jambit.cells.trim`, not kept).
 
 ## Taps and guard rings
 
-`python -m jambit.wells` checks every GDS that `make` writes: each point of an n-well lies within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and every res_high_po body lies inside a closed p-tap ring. The reach is measured as a 128-sided polygon inside the 15 um circle, so a point past 15 um never passes and a point up to about 9 nm inside it may be reported. `make test` runs it, and two planted faults (a gap of one grid in a guard ring, the mux's n-tap row left out) must make it fail.
+`python -m jambit.views.wells` checks every GDS that `make` writes: each point of an n-well lies within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and every res_high_po body lies inside a closed p-tap ring. The reach is measured as a 128-sided polygon inside the 15 um circle, so a point past 15 um never passes and a point up to about 9 nm inside it may be reported. `make test` runs it, and two planted faults (a gap of one grid in a guard ring, the mux's n-tap row left out) must make it fail.
 
 ## Open points
 
