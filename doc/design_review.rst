@@ -156,4 +156,4 @@ The second reading of the changed plan (option 4 of the VPC source, the EN input
      - The folder rule could not be met as written, because the command line and the precharge module reach across layers.
      - minor
      - Layers core, cells, study, benches and views, with the command line above them and the netlist writer in the core.
-     - Later: the import-order test with the package move.
+     - ``tests/test_layers.py``, which walks every import of the package, those inside functions too, and fails on an import of a later layer or on an import cycle. Its checker is held to small packages written by the tests: a later-layer import, two modules that import each other, a later-layer import inside a function and a module that can't be parsed all fail.

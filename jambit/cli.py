@@ -1,5 +1,3 @@
-"""Command line: python -m jambit.cli build designs/sram5t.toml"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -8,18 +6,15 @@ from jambit.cells import bit as bits
 from jambit.cells import column as columns
 from jambit.cells import drawing
 from jambit.cells import slice as slices
+from jambit.cells import tile as tiles
 from jambit.cells import trim as trims
 from jambit.core import description, netlist
 from jambit.core.errors import DescriptionError
 from jambit.study import precharge, sizing
 from jambit.views import lef
 
-COLUMNS = 16  # the tile's, which sets the trim neighbour's width
-
-
-def build(design, out):
-    """Write the netlists and layouts of the bit cell, column, trim neighbour and slice."""
-    # everything is checked before the first file is written
+def _cells(design):
+    """The sized cells of a description by name; every input is read and checked first."""
     spec = description.load(design)
     try:
         sizes, flavours = sizing.read_sized(sizing.sized_path(spec), spec)
@@ -29,25 +24,46 @@ def build(design, out):
     bit = bits.bit_cell(spec, sizes, flavours)
     trim_cell = trims.trim_cell(trim)
     column = columns.column_cell(bit, trim)
-    slice_ = slices.slice_cell(column, trim_cell)
+    return {"bit": bit, "column": column, "trim": trim_cell,
+            "slice": slices.slice_cell(column, trim_cell),
+            "tile": tiles.tile_cell(column, trim_cell)}
 
-    bit_drawn = bits.draw_bit(bit)
-    column_drawn, column_plan = columns.draw_column(column, bit, bit_drawn)
-    trim_drawn, trim_plan = trims.draw_trim(trim_cell, COLUMNS * column_plan.width)
-    slice_drawn = slices.draw_slice(slice_, column_drawn, column_plan, trim_drawn, trim_plan)
+
+def build(design, out):
+    """Write the netlists and layouts of the bit cell, column, trim neighbour, slice and tile."""
+    cells = _cells(design)
+    bit_drawn = bits.draw_bit(cells["bit"])
+    column_drawn, column_plan = columns.draw_column(cells["column"], cells["bit"], bit_drawn)
+    trim_drawn, trim_plan = trims.draw_trim(cells["trim"], tiles.COLUMNS * column_plan.width)
+    drawn = {"bit": bit_drawn, "column": column_drawn, "trim": trim_drawn}
+    for name in ("slice", "tile"):
+        drawn[name] = tiles.draw_tile(cells[name], column_drawn, column_plan, trim_drawn,
+                                      trim_plan)
 
     out = Path(out)
-    written = [netlist.write(bit, out / "spice"), drawing.write(bit, out / "gds", bit_drawn),
-               lef.write(bit, bit_drawn, out / "lef")]
-    for cell, drawn in ((column, column_drawn), (trim_cell, trim_drawn), (slice_, slice_drawn)):
-        written += [netlist.write(cell, out / "spice"), drawing.write(cell, out / "gds", drawn)]
+    written = []
+    for name, cell in cells.items():
+        written += [netlist.write(cell, out / "spice"),
+                    drawing.write(cell, out / "gds", drawn[name])]
     return written
+
+
+def write_lefs(design, out):
+    """LEF abstracts of the bit cell and the tile, read from their GDS under out. They are
+    written apart from the layouts, so that a layout fault still builds for sign-off."""
+    cells = _cells(design)
+    out = Path(out)
+    return [lef.write(cells[name], out / "gds" / f"{cells[name].name}.gds", out / "lef")
+            for name in ("bit", "tile")]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jambit")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="write the views of the sized cells")
+    command.add_argument("design")
+    command.add_argument("--out", default="build")
+    command = commands.add_parser("lef", help="write the LEF views from the built layouts")
     command.add_argument("design")
     command.add_argument("--out", default="build")
     command = commands.add_parser("check", help="read a description and report its errors")
@@ -59,9 +75,10 @@ def main(argv=None):
             spec = description.load(args.design)
             print(f"{spec.name}: {len(spec.devices)} devices, kit {spec.kit}")
         else:
-            for path in build(args.design, args.out):
+            writer = build if args.command == "build" else write_lefs
+            for path in writer(args.design, args.out):
                 print(f"wrote {path}")
-    except (DescriptionError, drawing.LayoutError) as error:
+    except (DescriptionError, drawing.LayoutError, lef.LefError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

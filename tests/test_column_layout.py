@@ -7,6 +7,7 @@ from jambit.cells import bit as bits
 from jambit.cells import column as columns
 from jambit.cells import drawing
 from jambit.cells import slice as slices
+from jambit.cells import tile as tiles
 from jambit.cells import trim as trims
 from jambit.core import description
 from jambit.core.circuit import Cell, Instance
@@ -141,7 +142,7 @@ def test_slice_refuses_a_renamed_net():
     column_drawn, column_plan = columns.draw_column(column, BIT, BIT_DRAWN)
     trim_drawn, trim_plan = trims.draw_trim(trim_cell, 16 * column_plan.width)
     with pytest.raises(drawing.LayoutError):
-        slices.draw_slice(wrong, column_drawn, column_plan, trim_drawn, trim_plan)
+        tiles.draw_tile(wrong, column_drawn, column_plan, trim_drawn, trim_plan)
 
 
 # TRIM STRINGS
@@ -199,6 +200,6 @@ def test_slice_takes_en_after_the_trim_bits_and_labels_it():
     assert names[names.index("TRIM3") + 1:] == ["EN", "VPC", "VDD", "VSS"]
     column_drawn, column_plan = columns.draw_column(column, BIT, BIT_DRAWN)
     trim_drawn, trim_plan = trims.draw_trim(trim_cell, 16 * column_plan.width)
-    drawn = slices.draw_slice(slice_cell, column_drawn, column_plan, trim_drawn, trim_plan)
+    drawn = tiles.draw_tile(slice_cell, column_drawn, column_plan, trim_drawn, trim_plan)
     assert _labels(trim_drawn)["EN"] == "met1"
     assert _labels(drawn)["EN"] == "met1"

@@ -28,6 +28,9 @@ PRE_GAP = 140  # met1 spacing
 FOOT_TO_CELLS = 140
 IMPLANT_OVER_DIFF = 125
 STRAP_HALF = 130  # VDD and VSS met2 straps
+# The straps stop short of the column's bottom edge, because the trim neighbour's met2 comes
+# close to its top edge; the slice and the tile run them on down where the way is free.
+STRAP_CLEAR = 140
 # The straps run over the cells well away from the bitline, to keep its coupling small, and
 # jog in the foot to where the mux block below leaves room in met2 down to its rails.
 # net: (x over the cells, x below the jog, y of the jog), centres in nm
@@ -40,7 +43,7 @@ class ColumnPlan:
     height: int
     foot: int  # bottom of row 0
     pitch: int  # row height
-    straps: dict  # net -> (left, right) of its met2 strap at the column's bottom edge
+    straps: dict  # net -> (left, right) of its met2 strap near the column's bottom edge
     bitline: tuple  # (left, right) of the BL met2
     vpc_rail: db.Box
     pre_rail: db.Box
@@ -204,7 +207,7 @@ def draw_column(column, bit, bit_layout):
         canvas.box("met2", upper - STRAP_HALF, jog - STRAP_HALF, upper + STRAP_HALF, height)
         canvas.box("met2", min(upper, lower) - STRAP_HALF, jog - STRAP_HALF,
                    max(upper, lower) + STRAP_HALF, jog + STRAP_HALF)
-        canvas.box("met2", lower - STRAP_HALF, 0, lower + STRAP_HALF, jog + STRAP_HALF)
+        canvas.box("met2", lower - STRAP_HALF, STRAP_CLEAR, lower + STRAP_HALF, jog + STRAP_HALF)
         straps[net] = (lower - STRAP_HALF, lower + STRAP_HALF)
         for boundary in range(len(rows) + 1):
             if (boundary % 2 == 0) != (net == "VSS"):

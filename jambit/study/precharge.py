@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy
 
+from jambit.cells.mux import LEVELS
+from jambit.cells.tile import COLUMNS
 from jambit.core import description as descriptions
 from jambit.core import kit
 from jambit.study import devices, equations, sizing, trim_view, vpc
 from jambit.study import section as sections
 
 ROOT = Path(__file__).resolve().parents[2]
-LEVELS = 4
-COLUMNS = 16
 TRIM_SUFFIX = ".trim.toml"
 DRAWN_SUFFIX = ".source.trim.toml"  # the ladder with its section, which the views draw
 SECTION_FIELDS = {"section_flavour": str, "section_w": float, "section_l": float,

@@ -63,6 +63,10 @@ def _nets(layout, top):
     for net in circuit.each_net() if circuit else []:
         if not net.name:
             continue
+        # klayout names a net that carries several labels by all of them, comma-separated
+        names = sorted(set(net.name.split(",")))
+        if len(names) > 1:
+            raise LefError(f"{top.name}: the labels {' and '.join(names)} are on one net")
         shapes = found.setdefault(net.name, {name: db.Region() for name in metals})
         for name, metal in metals.items():
             shapes[name] += l2n.shapes_of_net(net, metal, True)
@@ -153,7 +157,16 @@ def text(cell, layout_or_gds):
         lines += ["    END", f"  END {port.name}"]
 
     # OBSTRUCTIONS
-    rest = {name: drawn[name] - covered[name] for name, _, _ in METALS}
+    # A metal that carries no pin is blocked over the whole outline, which keeps the abstract
+    # of a large block short; on the others every shape outside the pins is listed.
+    rest = {}
+    for name, _, _ in METALS:
+        if drawn[name].is_empty():
+            rest[name] = db.Region()
+        elif covered[name].is_empty():
+            rest[name] = db.Region(outline)
+        else:
+            rest[name] = drawn[name] - covered[name]
     if any(not region.is_empty() for region in rest.values()):
         lines.append("  OBS")
         for name, region in rest.items():

@@ -1,13 +1,14 @@
 # Jambit
 
-Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product will be a trimmed 16x16 array tile of 5T cells with its precharge neighbour. Today these parts of the tile are built and pass DRC, LVS and extraction through signoff:
+Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product is a trimmed 16x16 array tile of 5T cells with its precharge neighbour. The tile and each of its parts are built and pass DRC, LVS and extraction through signoff:
 
-| cell | contents |
-|---|---|
-| `sram5t_cell` | the 5T bit cell |
-| `sram5t_column` | 16 mirrored bit cells on one bitline, with the precharge nfet at the foot |
-| `sram5t_trim` | the VPC ladder of res_high_po units in p-tap guard rings under a triode pfet section switched by EN, the 4-level transmission-gate mux, the TRIM inverters and the EN inverter |
-| `sram5t_slice` | one column on top of the trim neighbour, as in the tile |
+| cell | contents | size (um) |
+|---|---|---|
+| `sram5t_cell` | the 5T bit cell | 3.915 x 6.125 |
+| `sram5t_column` | 16 mirrored bit cells on one bitline, with the precharge nfet at the foot | 3.915 x 99.745 |
+| `sram5t_trim` | the VPC ladder of res_high_po units in p-tap guard rings under a triode pfet section switched by EN, the 4-level transmission-gate mux, the TRIM inverters and the EN inverter | 62.64 x 237.215 |
+| `sram5t_slice` | one column on top of the trim neighbour, the tile cut to its first column | 62.64 x 336.96 |
+| `sram5t_tile` | 16 columns side by side, every odd one mirrored, over the trim neighbour; 82.45 um2 per bit, with a committed LEF (`doc/tile.md`) | 62.64 x 336.96 |
 
 The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The VPC source, a ratio ladder under a triode pfet section that follows the cell over supply and temperature and switches the ladder off in standby, was chosen by a study of four sources as a tester trims them (`doc/sizing.md`). The ladder, section, mux and precharge devices are sized for the bitline settling after a write, and the settling, standby current and wake time are measured on the extracted slice (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view (`doc/benches.md`).
 
@@ -15,8 +16,8 @@ The bit cell's sizes and threshold flavours come from a study over every corner,
 
 ```
 make          # creates the Python environment in build/venv, writes every view under build/,
-              # the extracted netlists of the column, trim neighbour and slice, and the
-              # calibration view build/calibration/sram5t_tile_trim.toml
+              # the extracted netlists of the column, trim neighbour and slice, the
+              # calibration view build/calibration/sram5t_tile_trim.toml and the LEF views
 make test     # pytest, the tap and guard-ring check, the trim check of the calibration view,
               # signoff run, then prints signoff/pending
 ```
@@ -56,15 +57,15 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 |---|---|
 | jambit/ | the command line (cli), above every folder below |
 | jambit/core/ | errors, kit, description, circuit (the `Cell` object), netlist, ngspice |
-| jambit/cells/ | one module per cell that builds its `Cell` object and draws it: bit, column, ladder, mux, trim (the trim neighbour) and slice, with drawing (the kit's rules, the canvas and the GDS writer that they share) |
+| jambit/cells/ | one module per cell that builds its `Cell` object and draws it: bit, column, ladder, mux, trim (the trim neighbour), slice and tile (which draws the slice too), with drawing (the kit's rules, the canvas and the GDS writer that they share) |
 | jambit/study/ | devices (with the fits in fits/), equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), trim_view (the calibration view's reader), trim_rule (the tester's choice of code) |
 | jambit/benches/ | bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration |
 | jambit/views/ | lef, wells (the tap and guard-ring check) |
 | designs/ | typed cell descriptions (TOML) and the study's sized cell |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
-| lef/ | committed LEF views, compared with the rebuilt ones by signoff |
+| lef/ | committed LEF views of the bit cell and the tile, compared with the rebuilt ones by signoff |
 | calibration/ | the committed calibration view (trim code, window and VPC per corner), compared with the rebuilt one by signoff |
-| doc/ | sizing study, trim neighbour, calibration and the disturb bench, the hold, write and read benches, design review table |
+| doc/ | sizing study, trim neighbour, the tile with its layout picture and the picture's KLayout script, calibration and the disturb bench, the hold, write and read benches, design review table |
 | runs/ | records of ngspice runs that documents cite |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 

@@ -1,0 +1,49 @@
+# The 16x16 tile
+
+`sram5t_tile` is the block that a microcontroller team places: 16 columns of 16 bit cells side by side, above the trim neighbour that makes VPC. Every part is the one that is signed off on its own, and the tile is drawn from its own `Cell` object by the same code that draws the slice, which is the tile cut to its first column.
+
+![sram5t_tile](sram5t_tile.png)
+
+The picture is drawn by `make picture` (`doc/tile_picture.py` in KLayout) from `build/gds/sram5t_tile.gds`. The array is at the top, the mux block of the trim neighbour below it, and the two strings of the ladder in their guard rings fill the rest.
+
+## Floorplan
+
+- Columns sit side by side from the trim neighbour's left edge, and every odd column is mirrored about its vertical axis, so neighbouring columns meet edge to same edge. The bit cell's n-well and supply rails run across the full cell width, so the wells and rails of all 16 columns join.
+- Word lines run horizontally in met1 across all 16 columns, and each word line is one piece of metal from the left edge to the right edge. Bitlines run vertically in met2, from the precharge device at the column's foot to the tile's top edge.
+- The column feet carry the VPC and PRE rails in met1 across the whole width. The VPC rail of the feet lies on the VPC rail of the mux block.
+- Each column has a VDD and a VSS strap in met2. A strap runs down into the mux block to its rail where the mux's own met2 and vias leave room, which holds for 9 VDD straps and 7 VSS straps. The straps stop 0.14 um short of the column's bottom edge, so that a strap that can't go on keeps its spacing to the mux's met2 below.
+- The TRIM and EN tracks of the mux block stop 0.3 um inside its sides. The tile carries them on in met1 to both edges.
+
+## Ports
+
+Bus bits are numbered into the names in every view (BL0 rather than BL[0]), because ngspice reads `v(BL[0])` as an element of a vector.
+
+| port | direction | layer | where |
+|---|---|---|---|
+| BL0 to BL15 | inout | met2 | top edge, one per column |
+| WL0 to WL15 | input | met1 | left and right edges, across the array |
+| PRE | input | met1 | left and right edges, the rail at the column feet |
+| TRIM0 to TRIM3 | input | met1 | left and right edges, in the mux block |
+| EN | input | met1 | left and right edges, in the mux block |
+| VPC | output | met1 | left and right edges, the rail between array and mux |
+| VDD, VSS | supply | met1, met2 | rails across the whole width and the column straps |
+
+## Size
+
+The tile is 62.64 um wide and 336.96 um tall, 21,107 um2, which is 82.45 um2 per bit. The trim neighbour takes 14,859 um2 of it. The 16 columns take 6,248 um2, 24.4 um2 per bit, of which the bit cell itself is 23.98 um2. The area per bit is printed by signoff as the figure `sram5t_tile.area_per_bit_um2`.
+
+## Sign-off
+
+`signoff run signoff/sram5t_tile.toml` holds the tile, like each of its parts, to the kit's full KLayout deck and Magic's full rules, with the density rules on the tile as a finished block, to LVS with ports and device sizes against the tile's own netlist (all 1,857 devices, 41 ports, no black box), and extracts it. `python -m jambit.views.wells` checks its taps and guard rings (258 n-taps for 10 n-wells, 13 p-taps for 292 substrate diffusions, two closed rings around the 366 resistor bodies). No fill is drawn, because the density rules pass without it. Metal density is judged against the kit's 60 % maximum per layer, and the tile's li is the densest at about 58 %.
+
+| check | result | time on 8 cores (wall) |
+|---|---|---|
+| drc, KLayout and Magic, with density | no violation | 8 s |
+| lvs | 1,857 devices and 41 ports match | 4 s |
+| pex | 3,172 fF of wiring | 4 s |
+
+These times were taken from `signoff run --only drc`, `--only lvs` and `--only pex` on a configuration with the tile alone, on the layout of this note. The planted fault `bitline_short_to_vpc` (`tests/faults/bitline_short_to_vpc.patch`) joins BL0's drain pad to the VPC rail in met1, and lvs fails on it with BL0 and VPC shorted.
+
+## LEF
+
+`lef/sram5t_tile.lef` is written by `python -m jambit.cli lef designs/sram5t.toml` from the tile's object and its GDS. Each port is a PIN with the metal of its net on the layers that carry its label. On met1 and met2 every other shape is an obstruction. li carries no pin and is obstructed over the whole outline, which keeps the abstract at about 34 kB. The writer refuses a layout in which two labels share a net. signoff compares the committed LEF with the rebuilt one and checks its size, pins and cover.
