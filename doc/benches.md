@@ -76,6 +76,8 @@ Every run prints `cpu_s`, and `python -m jambit.benches.hold --budget build/sign
 
 The spec check took 1304 s of wall time, the faults check 333 s and pytest 385 s, and the whole `.ci/run` 2067 s (34.5 minutes) against the 45 minutes budgeted. The CI run of commit f7ccf9a, before the section, took 2111 s with 2497 s of bench CPU. This host is slower than the one of the budget in `doc/calibration.md`. An earlier CI run here (commit a24e157), with the disturb bench's method as it was there, spent 1884 s of CPU on the 110 disturb runs against 1093 s there. Two CI runs here also differed by a fifth in pytest's time (354 and 422 s).
 
+The CI run of commit a200096, which adds the tile, ran on a faster host with the same benches: the 220 runs took 1077 s of CPU (disturb 640, hold 314, write 27 and read 96 s), the spec check 590 s of wall time, the faults check 159 s and pytest 267 s, and the whole `.ci/run` 1045 s (17.4 minutes).
+
 Five changes made the budget close, and no row, corner or sample was dropped:
 
 - Each run is one ngspice session, and each sweep or transient holds all 16 cells at once (hold) or both written rows (write).

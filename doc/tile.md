@@ -42,7 +42,13 @@ The tile is 62.64 um wide and 336.96 um tall, 21,107 um2, which is 82.45 um2 per
 | lvs | 1,857 devices and 41 ports match | 4 s |
 | pex | 3,172 fF of wiring | 4 s |
 
-These times were taken from `signoff run --only drc`, `--only lvs` and `--only pex` on a configuration with the tile alone, on the layout of this note. The planted fault `bitline_short_to_vpc` (`tests/faults/bitline_short_to_vpc.patch`) joins BL0's drain pad to the VPC rail in met1, and lvs fails on it with BL0 and VPC shorted.
+These times were taken from `signoff run --only drc`, `--only lvs` and `--only pex` on a configuration with the tile alone, on the layout of this note. In the CI run of commit a200096 on 2 cores (`taskset -c 0,1 bash .ci/run` with CI=true on a clean clone), the drc check of all five cells took 12 s and lvs and pex 14 s each, and the whole `.ci/run` 1045 s (17.4 minutes): `make` with a new Python environment, pytest 267 s (755 passed, 3 xfailed), the spec check 590 s and the faults check 159 s. The sign-off figures of the slice's rows are those of the run before the tile to the last digit, and the verdict stays open on read_margin and pattern, with the fault ladder_segment_open pending as before. `make` alone took 25 s on 2 cores of a fresh clone, its Python packages already in pip's cache. The planted fault `bitline_short_to_vpc` (`tests/faults/bitline_short_to_vpc.patch`) joins BL0's drain pad to the VPC rail in met1, and lvs fails on it with BL0 and VPC shorted.
+
+## Bitline coupling
+
+Mirroring puts the bitlines of each mirrored pair of columns side by side, 0.30 um apart in met2 over the whole column height: BL1 beside BL2, BL3 beside BL4, and so on up to BL13 beside BL14. BL0 and BL15 have no such neighbour. In the tile's extraction of the CI run above, each such pair is coupled by 10.77 fF, half of the bitline's 21.68 fF of wiring capacitance, where BL0 carries 15.38 fF of wiring and 0.03 fF to BL1. The kit's sidewall rule in Magic (50 aF/um over the separation plus 0.3 um) gives 8.3 fF for the 99.7 um straight run alone, which agrees with the extraction to within the foot's wiring.
+
+The slice is the tile cut to its first column, so the sign-off benches on the slice never see this coupling. It matters when two neighbours read opposite data, because the coupling capacitance then sees twice the bitline's swing. A bitline of a mirrored pair has about 32.9 fF to other nets: the extracted column's 37.4 fF less BL0's 15.38 fF of wiring plus the pair's own 10.91 fF of wiring to nets other than its neighbour. With a constant cell current, its swing against opposite data is then 32.9 / (32.9 + 2 x 10.77) = 0.60 of its swing against equal data, and 37.4 / 54.4 = 0.69 of the slice's. That would take the slice's least swing of 419.5 mV to about 290 mV, above the 100 mV of the swing row and the 50 mV of the pattern row. This is a hand figure only. The pattern bench on the extracted tile reads the corner words with opposite data in neighbouring columns and will measure it.
 
 ## LEF
 
