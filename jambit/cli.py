@@ -13,6 +13,7 @@ from jambit.core.errors import DescriptionError
 from jambit.study import precharge, sizing
 from jambit.views import lef
 
+
 def _cells(design):
     """The sized cells of a description by name; every input is read and checked first."""
     spec = description.load(design)

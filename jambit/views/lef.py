@@ -1,5 +1,3 @@
-"""LEF abstract of a drawn Cell: size, a PIN per port and OBS for the rest of the metal."""
-
 from pathlib import Path
 
 import klayout.db as db
