@@ -41,7 +41,8 @@ def _columns(cell, column_drawn, trim_drawn):
             raise LayoutError(f"{cell.name}.{instance.name}: the drawer knows columns over one "
                               f"trim neighbour, not {instance.cell.name}")
         for port, net in instance.connections.items():
-            if port != net and not (instance is not trim and port == "BL"):
+            # a column's bitline is its own; every other port is on the net of its name
+            if port != net and (instance is trim or port != "BL"):
                 raise LayoutError(f"{cell.name}.{instance.name}: port {port} must be on the "
                                   f"{cell.name}'s net {port}, not {net}")
     if trim is None or not columns:
