@@ -29,7 +29,7 @@ $(LEF):
 	$(MAKE) lef
 
 extracted: views
-	signoff extract $(CONFIG) sram5t_column sram5t_trim sram5t_slice
+	signoff extract $(CONFIG) sram5t_column sram5t_trim sram5t_slice sram5t_tile
 
 CALIBRATION := build/calibration/sram5t_tile_trim.toml
 

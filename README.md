@@ -10,13 +10,13 @@ Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A ty
 | `sram5t_slice` | one column on top of the trim neighbour, the tile cut to its first column | 62.64 x 336.96 |
 | `sram5t_tile` | 16 columns side by side, every odd one mirrored, over the trim neighbour; 82.45 um2 per bit, with a committed LEF (`doc/tile.md`) | 62.64 x 336.96 |
 
-The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The VPC source, a ratio ladder under a triode pfet section that follows the cell over supply and temperature and switches the ladder off in standby, was chosen by a study of four sources as a tester trims them (`doc/sizing.md`). The ladder, section, mux and precharge devices are sized for the bitline settling after a write, and the settling, standby current and wake time are measured on the extracted slice (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view (`doc/benches.md`).
+The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The VPC source, a ratio ladder under a triode pfet section that follows the cell over supply and temperature and switches the ladder off in standby, was chosen by a study of four sources as a tester trims them (`doc/sizing.md`). The ladder, section, mux and precharge devices are sized for the bitline settling after a write, and the settling, standby current and wake time are measured on the extracted slice (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view. The `pattern` bench writes and reads back the corner words on the whole extracted tile at 1.62 and 1.98 V at every corner (`doc/benches.md`).
 
 ## Commands
 
 ```
 make          # creates the Python environment in build/venv, writes every view under build/,
-              # the extracted netlists of the column, trim neighbour and slice, the
+              # the extracted netlists of the column, trim neighbour, slice and tile, the
               # calibration view build/calibration/sram5t_tile_trim.toml and the LEF views
 make test     # pytest, the tap and guard-ring check, the trim check of the calibration view,
               # signoff run, then prints signoff/pending
@@ -49,7 +49,7 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 
 The build needs Python 3.11 or newer, ngspice, Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). `make` installs the Python packages numpy, klayout and pytest from PyPI into build/venv.
 
-Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (KLayout and Magic), Magic extraction, Netgen LVS and the specification's benches. `make` also runs `signoff extract` for the column, the trim neighbour and the slice, whose netlists in build/extracted/ the precharge, disturb, hold, write and read tests and the calibration simulate. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and no release is cut while that list holds a row.
+Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (KLayout and Magic), Magic extraction, Netgen LVS and the specification's benches. `make` also runs `signoff extract` for the column, the trim neighbour, the slice and the tile, whose netlists in build/extracted/ the precharge, disturb, hold, write, read and pattern tests and the calibration simulate. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `make test` prints, and no release is cut while that list holds a row.
 
 ## Layout of the repository
 
@@ -59,13 +59,13 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 | jambit/core/ | errors, kit, description, circuit (the `Cell` object), netlist, ngspice |
 | jambit/cells/ | one module per cell that builds its `Cell` object and draws it: bit, column, ladder, mux, trim (the trim neighbour), slice and tile (which draws the slice too), with drawing (the kit's rules, the canvas and the GDS writer that they share) |
 | jambit/study/ | devices (with the fits in fits/), equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), trim_view (the calibration view's reader), trim_rule (the tester's choice of code) |
-| jambit/benches/ | bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), calibration |
+| jambit/benches/ | bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), pattern (the write-and-read pattern on the tile), calibration |
 | jambit/views/ | lef, wells (the tap and guard-ring check) |
 | designs/ | typed cell descriptions (TOML) and the study's sized cell |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views of the bit cell and the tile, compared with the rebuilt ones by signoff |
 | calibration/ | the committed calibration view (trim code, window and VPC per corner), compared with the rebuilt one by signoff |
-| doc/ | sizing study, trim neighbour, the tile with its layout picture and the picture's KLayout script, calibration and the disturb bench, the hold, write and read benches, design review table |
+| doc/ | sizing study, trim neighbour, the tile with its layout picture and the picture's KLayout script, calibration and the disturb bench, the hold, write, read and pattern benches, design review table |
 | runs/ | records of ngspice runs that documents cite |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 

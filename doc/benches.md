@@ -1,14 +1,15 @@
-# Hold, write and read benches
+# Hold, write, read and pattern benches
 
-Three command benches of `signoff/sram5t_tile.toml` hold the hold, write and bitline swing rows on the extracted slice (`sram5t_slice`, one column of 16 cells on the trim neighbour), beside the `disturb` bench of `doc/calibration.md`. Each run is one die in one ngspice session, at the corner, supply, temperature and seed that signoff sets, and prints its figures as `name = value` with its CPU time as `cpu_s`. A nominal die takes its corner's trim code from the committed calibration view (`calibration/sram5t_tile_trim.toml`). A mismatch sample is first trimmed by the production procedure at 1.80 V and 25 C in the same session, as the disturb bench does.
+Three command benches of `signoff/sram5t_tile.toml` hold the hold, write and bitline swing rows on the extracted slice (`sram5t_slice`, one column of 16 cells on the trim neighbour), beside the `disturb` bench of `doc/calibration.md`. A fourth, `pattern`, writes and reads the whole extracted tile (`sram5t_tile`). Each run is one die in one ngspice session, at the corner, supply, temperature and seed that signoff sets, and prints its figures as `name = value` with its CPU time as `cpu_s`. A nominal die takes its corner's trim code from the committed calibration view (`calibration/sram5t_tile_trim.toml`). A mismatch sample is first trimmed by the production procedure at 1.80 V and 25 C in the same session, as the disturb bench does.
 
 | bench | command | figures | rows |
 |---|---|---|---|
 | hold | `python -m jambit.benches.hold` | snm_mv | hold_snm, hold_snm_mismatch |
 | write | `python -m jambit.benches.write` | write0_ns, write1_ns | write0, write1 |
 | read | `python -m jambit.benches.read` | swing_mv | bitline_swing |
+| pattern | `python -m jambit.benches.pattern` | bit_errors (and least_swing_mv, which no row judges) | pattern |
 
-Stored nodes are reached by their flat extracted names (`xdut.xxcolumn_xx{row}_q` and `_qb`). The write and read benches set each cell's data by switches that force Q and QB for the operating point and open 0.1 ns into the transient, so a run never depends on the nodesets. `python -m jambit.benches.hold --budget FOLDER` (and the same for write, read and disturb) sums the `cpu_s` of a signoff bench folder.
+Stored nodes are reached by their flat extracted names (`xdut.xxcolumn_xx{row}_q` and `_qb` in the slice, `xdut.xxcolumn{column}_xx{row}_q` and `_qb` in the tile). The write and read benches set each cell's data by switches that force Q and QB for the operating point and open 0.1 ns into the transient, so a run never depends on the nodesets. `python -m jambit.benches.hold --budget FOLDER` (and the same for write, read and disturb) sums the `cpu_s` of a signoff bench folder.
 
 ## Hold
 
@@ -34,9 +35,28 @@ The bitline starts each read exactly at VPC, not from a write's rail after 40 ns
 
 The swing saturates well inside 5 ns. The read currents on the extracted slice at tt, 1.80 V, 25 C are 44.5 uA for a 0 and 143.2 uA for a 1 with BL held at VPC, which would move 37.4 fF by 6 and 19 V in 5 ns. The bitline instead stops at VSS for a 0 and near VDD less the access device's threshold for a 1. The row therefore measures where the bitline ends, and only a read current many times weaker would bring it near 100 mV. The hand calculation of the swing from the read current over 5 ns fails for this reason and stays in `tests/test_read.py` as a listed miss. So does the time of the first 50 mV of a read 0, because the read cell's Q node, with the gates of N2 and P2, charges from the bitline first. The first 50 mV of a read 1 (14.0 ps against 13.1 ps from the hand calculation) and the slope of a read 0 once Q has peaked (1.18 times the hand figure) hold within a factor 1.3.
 
+## Pattern
+
+The pattern bench runs the read and write protocol on the extracted tile, 256 cells and 1,857 devices, with a PWL source on PRE and on every word line, EN high and TRIM at the corner's code. Each bitline has a 1 kOhm driver behind a switch that is closed only during a write. Switches force every cell to a start pattern for the operating point and open 0.1 ns into the transient. Rows 0, 15, 1 and 14 start from the complement of their first word, so that every write flips every bit of its row, and rows 2 to 13 hold a checkerboard (row plus column odd holds 1). Bit c of a word is column c.
+
+| steps | operation |
+|---|---|
+| 1 to 4 | write 0xA5A5 into row 0, 0x5A5A into row 15, 0xFFFF into row 1 and 0x0000 into row 14 |
+| 5 to 8 | read rows 0, 15, 1 and 14 |
+| 9 to 12 | write 0x5A5A into row 0, 0xA5A5 into row 15, 0x0000 into row 1 and 0xFFFF into row 14 |
+| 13 to 16 | read rows 0, 15, 1 and 14 |
+
+The operating point has EN high and PRE high, and the first step starts after 40 ns, the sized precharge time, which is longer than the slowest wake of the extracted slice (38.4 ns at ss, 1.62 V, 125 C in `runs/sram5t_precharge_extracted.md`). Each step starts with PRE falling, and the word line rises 0.5 ns after PRE is down. A read holds its word line for 5 ns after the rising 50 % point, as the read bench does. A write holds it for 3 ns from 50 % to 50 %, and the drivers are switched on as soon as PRE is down and off 0.25 ns after the word line is down. PRE rises 0.5 ns after the word line is down and stays high for 40 ns before the next step. Every edge takes 20 ps, and the 16 steps take 761.1 ns.
+
+A read's bit is wrong when its bitline, 5 ns after the word line's rising 50 % point, lies less than 50 mV from the VPC pin in the direction of the stored value, which includes a move the wrong way. At the end of every step, which is the next step's PRE fall, each of the 256 cells is compared with the value that it should hold by then (Q and QB on the right sides of VDD/2). A cell that ends a step wrong is a wrong bit of that step if it held its value at the step's start or the step wrote its row. This catches a write that did not complete, a write or read that disturbed another row and a read that destroyed its cell, each once, at the step that did it. The bench prints one line per wrong bit with its row, column and step, and `bit_errors` counts them. `least_swing_mv` is the least read swing of the run. The cells' waveforms are only written for the judging, and the file (about 16 MB) is deleted when no bit is wrong.
+
+ngspice's KLU solver is used for this bench. In a one-off run at tt, 1.80 V, 25 C, with the kit's library section as the header, it took the transient from 77 s to 35 s of CPU against ngspice's own solver. The transient's largest step is 1 ns, and the edges are breakpoints. In one-off runs at the same point under signoff's header (`pattern.simulate`, not kept as a test), a 0.1 ns step moved the swings by at most 0.3 % (652.99 against 654.39 mV for the least read 1) at 188 s of CPU against 87 s, and a 5 ns step moved them by at most 0.15 % at 81 s. About half of each run is ngspice reading the tile: a session that only read it and solved the operating point took 44 s of CPU.
+
+`tests/test_pattern.py` runs one read on the extracted tile at tt, 1.80 V, 25 C and compares it with the slice's read bench at the same point. Row 0 holds 0x6666 and every other row its complement, so that each column sees the read bench's data and each mirrored pair of columns reads the same value. Column 1 reads 1 with a swing of 659.96 mV against 652.64 mV on the slice, and column 3 reads 0 with 520.48 mV against 522.52 mV. The test holds both within 15 %.
+
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section (the CI run of the budget below). All five rows are met at every point.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section (the CI run of the budget below), and the pattern row's on the extracted tile (the `signoff sim` run named below). All six rows are met at every point.
 
 | row | limit | result | worst point |
 |---|---|---|---|
@@ -45,6 +65,7 @@ The swing saturates well inside 5 ns. The read currents on the extracted slice a
 | write0 | at most 3 ns | met, 2.706 ns | fs, 1.62 V, -40 C |
 | write1 | at most 3 ns | met, 2.734 ns | fs, 1.62 V, -40 C |
 | bitline_swing | at least 100 mV | met, 419.5 mV | ff, 1.62 V, 125 C |
+| pattern | at most 0 bits | met, 0 bits | every point |
 
 Least hold SNM per corner, over 1.62, 1.80 and 1.98 V at -40 and 125 C, and the write times at 1.62 V:
 
@@ -61,6 +82,23 @@ In every one of the 70 runs the least SNM is that of the stored 0 lobe, and the 
 The least swing per corner is 441.4 mV at tt, 454.1 mV at ss, 419.5 mV at ff, 430.6 mV at sf and 428.2 mV at fs, all reads of 0 at 1.62 V and 125 C, where the section holds VPC lowest. Rows 0 and 15 agree within 0.1 mV, and no read flipped a cell.
 
 Write 1 and write 0 at fs, 1.62 V, -40 C leave only about 9 % of the 3 ns. That point also bounded the sizing study, whose equations held writes to 2.0 ns against a 1.5 factor for ngspice, and the extraction takes most of that factor (1.32 times the schematic cell).
+
+The pattern row runs at the corner's own temperature (tt, sf and fs at 25 C, ss at 125 C, ff at -40 C). These figures come from `signoff sim signoff/sram5t_tile.toml pattern` on the change that added the bench, on 8 cores. No bit was wrong at any of the ten points. The least swing is a read 0 in every run, where the bitline ends near VSS and the swing is close to VPC itself. The all-ones reads of rows 1 and 14 give the least read 1.
+
+| corner | supply (V) | code | bit errors | least swing (mV) | least all-ones read (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.62 | 7 | 0 | 454.8 | 555.9 | 89.5 |
+| tt | 1.98 | 7 | 0 | 579.2 | 757.6 | 86.4 |
+| ss | 1.62 | 9 | 0 | 442.8 | 575.8 | 85.4 |
+| ss | 1.98 | 9 | 0 | 574.1 | 774.4 | 85.6 |
+| ff | 1.62 | 5 | 0 | 452.5 | 547.6 | 85.5 |
+| ff | 1.98 | 5 | 0 | 573.6 | 753.2 | 87.0 |
+| sf | 1.62 | 7 | 0 | 438.8 | 608.8 | 86.1 |
+| sf | 1.98 | 7 | 0 | 562.8 | 811.1 | 91.7 |
+| fs | 1.62 | 6 | 0 | 455.6 | 517.3 | 62.5 |
+| fs | 1.98 | 6 | 0 | 579.9 | 719.2 | 61.7 |
+
+In a `signoff sim` run of the bench at tt, 1.80 V, 25 C (`--corner tt --at vdd=1.8`), a read 1 whose mirrored neighbour reads 0 ends at 638.3 mV of swing against 659.8 mV beside a neighbour that also reads 1, and a read 0 at 518.9 against 520.5 mV. The bitline coupling of `doc/tile.md` therefore costs about 3 % of a read 1, far less than the 40 % of the hand figure there, because the bitline stops at its end level well before 5 ns.
 
 ## Budget
 
