@@ -90,7 +90,8 @@ def test_word_lines_and_drivers_only_while_pre_is_low():
             assert _level(drivers, ns) == 0
     for slot in plan:
         on = slot.rise + pattern.EDGE_NS
-        assert [row for row, points in lines.items() if _level(points, on) == VDD] == [slot.step.row]
+        high = [row for row, points in lines.items() if _level(points, on) == VDD]
+        assert high == [slot.step.row]
         assert _level(drivers, on) == (1 if slot.step.kind == "write" else 0)
 
 
@@ -198,6 +199,15 @@ def test_wrong_sense_and_too_little_swing_are_wrong(swings):
 def test_least_swing_and_its_column_ties_to_the_lower(swings, least):
     _, reads = judged(*record(swings))
     assert reads[0].least == (pytest.approx(least[0]), least[1])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_swing_of_the_run_whatever_the_order_of_its_reads(order):
+    reads = [pattern.Read(2, SMALL_STEPS[1], (0.3, 0.25, 0.4)),
+             pattern.Read(4, SMALL_STEPS[1], (0.5, 0.6, 0.2))]
+    lines = pattern.lines_of([], [reads[index] for index in order], 7, SMALL_PLAN)
+    assert lines[-2] == "least_swing_mv = 200.00"
+    assert "pattern: step 4, read 0x0005 in row 0: least swing 200.0 mV in column 2" in lines
 
 
 def test_a_disturbed_neighbour_counts_once_at_its_step():

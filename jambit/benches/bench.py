@@ -87,10 +87,10 @@ def trim_sources(code, vdd):
 
 
 @contextlib.contextmanager
-def opened(title, header, circuit, folder):
+def opened(title, header, circuit, folder, continuation=True):
     """An ngspice session on a circuit, closed at the end; its failures become BenchError."""
     try:
-        session = ngspice.Session(title, header, circuit, folder)
+        session = ngspice.Session(title, header, circuit, folder, continuation)
     except OSError as error:
         raise BenchError(f"ngspice can't be started: {error}") from None
     except ngspice.SimulationError as error:

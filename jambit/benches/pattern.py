@@ -202,7 +202,8 @@ def circuit(netlist, nodes, start, plan, code, vdd, timing=Timing()):
     lines += [f"vwl{row} WL{row} 0 pwl({_pwl(word_line_points(plan, row, vdd, timing))})"
               if row in used else f"vwl{row} WL{row} 0 0" for row in range(ROWS)]
     for column in range(COLUMNS):
-        lines += [f"vdrive{column} DRIVE{column} 0 pwl({_pwl(level_points(plan, column, vdd, timing))})",
+        levels = _pwl(level_points(plan, column, vdd, timing))
+        lines += [f"vdrive{column} DRIVE{column} 0 pwl({levels})",
                   f"rdrive{column} DRIVE{column} SWITCH{column} {DRIVER_OHM:g}",
                   f"sdrive{column} SWITCH{column} BL{column} WE 0 drive"]
     for row in range(ROWS):
@@ -329,12 +330,12 @@ def judge(bitlines, cells, plan, start, nodes, vdd):
                                    _at(bitlines, "v(vpc)", slot.sample))
                 swings.append(swing)
                 if swing < 0:
-                    reason = f"reading {value}, the bitline moved {-1000 * swing:.1f} mV the wrong way"
+                    reason = f"the bitline moved {-1000 * swing:.1f} mV the wrong way"
                 elif swing < LEAST_SWING:
-                    reason = f"reading {value}, the bitline moved only {1000 * swing:.1f} mV"
+                    reason = f"the bitline moved only {1000 * swing:.1f} mV"
                 else:
                     continue
-                wrong.append(Wrong(step.row, column, index, step, reason))
+                wrong.append(Wrong(step.row, column, index, step, f"reading {value}, {reason}"))
             reads.append(Read(index, step, tuple(swings)))
         now = holding(cells, nodes, after, slot.end, vdd)
         for row, row_nodes in enumerate(nodes):
@@ -391,7 +392,9 @@ def simulate(header, netlist, folder, code, vdd, sequence=None, start=None, timi
     # KLU took the transient from 77 s to 35 s at tt, 1.80 V against ngspice's own solver
     text = "\n".join([".options klu", circuit(f".include {netlist}", nodes, start, plan, code,
                                                 vdd, timing)])
-    with bench.opened("pattern", header, text, folder) as session:
+    # Under the kit's ngbehavior=hsa ngspice read the tile in about 2 s against 38 s without it.
+    # The bench sweeps nothing, so it does not need the branch-following of DC sweeps.
+    with bench.opened("pattern", header, text, folder, continuation=False) as session:
         result = bench.send(session, commands,
                             vectors={"bitlines": bitline_columns(), "cells": cells})
     wrong, reads = judge(result.vectors["bitlines"], result.vectors["cells"], plan, start, nodes,

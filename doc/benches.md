@@ -50,9 +50,11 @@ The operating point has EN high and PRE high, and the first step starts after 40
 
 A read's bit is wrong when its bitline, 5 ns after the word line's rising 50 % point, lies less than 50 mV from the VPC pin in the direction of the stored value, which includes a move the wrong way. At the end of every step, which is the next step's PRE fall, each of the 256 cells is compared with the value that it should hold by then (Q and QB on the right sides of VDD/2). A cell that ends a step wrong is a wrong bit of that step if it held its value at the step's start or the step wrote its row. This catches a write that did not complete, a write or read that disturbed another row and a read that destroyed its cell, each once, at the step that did it. The bench prints one line per wrong bit with its row, column and step, and `bit_errors` counts them. `least_swing_mv` is the least read swing of the run. The cells' waveforms are only written for the judging, and the file (about 16 MB) is deleted when no bit is wrong.
 
-ngspice's KLU solver is used for this bench. In a one-off run at tt, 1.80 V, 25 C, with the kit's library section as the header, it took the transient from 77 s to 35 s of CPU against ngspice's own solver. The transient's largest step is 1 ns, and the edges are breakpoints. In one-off runs at the same point under signoff's header (`pattern.simulate`, not kept as a test), a 0.1 ns step moved the swings by at most 0.3 % (652.99 against 654.39 mV for the least read 1) at 188 s of CPU against 87 s, and a 5 ns step moved them by at most 0.15 % at 81 s. About half of each run is ngspice reading the tile: a session that only read it and solved the operating point took 44 s of CPU.
+The bench has limits. The run starts from an operating point with EN already high, so the wake from standby is not part of it. The standby and wake runs of `doc/trim.md` measure that. Rows 2 to 13 are only held, in one checkerboard, and a cell is judged at the ends of the steps, so a cell that is upset and recovers within one step is not counted.
 
-`tests/test_pattern.py` runs one read on the extracted tile at tt, 1.80 V, 25 C and compares it with the slice's read bench at the same point. Row 0 holds 0x6666 and every other row its complement, so that each column sees the read bench's data and each mirrored pair of columns reads the same value. Column 1 reads 1 with a swing of 659.96 mV against 652.64 mV on the slice, and column 3 reads 0 with 520.48 mV against 522.52 mV. The test holds both within 15 %.
+The session runs under the kit's `ngbehavior=hsa`, as signoff's own decks do, and not under the setting without it that the slice benches use for their DC sweeps. ngspice then read the tile in 1.7 s against 38 s without it, in one-off sessions that only loaded the deck, and the swings moved by 0.05 % at tt, 1.80 V, 25 C. ngspice's KLU solver is used as well. In a one-off run at that point, with the kit's library section as the header and without `hsa`, it took the transient from 77 s to 35 s of CPU against ngspice's own solver. The transient's largest step is 1 ns, and the edges are breakpoints. In one-off runs of `pattern.simulate` at the same point under signoff's header (not kept as a test), a 0.1 ns step moved the swings by at most 0.3 % (653.26 against 654.66 mV for the least read 1) at 202 s of CPU against 54 s, and a 5 ns step moved them by at most 0.15 % at 50 s.
+
+`tests/test_pattern.py` runs one read on the extracted tile at tt, 1.80 V, 25 C and compares it with the slice's read bench at the same point. Row 0 holds 0x6666 and every other row its complement, so that each column sees the read bench's data and each mirrored pair of columns reads the same value. Column 1 reads 1 with a swing of 660.22 mV against 652.64 mV on the slice, and column 3 reads 0 with 520.21 mV against 522.52 mV. The test holds both within 15 %.
 
 ## Sign-off figures
 
@@ -87,18 +89,18 @@ The pattern row runs at the corner's own temperature (tt, sf and fs at 25 C, ss 
 
 | corner | supply (V) | code | bit errors | least swing (mV) | least all-ones read (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.62 | 7 | 0 | 454.8 | 555.9 | 89.5 |
-| tt | 1.98 | 7 | 0 | 579.2 | 757.6 | 86.4 |
-| ss | 1.62 | 9 | 0 | 442.8 | 575.8 | 85.4 |
-| ss | 1.98 | 9 | 0 | 574.1 | 774.4 | 85.6 |
-| ff | 1.62 | 5 | 0 | 452.5 | 547.6 | 85.5 |
-| ff | 1.98 | 5 | 0 | 573.6 | 753.2 | 87.0 |
-| sf | 1.62 | 7 | 0 | 438.8 | 608.8 | 86.1 |
-| sf | 1.98 | 7 | 0 | 562.8 | 811.1 | 91.7 |
-| fs | 1.62 | 6 | 0 | 455.6 | 517.3 | 62.5 |
-| fs | 1.98 | 6 | 0 | 579.9 | 719.2 | 61.7 |
+| tt | 1.62 | 7 | 0 | 454.6 | 556.1 | 63.2 |
+| tt | 1.98 | 7 | 0 | 579.0 | 757.9 | 64.6 |
+| ss | 1.62 | 9 | 0 | 442.6 | 576.0 | 63.2 |
+| ss | 1.98 | 9 | 0 | 573.8 | 774.7 | 64.9 |
+| ff | 1.62 | 5 | 0 | 452.2 | 547.9 | 65.3 |
+| ff | 1.98 | 5 | 0 | 573.4 | 753.5 | 65.5 |
+| sf | 1.62 | 7 | 0 | 438.5 | 609.1 | 63.2 |
+| sf | 1.98 | 7 | 0 | 562.5 | 811.4 | 65.8 |
+| fs | 1.62 | 6 | 0 | 455.4 | 517.5 | 50.1 |
+| fs | 1.98 | 6 | 0 | 579.7 | 719.4 | 56.3 |
 
-In a `signoff sim` run of the bench at tt, 1.80 V, 25 C (`--corner tt --at vdd=1.8`), a read 1 whose mirrored neighbour reads 0 ends at 638.3 mV of swing against 659.8 mV beside a neighbour that also reads 1, and a read 0 at 518.9 against 520.5 mV. The bitline coupling of `doc/tile.md` therefore costs about 3 % of a read 1, far less than the 40 % of the hand figure there, because the bitline stops at its end level well before 5 ns.
+In the one-off run of `pattern.simulate` at tt, 1.80 V, 25 C under signoff's header above, whose least swing is that of `signoff sim` at the same point (518.63 mV), a read 1 whose mirrored neighbour reads 0 ends at 638.6 mV of swing against 660.1 mV beside a neighbour that also reads 1, and a read 0 at 518.6 against 520.2 mV. The bitline coupling of `doc/tile.md` therefore costs about 3 % of a read 1, far less than the 40 % of the hand figure there, because the bitline stops at its end level well before 5 ns.
 
 ## Budget
 
