@@ -326,3 +326,43 @@ def test_tile_read_against_the_slice_read_bench(tile_read, column):
     _, tile, slice_swings = tile_read
     expected = slice_swings[(0, COMPARED[column])]
     assert abs(tile.swings[column] - expected) <= SAME_SWING * expected
+
+
+# A cell without its access device can't be written, and its floating bitline is left to its
+# mirrored neighbour's coupling. Row 1 is written all ones over zeros and read back.
+DEAD = (1, 5)
+DEAD_WORD = pattern.MASK
+
+
+@pytest.fixture(scope="module")
+def dead_cell(tmp_path_factory):
+    if not TILE.is_file():
+        pytest.fail(f"{TILE} is missing; run make first")
+    row, column = DEAD
+    access = f" BL{column} WL{row} xxcolumn{column}_xx{row}_q "
+    lines = TILE.read_text().splitlines()
+    kept = [line for line in lines if access not in line]
+    assert len(lines) - len(kept) == 1
+    folder = tmp_path_factory.mktemp("dead")
+    netlist, header = folder / "tile.spice", folder / "header.spice"
+    netlist.write_text("\n".join(kept) + "\n")
+    header.write_text(calibration.header("tt", None, POINT) + "\n")
+    start = tuple(tuple(pattern.bit(DEAD_WORD ^ pattern.MASK if other == row else DEAD_WORD, bit)
+                        for bit in range(COLUMNS)) for other in range(ROWS))
+    sequence = (pattern.Step("write", row, DEAD_WORD), pattern.Step("read", row, DEAD_WORD))
+    wrong, reads, _ = pattern.simulate(f".include {header}", netlist, folder / "run",
+                                       trim_view.code_of("tt"), VDD, sequence, start)
+    return {(error.row, error.column, error.index) for error in wrong}, reads[0]
+
+
+def test_a_cell_without_access_fails_its_write(dead_cell):
+    wrong, _ = dead_cell
+    assert (*DEAD, 1) in wrong
+
+
+@pytest.mark.xfail(strict=True, reason="the dead cell's floating bitline follows its mirrored "
+                   "neighbour's read 1 by coupling, by more than the 50 mV of the row's rule, so "
+                   "the read of the 0 that it still holds passes")
+def test_a_cell_without_access_fails_its_read(dead_cell):
+    wrong, _ = dead_cell
+    assert (*DEAD, 2) in wrong

@@ -22,7 +22,7 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
               # signoff run, then prints signoff/pending
 ```
 
-`.ci/run` calls both with an empty HOME and fails when either fails. In the CI run of commit a200096 on 2 cores it took 17.4 minutes, against the 45 budgeted, of which `make` took about half a minute (`doc/tile.md`). `make picture` draws `doc/sram5t_tile.png` from the built tile with KLayout.
+`.ci/run` calls both with an empty HOME and fails when either fails. In the CI run of commit ea83105 on 2 cores it took 22.5 minutes, against the 45 budgeted, of which the pattern bench's 10 runs on the tile took 527 s of CPU (`doc/benches.md`). `make` took about half a minute in the CI run of commit a200096 (`doc/tile.md`). `make picture` draws `doc/sram5t_tile.png` from the built tile with KLayout.
 
 `make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.source.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.views.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. These commands write the committed records and are not part of `make`. Each record names the command that wrote it. Records written before the package moved into folders name the commands by their flat module names, for example `python -m jambit.calibration` for what is now `python -m jambit.benches.calibration`.
 

@@ -52,13 +52,15 @@ A read's bit is wrong when its bitline, 5 ns after the word line's rising 50 % p
 
 The bench has limits. The run starts from an operating point with EN already high, so the wake from standby is not part of it. The standby and wake runs of `doc/trim.md` measure that. Rows 2 to 13 are only held, in one checkerboard, and a cell is judged at the ends of the steps, so a cell that is upset and recovers within one step is not counted.
 
+The read rule alone does not see a cell that has no cell current. In a one-off probe at tt, 1.80 V, 25 C (`pattern.simulate` on the extracted tile with the access device of row 1, column 5 left out), the write of ones into row 1 failed there and was counted, but both reads of row 1 passed that bit. Its floating bitline followed its mirrored neighbour (column 6), which read the same value, by 144.7 mV for the read 1 and 154.2 mV for the read 0, past the 50 mV of the rule. `tests/test_pattern.py` keeps the read of that cell as a listed miss, beside the test that its write is caught.
+
 The session runs under the kit's `ngbehavior=hsa`, as signoff's own decks do, and not under the setting without it that the slice benches use for their DC sweeps. ngspice then read the tile in 1.7 s against 38 s without it, in one-off sessions that only loaded the deck, and the swings moved by 0.05 % at tt, 1.80 V, 25 C. ngspice's KLU solver is used as well. In a one-off run at that point, with the kit's library section as the header and without `hsa`, it took the transient from 77 s to 35 s of CPU against ngspice's own solver. The transient's largest step is 1 ns, and the edges are breakpoints. In one-off runs of `pattern.simulate` at the same point under signoff's header (not kept as a test), a 0.1 ns step moved the swings by at most 0.3 % (653.26 against 654.66 mV for the least read 1) at 202 s of CPU against 54 s, and a 5 ns step moved them by at most 0.15 % at 50 s.
 
 `tests/test_pattern.py` runs one read on the extracted tile at tt, 1.80 V, 25 C and compares it with the slice's read bench at the same point. Row 0 holds 0x6666 and every other row its complement, so that each column sees the read bench's data and each mirrored pair of columns reads the same value. Column 1 reads 1 with a swing of 660.22 mV against 652.64 mV on the slice, and column 3 reads 0 with 520.21 mV against 522.52 mV. The test holds both within 15 %.
 
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section (the CI run of the budget below), and the pattern row's on the extracted tile (the `signoff sim` run named below). All six rows are met at every point.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section, and the pattern row's on the extracted tile (the CI runs of the budget below). All six rows are met at every point.
 
 | row | limit | result | worst point |
 |---|---|---|---|
@@ -85,26 +87,26 @@ The least swing per corner is 441.4 mV at tt, 454.1 mV at ss, 419.5 mV at ff, 43
 
 Write 1 and write 0 at fs, 1.62 V, -40 C leave only about 9 % of the 3 ns. That point also bounded the sizing study, whose equations held writes to 2.0 ns against a 1.5 factor for ngspice, and the extraction takes most of that factor (1.32 times the schematic cell).
 
-The pattern row runs at the corner's own temperature (tt, sf and fs at 25 C, ss at 125 C, ff at -40 C). These figures come from `signoff sim signoff/sram5t_tile.toml pattern` on the change that added the bench, on 8 cores. No bit was wrong at any of the ten points. The least swing is a read 0 in every run, where the bitline ends near VSS and the swing is close to VPC itself. The all-ones reads of rows 1 and 14 give the least read 1.
+The pattern row runs at the corner's own temperature (tt, sf and fs at 25 C, ss at 125 C, ff at -40 C). These figures come from the CI run of commit ea83105 on 2 cores (the budget below), and `signoff sim signoff/sram5t_tile.toml pattern` on 8 cores gave the same swings before it. No bit was wrong at any of the ten points. The least swing is a read 0 in every run, where the bitline ends near VSS and the swing is close to VPC itself. The all-ones reads of rows 1 and 14 give the least read 1.
 
 | corner | supply (V) | code | bit errors | least swing (mV) | least all-ones read (mV) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.62 | 7 | 0 | 454.6 | 556.1 | 63.2 |
-| tt | 1.98 | 7 | 0 | 579.0 | 757.9 | 64.6 |
-| ss | 1.62 | 9 | 0 | 442.6 | 576.0 | 63.2 |
-| ss | 1.98 | 9 | 0 | 573.8 | 774.7 | 64.9 |
-| ff | 1.62 | 5 | 0 | 452.2 | 547.9 | 65.3 |
-| ff | 1.98 | 5 | 0 | 573.4 | 753.5 | 65.5 |
-| sf | 1.62 | 7 | 0 | 438.5 | 609.1 | 63.2 |
-| sf | 1.98 | 7 | 0 | 562.5 | 811.4 | 65.8 |
+| tt | 1.62 | 7 | 0 | 454.6 | 556.1 | 54.8 |
+| tt | 1.98 | 7 | 0 | 579.0 | 757.9 | 58.2 |
+| ss | 1.62 | 9 | 0 | 442.6 | 576.0 | 55.4 |
+| ss | 1.98 | 9 | 0 | 573.8 | 774.7 | 52.9 |
+| ff | 1.62 | 5 | 0 | 452.2 | 547.9 | 48.5 |
+| ff | 1.98 | 5 | 0 | 573.4 | 753.5 | 53.5 |
+| sf | 1.62 | 7 | 0 | 438.5 | 609.1 | 52.2 |
+| sf | 1.98 | 7 | 0 | 562.5 | 811.4 | 48.9 |
 | fs | 1.62 | 6 | 0 | 455.4 | 517.5 | 50.1 |
-| fs | 1.98 | 6 | 0 | 579.7 | 719.4 | 56.3 |
+| fs | 1.98 | 6 | 0 | 579.7 | 719.4 | 52.2 |
 
 In the one-off run of `pattern.simulate` at tt, 1.80 V, 25 C under signoff's header above, whose least swing is that of `signoff sim` at the same point (518.63 mV), a read 1 whose mirrored neighbour reads 0 ends at 638.6 mV of swing against 660.1 mV beside a neighbour that also reads 1, and a read 0 at 518.6 against 520.2 mV. The bitline coupling of `doc/tile.md` therefore costs about 3 % of a read 1, far less than the 40 % of the hand figure there, because the bitline stops at its end level well before 5 ns.
 
 ## Budget
 
-Every run prints `cpu_s`, and `python -m jambit.benches.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write and read) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit 400fff1, the first with the section and EN, pinned to 2 cores (`taskset -c 0,1`). The hold bench runs three bitline states since that commit, and the disturb bench's load sweep eight steps per index.
+Every run prints `cpu_s`, and `python -m jambit.benches.hold --budget build/signoff/sram5t_tile/spec/hold` (likewise for disturb, write, read and pattern) sums a bench's runs after a sign-off run. The figures here come from `bash .ci/run` with CI=true on a clean clone of commit 400fff1, the first with the section and EN, pinned to 2 cores (`taskset -c 0,1`). The hold bench runs three bitline states since that commit, and the disturb bench's load sweep eight steps per index.
 
 | bench | runs | CPU (s) | per run (s) | mean, nominal (s) | mean, sample (s) |
 |---|---|---|---|---|---|
@@ -117,6 +119,8 @@ Every run prints `cpu_s`, and `python -m jambit.benches.hold --budget build/sign
 The spec check took 1304 s of wall time, the faults check 333 s and pytest 385 s, and the whole `.ci/run` 2067 s (34.5 minutes) against the 45 minutes budgeted. The CI run of commit f7ccf9a, before the section, took 2111 s with 2497 s of bench CPU. This host is slower than the one of the budget in `doc/calibration.md`. An earlier CI run here (commit a24e157), with the disturb bench's method as it was there, spent 1884 s of CPU on the 110 disturb runs against 1093 s there. Two CI runs here also differed by a fifth in pytest's time (354 and 422 s).
 
 The CI run of commit a200096, which adds the tile, ran on a faster host with the same benches: the 220 runs took 1077 s of CPU (disturb 640, hold 314, write 27 and read 96 s), the spec check 590 s of wall time, the faults check 159 s and pytest 267 s, and the whole `.ci/run` 1045 s (17.4 minutes).
+
+The CI run of commit ea83105, which adds the pattern bench, ran on the same host: the 230 runs took 1653 s of CPU (disturb 615, hold 392, write 25, read 94 and pattern 527 s, the pattern's 10 runs 48.5 to 58.2 s each), the spec check 888 s of wall time, the faults check 146 s and pytest 286 s (790 passed, 3 xfailed), and the whole `.ci/run` 1350 s (22.5 minutes).
 
 Five changes made the budget close, and no row, corner or sample was dropped:
 
