@@ -7,9 +7,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from jambit.cells.column import ROWS
 from jambit.cells.mux import LEVELS
 from jambit.core import ngspice
+from jambit.study import trim_view
 
 
 class BenchError(RuntimeError):
@@ -57,10 +60,49 @@ def run_from_environment():
     return Run(header, netlist, folder, environment("SIGNOFF_CORNER"), vdd, temp, seed)
 
 
+def corner_code(run, row, error=None):
+    """A nominal die's trim code from the calibration view; a row without samples refuses a seed."""
+    error = error or BenchError
+    if run.seed is not None:
+        raise error(f"a mismatch sample (seed {run.seed}) was asked for, but the {row} row has no "
+                    "samples")
+    try:
+        return trim_view.code_of(run.corner)
+    except trim_view.ViewError as found:
+        raise error(str(found)) from None
+
+
 def cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# TABLES
+
+def checked_table(table, names, what, error=None):
+    """The named columns of a transient table as arrays; raise unless each is there, finite and
+    as long as the others, with time rising."""
+    error = error or BenchError
+    try:
+        found = {name: numpy.asarray(table[name], dtype=float) for name in names}
+    except KeyError as missing:
+        raise error(f"{what}: the table has no column {missing}") from None
+    except (TypeError, ValueError) as garbled:
+        raise error(f"{what}: garbled table: {garbled}") from None
+    lengths = {len(values) for values in found.values()}
+    if len(lengths) != 1 or lengths.pop() < 2:
+        raise error(f"{what}: the table's columns are short or uneven")
+    if not all(numpy.all(numpy.isfinite(values)) for values in found.values()):
+        raise error(f"{what}: values in the table that are not finite")
+    if numpy.any(numpy.diff(found["time"]) <= 0):
+        raise error(f"{what}: time does not rise through the table")
+    return found
+
+
+def pwl_ns(points):
+    """PWL points given in ns."""
+    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
 
 
 # SLICE DECK

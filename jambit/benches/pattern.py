@@ -9,7 +9,7 @@ from jambit.benches import bench, read, write
 from jambit.cells.column import ROWS
 from jambit.cells.mux import LEVELS
 from jambit.cells.tile import COLUMNS
-from jambit.study import precharge, trim_view
+from jambit.study import precharge
 from jambit.study.verify import WL_EDGE_NS, WRITE_PULSE_NS
 
 # PROTOCOL
@@ -134,10 +134,6 @@ def slots(sequence, timing=Timing()):
 
 # DECK
 
-def _pwl(points):
-    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
-
-
 def pre_points(plan, vdd, timing=Timing()):
     edge = timing.edge_ns
     points = [(0, vdd)]
@@ -194,15 +190,15 @@ def circuit(netlist, nodes, start, plan, code, vdd, timing=Timing()):
     lines = [netlist.rstrip(), tile_instance(),
              f"vdd VDD 0 {vdd:g}", "vss VSS 0 0", bench.enable_source(vdd),
              *bench.trim_sources(code, vdd),
-             f"vpre PRE 0 pwl({_pwl(pre_points(plan, vdd, timing))})",
-             f"vwe WE 0 pwl({_pwl(driver_points(plan, timing))})",
-             f"vforce FORCE 0 pwl({_pwl([(0, 1), (FORCE_NS, 1), (FORCE_NS + edge, 0)])})",
+             f"vpre PRE 0 pwl({bench.pwl_ns(pre_points(plan, vdd, timing))})",
+             f"vwe WE 0 pwl({bench.pwl_ns(driver_points(plan, timing))})",
+             f"vforce FORCE 0 pwl({bench.pwl_ns([(0, 1), (FORCE_NS, 1), (FORCE_NS + edge, 0)])})",
              ".model drive sw vt=0.5 vh=0 ron=1m roff=1e12"]
     used = {slot.step.row for slot in plan}
-    lines += [f"vwl{row} WL{row} 0 pwl({_pwl(word_line_points(plan, row, vdd, timing))})"
+    lines += [f"vwl{row} WL{row} 0 pwl({bench.pwl_ns(word_line_points(plan, row, vdd, timing))})"
               if row in used else f"vwl{row} WL{row} 0 0" for row in range(ROWS)]
     for column in range(COLUMNS):
-        levels = _pwl(level_points(plan, column, vdd, timing))
+        levels = bench.pwl_ns(level_points(plan, column, vdd, timing))
         lines += [f"vdrive{column} DRIVE{column} 0 pwl({levels})",
                   f"rdrive{column} DRIVE{column} SWITCH{column} {DRIVER_OHM:g}",
                   f"sdrive{column} SWITCH{column} BL{column} WE 0 drive"]
@@ -265,23 +261,6 @@ class Read:
         return min((swing, column) for column, swing in enumerate(self.swings))
 
 
-def _checked(table, names, what):
-    try:
-        found = {name: numpy.asarray(table[name], dtype=float) for name in names}
-    except KeyError as error:
-        raise PatternError(f"{what}: the table has no column {error}") from None
-    except (TypeError, ValueError) as error:
-        raise PatternError(f"{what}: garbled table: {error}") from None
-    lengths = {len(values) for values in found.values()}
-    if len(lengths) != 1 or lengths.pop() < 2:
-        raise PatternError(f"{what}: the table's columns are short or uneven")
-    if not all(numpy.all(numpy.isfinite(values)) for values in found.values()):
-        raise PatternError(f"{what}: values in the table that are not finite")
-    if numpy.any(numpy.diff(found["time"]) <= 0):
-        raise PatternError(f"{what}: time does not rise through the table")
-    return found
-
-
 def _at(table, name, ns):
     time = table["time"]
     seconds = 1e-9 * ns
@@ -311,8 +290,8 @@ def judge(bitlines, cells, plan, start, nodes, vdd):
     if len(nodes) != len(start) or any(len(a) != len(b) for a, b in zip(nodes, start)):
         raise PatternError("the storage nodes and the start pattern differ in shape")
     columns = len(start[0])
-    bitlines = _checked(bitlines, bitline_columns(columns), "bitlines")
-    cells = _checked(cells, cell_columns(nodes), "cells")
+    bitlines = bench.checked_table(bitlines, bitline_columns(columns), "bitlines", PatternError)
+    cells = bench.checked_table(cells, cell_columns(nodes), "cells", PatternError)
     states = expected(start, [slot.step for slot in plan])
 
     before = holding(cells, nodes, start, plan[0].start, vdd)
@@ -367,16 +346,6 @@ def lines_of(wrong, reads, code, plan):
 
 # BENCH
 
-def corner_code(run):
-    if run.seed is not None:
-        raise PatternError(f"a mismatch sample (seed {run.seed}) was asked for, but the pattern "
-                           "row has no samples")
-    try:
-        return trim_view.code_of(run.corner)
-    except trim_view.ViewError as error:
-        raise PatternError(str(error)) from None
-
-
 def simulate(header, netlist, folder, code, vdd, sequence=None, start=None, timing=Timing(),
              step_ns=STEP_NS):
     """One die's pattern in one ngspice session: (wrong bits, reads, plan)."""
@@ -406,7 +375,7 @@ def simulate(header, netlist, folder, code, vdd, sequence=None, start=None, timi
 
 
 def measure(run):
-    code = corner_code(run)
+    code = bench.corner_code(run, "pattern", PatternError)
     wrong, reads, plan = simulate(f".include {run.header}", run.netlist, run.folder, code,
                                   run.vdd)
     return lines_of(wrong, reads, code, plan)

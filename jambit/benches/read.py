@@ -6,7 +6,7 @@ import numpy
 
 from jambit.benches import bench, disturb
 from jambit.cells.column import ROWS
-from jambit.study import precharge, trim_view, verify
+from jambit.study import precharge, verify
 
 READ_NS = 5.0  # word line 50 % point to the read, as the bitline_swing row states
 NON_OVERLAP_NS = 0.5  # PRE fully low to the word line's rise, and its fall to PRE's rise
@@ -152,20 +152,7 @@ def swing(data, bitline, vpc):
 
 
 def _checked(table, nodes, read):
-    try:
-        found = {name: numpy.asarray(table[name], dtype=float) for name in columns(nodes, read)}
-    except KeyError as error:
-        raise bench.BenchError(f"{read_name(read)}: the table has no column {error}") from None
-    except (TypeError, ValueError) as error:
-        raise bench.BenchError(f"{read_name(read)}: garbled table: {error}") from None
-    lengths = {len(values) for values in found.values()}
-    if len(lengths) != 1 or lengths.pop() < 2:
-        raise bench.BenchError(f"{read_name(read)}: the table's columns are short or uneven")
-    if not all(numpy.all(numpy.isfinite(values)) for values in found.values()):
-        raise bench.BenchError(f"{read_name(read)}: values in the table that are not finite")
-    if numpy.any(numpy.diff(found["time"]) <= 0):
-        raise bench.BenchError(f"{read_name(read)}: time does not rise through the table")
-    return found
+    return bench.checked_table(table, columns(nodes, read), read_name(read))
 
 
 def outcome(table, nodes, read, vdd, read_ns=READ_NS):
@@ -224,22 +211,12 @@ def lines_of(outcomes, code):
 
 # BENCH
 
-def corner_code(run):
-    if run.seed is not None:
-        raise bench.BenchError(f"a mismatch sample (seed {run.seed}) was asked for, but the "
-                               "bitline_swing row has no samples")
-    try:
-        return trim_view.code_of(run.corner)
-    except trim_view.ViewError as error:
-        raise bench.BenchError(str(error)) from None
-
-
 # The bitline starts each read exactly at VPC, from the operating point with PRE on, and not
 # from a write's rail after the precharge time, so the up to 2 mV that the settling bench
 # leaves after 40 ns is not in the figure.
 def outcomes(run, timing=Timing(), step_ns=STEP_NS):
     """The four reads of a run's die, and its trim code."""
-    code = corner_code(run)
+    code = bench.corner_code(run, "bitline_swing")
     die = disturb.signoff_die(run, "read")
     commands, files = [], {}
     for index, read in enumerate(READS):

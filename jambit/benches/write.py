@@ -36,15 +36,11 @@ def stop_ns(rows=WRITTEN):
     return max(rises(rows).values()) + WRITE_PULSE_NS + WL_EDGE_NS / 2 + HOLD_NS
 
 
-def _pwl(points):
-    return " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points)
-
-
 def word_line(row, rise, vdd):
     half = WL_EDGE_NS / 2
     fall = rise + WRITE_PULSE_NS
     points = [(0, 0), (rise - half, 0), (rise + half, vdd), (fall - half, vdd), (fall + half, 0)]
-    return f"vwl{row} WL{row} 0 pwl({_pwl(points)})"
+    return f"vwl{row} WL{row} 0 pwl({bench.pwl_ns(points)})"
 
 
 # DECK
@@ -63,7 +59,8 @@ def circuit(run, nodes, code, rows=WRITTEN):
     lines += [word_line(row, written[row], run.vdd) if row in written else f"vwl{row} WL{row} 0 0"
               for row in range(ROWS)]
     # each step alters the forced levels, so that both run from the same deck
-    lines += [f"vforce FORCE 0 pwl({_pwl([(0, 1), (FORCE_NS, 1), (FORCE_NS + WL_EDGE_NS, 0)])})",
+    force = bench.pwl_ns([(0, 1), (FORCE_NS, 1), (FORCE_NS + WL_EDGE_NS, 0)])
+    lines += [f"vforce FORCE 0 pwl({force})",
               "vforceq FORCEQ 0 0",
               "vforceqb FORCEQB 0 0",
               ".model force sw vt=0.5 vh=0 ron=1 roff=1e12"]
