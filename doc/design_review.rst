@@ -157,3 +157,48 @@ The second reading of the changed plan (option 4 of the VPC source, the EN input
      - minor
      - Layers core, cells, study, benches and views, with the command line above them and the netlist writer in the core.
      - ``tests/test_layers.py``, which walks every import of the package, those inside functions too, and fails on an import of a later layer or on an import cycle. Its checker is held to small packages written by the tests: a later-layer import, two modules that import each other, a later-layer import inside a function and a module that can't be parsed all fail.
+
+Read assist
+-----------
+
+The third reading of the plan, on the read assist by word-line underdrive, raised findings 19 to 24. The study that answers them is schematic level: ``python -m jambit.study.assist designs/sram5t.toml`` with its record ``runs/sram5t_read_assist.md``, described in ``doc/assist.md``. The assist is taken, and nothing of it is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - No bare device gives the read level: an nfet follower from VDD drops 333 to 717 mV, a pfet at half VDD only leakage, and the ladder's top sits 226 to 312 mV low.
+     - serious
+     - The level generator is a circuit (``jambit.study.level``): a 133-unit res_high_po divider with 16 taps of 0.75 % of VDD, a sinking and sourcing buffer of four slices, and a replica slice held on the tap by a slow amplifier. Codes 0 and 4 to 15 hold dV - k VDD within 4.6 mV over supply and temperature on every die. Codes 1 to 3 stray by up to 21.9 mV and are not used.
+     - ``tests/test_level.py`` (``test_read_level_and_code_0_against_hand_calculation``: VWL at code 8 against VDD (1 - 8/133) within 10 mV), the code table and the droop, fall and current table of ``runs/sram5t_read_assist.md``, and ``tests/test_assist.py`` (``test_a_code_that_follows_its_ratio_is_usable_and_a_spread_one_is_not``).
+   * - 20
+     - The usable dV range is about 0.10 to 0.11 V, because V_hi runs away at fs, 1.62 V, -40 C and the window centre jumps with it, while sf needs at least 0.10 V.
+     - serious
+     - The level is set per die. The tester takes the least assist code whose half-window at 1.80 V and 25 C reaches 157.5 mV, so ff and fs stay at code 0 and never reach the runaway, while sf takes code 14. One level for every die holds neither row at any dV (designs table of the record). The centring counts the centre's slope against dV times 5 mV of level tolerance.
+     - The dV grid at every point in ``runs/sram5t_read_assist.md`` (0 to 0.24 V, 5 mV steps from 0.08 to 0.14 V), ``tests/test_window.py`` (the grid's steps), ``tests/test_assist.py`` (the code rules in both orders and on a tie, the slope term, the margin budget either side). Later: rows read_margin and vpc_centring on the extracted slice with the drivers and the generator.
+   * - 21
+     - Calibration and sign-off never see the read level: the slice and calibration netlists have a fully-on word line.
+     - serious
+     - The study's thresholds are taken at each die's own generator level at every point, simulated, not interpolated, for the chosen design. The slice and calibration netlists get the drivers, the generator and a 16-gate row when the assist is drawn.
+     - The table of every die in ``runs/sram5t_read_assist.md``. Later: the disturb bench and the calibration on the extracted slice with the drivers, and a test that the bench's word line comes from the driver.
+   * - 22
+     - The word-line path can push write 1 past 3 ns: 20 mV short of VDD costs 0.33 ns at fs, 1.62 V, -40 C.
+     - serious
+     - The WE switch (40 um) and each driver's pull-up (12 um) come to 375 to 484 Ohm in series. With WE high VWL stays within 1.7 mV of VDD at the specification dies. Through the driver and a 16-cell row, write 1 and write 0 at fs, 1.62 V, -40 C take 2.120 and 2.141 ns against 2.066 and 2.078 ns with the ideal word line, about 2.81 and 2.79 ns after extraction by the slice's ratio. The word line reaches VDD within 5 mV 0.3 to 0.4 ns after its 50 % point, not within the ideal bench's 20 ps edge.
+     - ``tests/test_driver.py`` (``test_driven_write_is_close_to_the_ideal_word_line``, ``test_weak_driver_writes_slower``, ``test_on_resistance_against_the_device_equation``, ``test_word_line_rise_against_r_c``), the writes table of ``runs/sram5t_read_assist.md``. Later: rows write0 and write1 with the driver in the slice.
+   * - 23
+     - A stored 0 that never flips at the read level is read as a write failure.
+     - minor
+     - A write failure is taken at dV = 0, the word line of WE high, and the window at the read level, as two operating points. A 0 that holds with BL at VDD at the read level is recorded with V_hi at VDD. No point fails a write, and 40 grid points hold a 0 at the read level.
+     - ``tests/test_window.py`` (``test_a_0_that_never_flips_is_recorded_at_vdd``, ``test_a_sweep_that_falls_early_is_caught``), the grid section of ``runs/sram5t_read_assist.md``. Later: a disturb bench test with a one-sided window.
+   * - 24
+     - VWL must fall from VDD to the read level after every write.
+     - minor
+     - The generator's large pair side sinks from VWL. At the specification dies' codes VWL comes within 2 mV of the read level at most 7.9 ns after WE falls, which sets the WE setup time before a read row.
+     - The fall column of the generator table in ``runs/sram5t_read_assist.md``. Later: the write-then-read transition on the slice and the pattern bench with WE.

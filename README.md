@@ -10,7 +10,7 @@ Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A ty
 | `sram5t_slice` | one column on top of the trim neighbour, the tile cut to its first column | 62.64 x 336.96 |
 | `sram5t_tile` | 16 columns side by side, every odd one mirrored, over the trim neighbour; 82.45 um2 per bit, with a committed LEF (`doc/tile.md`) | 62.64 x 336.96 |
 
-The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The VPC source, a ratio ladder under a triode pfet section that follows the cell over supply and temperature and switches the ladder off in standby, was chosen by a study of four sources as a tester trims them (`doc/sizing.md`). The ladder, section, mux and precharge devices are sized for the bitline settling after a write, and the settling, standby current and wake time are measured on the extracted slice (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view. The `pattern` bench writes and reads back the corner words on the whole extracted tile at 1.62 and 1.98 V at every corner (`doc/benches.md`).
+The bit cell's sizes and threshold flavours come from a study over every corner, supply and temperature, on equations fitted to the kit and checked in ngspice (`doc/sizing.md`). The VPC source, a ratio ladder under a triode pfet section that follows the cell over supply and temperature and switches the ladder off in standby, was chosen by a study of four sources as a tester trims them (`doc/sizing.md`). The ladder, section, mux and precharge devices are sized for the bitline settling after a write, and the settling, standby current and wake time are measured on the extracted slice (`doc/trim.md`). The trim code of each corner comes from a production trim procedure simulated on the extracted slice, and the `disturb` bench holds the read-disturb rows of the specification on it (`doc/calibration.md`). The `hold`, `write` and `read` benches hold the hold, write and bitline swing rows on the same extracted slice, at the codes of the calibration view. The `pattern` bench writes and reads back the corner words on the whole extracted tile at 1.62 and 1.98 V at every corner (`doc/benches.md`). A read assist by word-line underdrive, with its own level generator and word-line drivers and a per-die level set by the tester, was studied at schematic level as the fifth attempt on the read_margin row and is taken. It is not drawn yet (`doc/assist.md`).
 
 ## Commands
 
@@ -39,6 +39,9 @@ make test     # pytest, the tap and guard-ring check, the trim check of the cali
 | `python -m jambit.study.source_trim designs/sram5t.toml` | `designs/sram5t.source.trim.toml`, the drawn ladder and section sized together for the precharge time, and `runs/sram5t_source_precharge.md` with the schematic study's standby current and wake time | 9 min, machine shared |
 | `python -m jambit.study.source_trim designs/sram5t.toml --finest` | `runs/sram5t_source_precharge_finest.md`, the same on the finest taps, for comparison | 15 min, machine shared |
 | `python -m jambit.study.precharge designs/sram5t.toml` | `designs/sram5t.trim.toml` and `runs/sram5t_precharge.md`, the sizing of the ratio ladder without a section, kept as the equations' reference and not drawn | 12 min |
+| `python -m jambit.study.assist designs/sram5t.toml --workers 7` | `runs/sram5t_read_assist.md` and, when the assist is taken, `designs/sram5t.assist.toml`: the read window against the word-line level at every point, the level generator and drivers at transistor level, the VPC source under the assist and the decision (`doc/assist.md`) | 7.7 min on 7 workers |
+| `python -m jambit.study.level` | the level generator's tables at two codes, droop, fall and currents at its worst points, printed (`--record FILE` writes them) | 1.2 min |
+| `python -m jambit.study.driver` | the word-line drivers' on resistance, writes through them and read swings, printed | 14 s |
 | `python -m jambit.study.trim_check designs/sram5t.toml --update` | `runs/sram5t_precharge_extracted.md`, settling, ladder current, taps, capacitances, standby current and wake time on the extracted slice, after `make`, and the `[precharge]` capacitances of `designs/sram5t.toml` (without `--update` the description is left alone) | 5 min |
 | `python -m jambit.benches.calibration build/extracted/sram5t_slice.spice --record runs/sram5t_calibration.md` | `runs/sram5t_calibration.md`, each corner's trim code tracked over supply and temperature, after `make` | 2 min |
 | `python runs/second_review.py` | `runs/second_review.md`, the simulations behind the second review of the plan | 1 min |
@@ -58,10 +61,10 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 | jambit/ | the command line (cli), above every folder below |
 | jambit/core/ | errors, kit, description, circuit (the `Cell` object), netlist, ngspice |
 | jambit/cells/ | one module per cell that builds its `Cell` object and draws it: bit, column, ladder, mux, trim (the trim neighbour), slice and tile (which draws the slice too), with drawing (the kit's rules, the canvas and the GDS writer that they share) |
-| jambit/study/ | devices (with the fits in fits/), equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), trim_view (the calibration view's reader), trim_rule (the tester's choice of code) |
+| jambit/study/ | devices (with the fits in fits/), equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), trim_view (the calibration view's reader), trim_rule (the tester's choice of code), window (the cell's read window at any word-line level), level (the word-line level generator), driver (the word-line drivers and the WE switch), assist (the read assist study) |
 | jambit/benches/ | bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), pattern (the write-and-read pattern on the tile), calibration |
 | jambit/views/ | lef, wells (the tap and guard-ring check) |
-| designs/ | typed cell descriptions (TOML) and the study's sized cell |
+| designs/ | typed cell descriptions (TOML), the study's sized cell, the VPC source and the read assist that the studies chose |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views of the bit cell and the tile, compared with the rebuilt ones by signoff |
 | calibration/ | the committed calibration view (trim code, window and VPC per corner), compared with the rebuilt one by signoff |
