@@ -176,7 +176,7 @@ The third reading of the plan, on the read assist by word-line underdrive, raise
      - No bare device gives the read level: an nfet follower from VDD drops 333 to 717 mV, a pfet at half VDD only leakage, and the ladder's top sits 226 to 312 mV low.
      - serious
      - The level generator is a circuit (``jambit.study.level``): a 133-unit res_high_po divider with 16 taps of 0.75 % of VDD, a sinking and sourcing buffer of four slices, and a replica slice held on the tap by a slow amplifier. Codes 0 and 4 to 15 hold dV - k VDD within 4.6 mV over supply and temperature on every die. Codes 1 to 3 stray by up to 21.9 mV and are not used.
-     - ``tests/test_level.py`` (``test_read_level_and_code_0_against_hand_calculation``: VWL at code 8 against VDD (1 - 8/133) within 10 mV), the code table and the droop, fall and current table of ``runs/sram5t_read_assist.md``, and ``tests/test_assist.py`` (``test_a_code_that_follows_its_ratio_is_usable_and_a_spread_one_is_not``).
+     - ``tests/test_level.py`` (``test_read_level_and_code_0_against_hand_calculation``: VWL at code 8 against VDD (1 - 8/133) within 10 mV; ``test_charge_from_the_generator_against_the_row_s_gate_charge``: the charge the generator delivers as a row rises against the row's gate charge by hand within a factor 1.5; ``test_fall_and_current_benches_against_second_runs``), the code table and the droop, fall and current table of ``runs/sram5t_read_assist.md``, and ``tests/test_assist.py`` (``test_a_code_that_follows_its_ratio_is_usable_and_a_spread_one_is_not``).
    * - 20
      - The usable dV range is about 0.10 to 0.11 V, because V_hi runs away at fs, 1.62 V, -40 C and the window centre jumps with it, while sf needs at least 0.10 V.
      - serious

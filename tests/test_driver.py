@@ -231,33 +231,22 @@ def test_cell_of_the_row_that_loses_its_data_fails(column):
 
 # WINDOW AT A WORD-LINE LEVEL
 
-def clamp_table(v_lo, v_hi):
-    levels = numpy.round(numpy.arange(0, VDD + 5e-4, 0.001), 6)
-    stored0 = VDD if v_hi is None else numpy.where(levels < v_hi, VDD, 0.0)
-    stored1 = numpy.where(VDD - levels > v_lo + 1e-9, 0.0, VDD)
-    return {"v-sweep": levels, "v(bl0)": levels, "v(bl1)": VDD - levels,
-            "v(xr0.qb)": numpy.broadcast_to(stored0, levels.shape), "v(xr1.qb)": stored1}
-
-
-def test_window_centre_with_both_edges_and_with_v_hi_open():
-    assert driver.window_at(clamp_table(0.35, 0.6), VDD) == pytest.approx(
-        {"v_lo_mv": 350.0, "v_hi_mv": 600.0, "vpc_mv": 475.0})
-    found = driver.window_at(clamp_table(0.35, None), VDD)
-    assert found["v_hi_mv"] == math.inf
-    assert found["vpc_mv"] == pytest.approx(0.5 * (350.0 + 1e3 * VDD))
-
-
-def test_clamp_at_vdd_matches_the_existing_bench_and_a_lower_word_line_widens_it(cell):
+def test_window_at_vdd_matches_the_existing_bench_and_a_lower_word_line_widens_it(cell):
     corner, vdd, temp = "ss", 1.62, -40
-    jobs = [verify.job_of("existing clamp", cell, vdd, [verify.clamp_part(cell, vdd)], corner,
-                          temp, None),
-            driver.clamp_job(cell, corner, vdd, temp, 0.0),
-            driver.clamp_job(cell, corner, vdd, temp, 0.1)]
-    existing, full, lowered = (driver.window_at(r.vectors["window.txt"], vdd)
-                               for r in ngspice.run_many(jobs, workers=3))
-    assert full == existing
+    job = verify.job_of("existing clamp", cell, vdd, [verify.clamp_part(cell, vdd)], corner,
+                        temp, None)
+    existing = verify.window_figures(ngspice.run(job).vectors["window.txt"], vdd)
+    full = driver.window_at(cell, corner, vdd, temp, 0.0)
+    lowered = driver.window_at(cell, corner, vdd, temp, 0.1)
+    assert full["v_lo_mv"] == pytest.approx(existing["v_lo_mv"])
+    assert full["v_hi_mv"] == pytest.approx(existing["v_hi_mv"])
+    assert full["vpc_mv"] == pytest.approx(existing["window_centre_mv"])
     assert lowered["v_lo_mv"] < full["v_lo_mv"] - 10
     assert lowered["v_hi_mv"] > full["v_hi_mv"] + 10
-    part = driver.clamp_part(cell, vdd, 1.52)
-    assert "vwlc wlc 0 1.52" in part.lines
-    assert [line.split()[2] for line in part.lines if line.startswith("xr")] == ["wlc", "wlc"]
+
+
+def test_window_at_a_level_where_a_0_holds_at_vdd_takes_vdd(cell):
+    # ss, 1.62 V, -40 C, dV = 0.20 V: the sweep loses the 0 near 1.33 V, a hold keeps it
+    found = driver.window_at(cell, "ss", 1.62, -40, 0.20)
+    assert found["v_hi_mv"] == pytest.approx(1620.0)
+    assert found["vpc_mv"] == pytest.approx(0.5 * (found["v_lo_mv"] + 1620.0))

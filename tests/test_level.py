@@ -234,3 +234,45 @@ def test_a_droop_run_that_moves_before_the_select_raises():
     table = {"time": time_s, "v(vwl)": vwl, "v(wl0)": vwl, "i(vgen)": -vwl * 1e-5}
     with pytest.raises(SimulationError, match="not steady"):
         level.droop_from(_result(vectors={"droop.txt": table}), 1.80)
+
+
+# DROOP BENCH AGAINST A HAND CALCULATION
+
+COX_FF_PER_UM2 = 8.3  # 1.8 V gate oxide of about 4.15 nm
+OVERLAP_FF_PER_UM = 0.24  # nfet cgdo, each side
+ACCESS = (1.92, 0.53)  # N3 of the sized cell, um
+ACCESS_VT = 0.45  # nfet_01v8_lvt with its source near VPC, V
+CHARGE_FACTOR = 1.5
+
+
+def test_charge_from_the_generator_against_the_row_s_gate_charge():
+    # The extra charge that the generator's supply delivers after the select is the row's:
+    # per cell the channel Cox W L (VWL - VPC - Vt), both overlaps and the wiring, at VWL.
+    # A row of twice or half the cells falls outside the factor.
+    result = ngspice.run(level.droop_job(GENERATOR, 7, "tt", None, 25.0, 1.80))
+    table = result.vectors["droop.txt"]
+    time_s, current, vwl = table["time"], -table["i(vgen)"], table["v(vwl)"]
+    start = level.SELECT_NS * 1e-9
+    after = time_s >= start
+    quiet = current[time_s < start][-1]
+    delivered = numpy.trapezoid(current[after] - quiet, time_s[after])
+    level_v = float(vwl[-1])
+    w, l = ACCESS
+    per_cell_fc = (COX_FF_PER_UM2 * w * l * (level_v - level.VPC_V - ACCESS_VT)
+                   + (2 * OVERLAP_FF_PER_UM * w + level.WIRING_FF) * level_v)
+    hand = level.ROW_CELLS * per_cell_fc * 1e-15
+    assert 1 / CHARGE_FACTOR < delivered / hand < CHARGE_FACTOR, (delivered, hand)
+
+
+def test_fall_and_current_benches_against_second_runs():
+    # the fall bench's level against the levels' operating point, with VWL at VDD while WE
+    # is high, and the current bench against the droop bench's current before the select
+    static = level.levels(GENERATOR, "tt", None, 25.0, (1.80,), (7,))[(1.80, 7)]["vwl_v"]
+    fall = level.fall(GENERATOR, 7, "tt", None, 25.0, 1.80)
+    assert fall["static_v"] == pytest.approx(static, abs=1e-3)
+    assert fall["high_v"] == pytest.approx(1.80, abs=5e-3)
+    assert 0 < fall["within_5mv_ns"] <= fall["within_2mv_ns"]
+    table = ngspice.run(level.droop_job(GENERATOR, 7, "tt", None, 25.0, 1.80)).vectors["droop.txt"]
+    quiet = -table["i(vgen)"][table["time"] < level.SELECT_NS * 1e-9][-1]
+    found = level.currents(GENERATOR, 7, "tt", None, 25.0, 1.80)
+    assert found["active_ua"] == pytest.approx(1e6 * quiet, rel=0.02)

@@ -1,7 +1,9 @@
 import argparse
 import math
 import numbers
+import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,7 +17,7 @@ from jambit.core import kit, netlist, ngspice
 from jambit.core.circuit import Cell, Device, Port
 from jambit.core.errors import DescriptionError
 from jambit.core.ngspice import SimulationError
-from jambit.study import devices, sizing, verify
+from jambit.study import devices, sizing, verify, window
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "designs" / "sram5t.toml"
@@ -359,38 +361,20 @@ def writes(description, sizes, flavours, points=WRITE_POINTS, driver=DRIVER, swi
 
 # READ SWING
 
-def clamp_part(cell, vdd, wl_level, swapped=False):
-    """verify.clamp_part with the word line at wl_level instead of VDD."""
-    part = verify.clamp_part(cell, vdd, swapped)
-    lines = [f"vwlc wlc 0 {wl_level:.6g}"]
-    for line in part.lines:
-        words = line.split()
-        if words[0] in ("xr0", "xr1"):
-            if words[2] != "vdd":
-                raise SimulationError("clamp bench: verify.clamp_part no longer puts the word "
-                                      "line on VDD")
-            words[2] = "wlc"
-        lines.append(" ".join(words))
-    part.lines = lines
-    return part
-
-
-def clamp_job(cell, corner, vdd, temp, drop):
+def window_at(cell, corner, vdd, temp, drop):
+    """V_lo, V_hi and the centre in mV with the word line at VDD - drop, by
+    jambit.study.window: a stored 0 that holds with BL at VDD is taken with V_hi at VDD."""
     _check_point(corner, vdd, temp)
-    part = clamp_part(cell, vdd, vdd - drop)
-    return verify.job_of(f"clamp {corner} {vdd:.2f}V {temp:g}C dV {drop:g}", cell, vdd, [part],
-                         corner, temp, None)
-
-
-def window_at(table, vdd):
-    """V_lo, V_hi and the centre, in mV. A stored 0 that never flips leaves V_hi open (inf),
-    and the centre is then taken with V_hi at VDD, as the one-sided window of a read level."""
-    figures = verify.window_figures(table, vdd)
-    if not math.isfinite(figures["v_lo_mv"]):
-        raise SimulationError("clamp bench: a stored 1 never flipped, so there is no window")
-    high = figures["v_hi_mv"] if math.isfinite(figures["v_hi_mv"]) else 1e3 * vdd
-    return {"v_lo_mv": figures["v_lo_mv"], "v_hi_mv": figures["v_hi_mv"],
-            "vpc_mv": 0.5 * (figures["v_lo_mv"] + high)}
+    ngspice.RUNS.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"window-{corner}-", dir=ngspice.RUNS))
+    with ngspice.Session(f"window {corner} {vdd:.2f}V {temp:g}C dV {drop:g}",
+                         ngspice.header_text(corner, temp=temp), window.deck(cell),
+                         folder) as session:
+        found = window.window(session, vdd, drop)
+        session.close()
+    shutil.rmtree(folder)
+    return {"v_lo_mv": 1e3 * found.v_lo, "v_hi_mv": 1e3 * found.v_hi,
+            "vpc_mv": 1e3 * found.centre}
 
 
 def swing_job(cell, description, corner, vdd, temp, drop, vpc, driver=DRIVER, switch=SWITCH):
@@ -436,12 +420,11 @@ def swing(description, sizes, flavours, points=SWING_POINTS, drops=DROPS_V, driv
 
     def one(case):
         corner, vdd, temp, drop = case
-        window = window_at(ngspice.run(clamp_job(cell, corner, vdd, temp, drop))
-                           .vectors["window.txt"], vdd)
-        vpc = 1e-3 * window["vpc_mv"]
+        edges = window_at(cell, corner, vdd, temp, drop)
+        vpc = 1e-3 * edges["vpc_mv"]
         table = ngspice.run(swing_job(cell, description, corner, vdd, temp, drop, vpc, driver,
                                       switch)).vectors["tran.txt"]
-        figures = dict(window)
+        figures = dict(edges)
         figures.update(verify.swing_figures(table, vdd, vpc, study.read_ns))
         figures["wl_top_mv"] = 1e3 * float(numpy.max(table["v(wlr)"]))
         return figures
