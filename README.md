@@ -1,6 +1,6 @@
 # Jambit
 
-Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product is a trimmed 16x16 array tile of 5T cells with its precharge neighbour. The tile and each of its parts are built and pass DRC, LVS and extraction through signoff:
+Jambit sizes and draws single-ended SRAM cells on the SKY130 1.8 V devices. A typed cell description in `designs/` goes in, and one `Cell` object is written out as an ngspice netlist, a GDS drawn with klayout.db under the kit's ordinary logic rules, and a LEF abstract. The first product is a trimmed 16x16 array tile of 5T cells with its precharge neighbour. The tile has no word-line or write drivers, so both are the user's. Its write rows (at most 3 ns at 1.62 V) hold for each bitline written through at most 1 kOhm and for each word line brought to VDD as fast as the write bench does it, with 20 ps edges. A weaker word-line driver lengthens a write past 3 ns at fs, 1.62 V, -40 C (`doc/tile.md`, Ports). The tile and each of its parts are built and pass DRC, LVS and extraction through signoff:
 
 | cell | contents | size (um) |
 |---|---|---|

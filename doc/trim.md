@@ -26,14 +26,16 @@ Code c (TRIM[3:0]) puts T{c} on VPC, so VPC = (55 + c) / 183 of the ladder's top
 
 EN must be high for every read and write. With EN low the section is off, the strings pull TOP and every tap to VSS, and VPC follows them. With PRE high the precharge devices then discharge every bitline to VPC, within 0.5 mV of VSS. The cells hold their data in standby, and the hold bench measures their SNM in that state as well (`doc/benches.md`).
 
-The standby current is the DC supply current with EN and every word line low, every cell holding a one. The tile is the extracted slice with 15 more extracted columns on one VDD, and the trim neighbour alone is its own extracted cell on its own supply. The sum of the trim neighbour and 16 single columns agrees with the tile within 0.2 %.
+The standby current is the DC supply current with EN and every word line low, every cell holding a one, which is the least case. A cell holding 0 has P1, the pfet_01v8_lvt pull-up of Q, off with the whole supply across it, and a tile that stores zeros draws far more than the table below. The record of the schematic cell gives 141 nA for a cell holding 0 against 0.03 nA for one holding 1 at tt, 1.62 V, 125 C (`runs/sram5t_cell_points.md`). The tile is the extracted slice with 15 more extracted columns on one VDD, and the trim neighbour alone is its own extracted cell on its own supply. The trim neighbour's figure depends on the trim code, which sets the states of its TRIM inverters and transmission gates, so each corner is taken at its code in the calibration view. The sum of the trim neighbour and 16 single columns agrees with the tile within 0.2 %.
 
-| corner | supply (V) | temp (C) | PRE | trim neighbour (nA) | tile (nA) | VPC (mV) |
-|---|---|---|---|---|---|---|
-| tt | 1.80 | 25 | high | 1.14 | 2.99 | 0.003 |
-| tt | 1.80 | 25 | low | 1.14 | 2.62 | 0.002 |
-| ff, low R | 1.98 | 125 | high | 351 | 458 | 0.483 |
-| ff, low R | 1.98 | 125 | low | 351 | 386 | 0.196 |
+Least case, every cell holding a one:
+
+| corner | code | supply (V) | temp (C) | PRE | trim neighbour (nA) | tile (nA) | VPC (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 1.80 | 25 | high | 1.14 | 2.99 | 0.003 |
+| tt | 7 | 1.80 | 25 | low | 1.14 | 2.62 | 0.002 |
+| ff, low R | 5 | 1.98 | 125 | high | 351 | 458 | 0.483 |
+| ff, low R | 5 | 1.98 | 125 | low | 351 | 386 | 0.196 |
 
 The wake time runs from EN rising, with PRE high and VPC and the 16 bitlines at 0 V, until VPC and every bitline stay within 2 mV of VPC's final level. A read must not start earlier. The hand figure takes the Elmore time constant at a bitline as a single pole and is an estimate only.
 
