@@ -78,7 +78,7 @@ The tester's code is the best fixed code at every corner. The ratio ladder witho
 
 The second miss of read_margin is sf, 1.80 V, -40 C at 98.5 mV. Under mismatch, 29 of the 40 dies take code 7 and 11 take code 6. The least margin at 1.98 V is 140.0 mV (sample 30). The leakage load moves the figures by at most 0.3 mV against the record above, which has no load.
 
-The specification pairs ss with high resistors and ff with low ones, and the other corners with typical resistors. The specification also asks for the shortest bench at the crossings of its ranges, passives against transistors among them, and the trimmed tile fails at some of these crossings. The VPC source study crossed every device corner with typical, high and low resistors at schematic level, each die trimmed at 1.80 V and 25 C, and vpc_centring misses at two of them: 18.1 mV at ss with low resistors (code 12), 1.62 V, 125 C, and 17.2 mV at fs with low resistors (code 8), 1.98 V, 125 C (`runs/sram5t_vpc_source.md`). The read assist study, on the drawn ladder and section, gives 17.3 mV at fs with low resistors, where its generator is bypassed (`doc/assist.md`). read_margin at sf and -40 C is lower still with high resistors than the 84.3 mV above, because the VPC source study puts VPC 11.1 mV off the centre at sf, 1.62 V, -40 C with high resistors (code 6), against 7.1 mV with typical ones. These crossings have not been run on the extracted slice or tile by our own benches, and they stay listed in `signoff/pending` under `unbuilt:study:crossings`.
+The specification pairs ss with high resistors and ff with low ones, and the other corners with typical resistors. The specification also asks for the shortest bench at the crossings of its ranges, passives against transistors among them, and at schematic level the design fails at some of these crossings. The VPC source study crossed every device corner with typical, high and low resistors, each die trimmed at 1.80 V and 25 C, on the section that it chose (4 fingers, where 5 are drawn), and vpc_centring misses at two of them: 18.1 mV at ss with low resistors (code 12), 1.62 V, 125 C, and 17.2 mV at fs with low resistors (code 8), 1.98 V, 125 C (`runs/sram5t_vpc_source.md`). The read assist study, on the drawn ladder and section, gives 17.3 mV at fs with low resistors, where its generator is bypassed (`doc/assist.md`). read_margin at sf and -40 C is lower still with high resistors than the 84.3 mV above, because the VPC source study puts VPC 11.1 mV off the centre at sf, 1.62 V, -40 C with high resistors (code 6), against 7.1 mV with typical ones. These crossings have not been run on the extracted slice or tile by our own benches, and they stay listed in `signoff/pending` under `unbuilt:study:crossings`.
 
 ## Limiting points
 

@@ -28,7 +28,7 @@ Bus bits are numbered into the names in every view (BL0 rather than BL[0]), beca
 | VPC | output | met1 | left and right edges, the rail between array and mux | - |
 | VDD, VSS | supply | met1, met2 | rails across the whole width and the column straps | - |
 
-The tile has no word-line or write drivers, so both are the user's. The write0 and write1 rows (at most 3 ns at 1.62 V) hold for the drive in the table, which is that of the write bench (`doc/benches.md`), and leave little to spare: at fs, 1.62 V, -40 C the extracted slice writes 1 in 2.734 ns. A weaker word-line driver lengthens a write past 3 ns there. At schematic level a word line that stops 20 mV short of VDD costs write 1 0.33 ns at that point, and one that stops 50 mV short takes it to 3.101 ns (design review, finding 22). The word-line drivers of the read assist study, with 375 to 484 Ohm of WE switch and pull-up in series on a row of 16 cells, bring the word line within 5 mV of VDD 0.3 to 0.4 ns after its 50 % point, and their writes come to about 2.81 ns (write 1) and 2.79 ns (write 0) after extraction by estimate (`doc/assist.md`).
+The tile has no word-line or write drivers, so both are the user's. The write0 and write1 rows (at most 3 ns at 1.62 V) hold for the drive in the table, which is that of the write bench, and leave little to spare: at fs, 1.62 V, -40 C the extracted slice writes 1 in 2.734 ns (sign-off figures in `doc/benches.md`). A weaker word-line driver lengthens a write past 3 ns there. At schematic level a word line that stops 20 mV short of VDD costs write 1 0.33 ns at that point, and one that stops 50 mV short takes it to 3.101 ns (design review, finding 22). The word-line drivers of the read assist study, with 375 to 484 Ohm of WE switch and pull-up in series on a row of 16 cells, bring the word line within 5 mV of VDD 0.3 to 0.4 ns after its 50 % point, and their writes come to about 2.81 ns (write 1) and 2.79 ns (write 0) after extraction by estimate (`doc/assist.md`).
 
 ## Size
 
