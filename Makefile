@@ -43,6 +43,7 @@ $(CALIBRATION):
 test: | $(CALIBRATION) $(LEF)
 	$(PY) -m pytest -q
 	$(PY) -m jambit.views.wells $(GDS)
+	$(PY) -m jambit.views.implants $(GDS)
 	$(PY) -m jambit.benches.calibration --check $(CALIBRATION)
 	signoff run $(CONFIG)
 	@echo "Open rows in signoff/pending:"

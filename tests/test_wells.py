@@ -1,24 +1,12 @@
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from gds_cases import write_gds
 from jambit import cli
 from jambit.views import wells
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def _gds(folder, shapes, name="case"):
-    """GDS with one top cell holding (layer, (left, bottom, right, top)) boxes in nm."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for layer, box in shapes:
-        top.shapes(layout.layer(*wells.LAYER_NUMBERS[layer])).insert(db.Box(*box))
-    path = Path(folder) / f"{name}.gds"
-    layout.write(str(path))
-    return path
 
 
 def _n_tap(box):
@@ -68,7 +56,7 @@ def _near_corner(location, x, y):
 def test_well_reach(tmp_path, case):
     (x, y), inside = FAR_CORNERS[case]
     shapes = [("nwell", (-1000, -1000, x, y))] + _n_tap((-1000, -1000, 0, 0))
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
 
     assert (report.wells, report.n_taps) == (1, 1)
     assert report.passed == inside
@@ -81,7 +69,7 @@ def test_well_reach(tmp_path, case):
 def test_substrate_reach(tmp_path, case):
     (x, y), inside = FAR_CORNERS[case]
     shapes = [("diff", (x - 2000, y - 1000, x, y))] + _p_tap((-1000, -1000, 0, 0))
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
 
     assert (report.wells, report.diffusions, report.p_taps) == (0, 1, 1)
     assert report.passed == inside
@@ -93,14 +81,14 @@ def test_substrate_reach(tmp_path, case):
 def test_hole_of_a_tap_ring_is_not_reached(tmp_path):
     # the diffusion is 23 um from the ring's inside edge
     shapes = _ring((0, 0, 50000, 50000), 1000) + [("diff", (24000, 24000, 26000, 26000))]
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
     assert [finding.kind for finding in report.findings] == ["diffusion"]
 
 
 def test_diffusion_inside_a_well_needs_no_p_tap(tmp_path):
     shapes = [("nwell", (0, 0, 10000, 10000)), ("diff", (2000, 2000, 4000, 4000))]
     shapes += _n_tap((6000, 6000, 7000, 7000))
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
     assert report.passed and report.diffusions == 0
 
 
@@ -109,7 +97,7 @@ def test_tap_without_n_implant_is_no_n_tap(tmp_path, implant):
     shapes = [("nwell", (0, 0, 10000, 10000)), ("tap", (1000, 1000, 2000, 2000))]
     if implant:
         shapes.append((implant, (1000, 1000, 2000, 2000)))
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
     assert report.n_taps == 0
     assert [finding.message for finding in report.findings] == [
         "n-well of 10.000 x 10.000 um has no n-tap"]
@@ -136,7 +124,7 @@ def test_tap_of_another_well_does_not_count(tmp_path, right, mirrored):
     shapes = LEFT_WELL + RIGHT_WELLS[right]
     if mirrored:
         shapes = _mirror(shapes)
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
 
     assert report.wells == 2
     assert [finding.kind for finding in report.findings] == ["well"]
@@ -150,88 +138,42 @@ BODY = _body((5000, 8000, 15000, 12000))
 
 
 def test_closed_ring_passes(tmp_path):
-    report = wells.check(_gds(tmp_path, _ring((0, 0, 20000, 20000), 1000) + BODY))
+    report = wells.check(write_gds(tmp_path, _ring((0, 0, 20000, 20000), 1000) + BODY))
     assert report.passed
     assert (report.bodies, report.rings, report.p_taps) == (1, 1, 1)
 
 
 def test_ring_with_one_grid_gap_fails(tmp_path):
-    report = wells.check(_gds(tmp_path, _ring((0, 0, 20000, 20000), 1000, gap=5) + BODY))
+    report = wells.check(write_gds(tmp_path, _ring((0, 0, 20000, 20000), 1000, gap=5) + BODY))
     assert (report.bodies, report.rings) == (1, 0)
     assert [finding.kind for finding in report.findings] == ["ring"]
     assert report.findings[0].location == (10.0, 10.0)
 
 
 def test_body_without_ring_fails(tmp_path):
-    report = wells.check(_gds(tmp_path, BODY + _p_tap((0, 0, 1000, 1000))))
+    report = wells.check(write_gds(tmp_path, BODY + _p_tap((0, 0, 1000, 1000))))
     assert [finding.kind for finding in report.findings] == ["ring"]
 
 
 def test_ring_cut_by_a_well_fails(tmp_path):
     shapes = _ring((0, 0, 20000, 20000), 1000) + BODY + [("nwell", (18500, 9000, 25000, 11000))]
     shapes += _n_tap((22000, 9500, 23000, 10500))
-    report = wells.check(_gds(tmp_path, shapes))
+    report = wells.check(write_gds(tmp_path, shapes))
     assert [finding.kind for finding in report.findings] == ["ring"]
 
 
 def test_empty_parts_pass_with_their_counts(tmp_path):
-    report = wells.check(_gds(tmp_path, [("poly", (0, 0, 150, 1000))], name="poly_only"))
+    report = wells.check(write_gds(tmp_path, [("poly", (0, 0, 150, 1000))], name="poly_only"))
     assert report.passed
     assert report.summary() == ("poly_only: 0 n-wells, 0 n-taps, 0 substrate diffusions, 0 p-taps, "
                                 "0 resistor bodies, 0 closed p-tap rings, passed")
 
 
-# UNREADABLE FILES
-
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(wells.CheckError, match="no such file"):
-        wells.check(tmp_path / "absent.gds")
-
-
-def test_garbled_file_raises(tmp_path):
-    # a GDS file cut short in the middle of a record
-    path = _gds(tmp_path, [("nwell", (0, 0, 1000, 1000)), *_n_tap((100, 100, 400, 400))])
-    data = path.read_bytes()
-    path.write_bytes(data[:len(data) // 2 + 3])
-    with pytest.raises(wells.CheckError, match="can't be read"):
-        wells.check(path)
-
-
-def test_text_file_raises(tmp_path):
-    path = tmp_path / "notes.gds"
-    path.write_text("not a layout\n")
-    with pytest.raises(wells.CheckError, match="can't be read"):
-        wells.check(path)
-
-
-def test_file_without_top_cell_raises(tmp_path):
-    path = tmp_path / "empty.gds"
-    db.Layout().write(str(path))
-    with pytest.raises(wells.CheckError, match="0 top cells"):
-        wells.check(path)
-
-
-def test_two_top_cells_raise(tmp_path):
-    layout = db.Layout()
-    for name in ("first", "second"):
-        layout.create_cell(name).shapes(layout.layer(64, 20)).insert(db.Box(0, 0, 1000, 1000))
-    path = tmp_path / "two.gds"
-    layout.write(str(path))
-    with pytest.raises(wells.CheckError, match="2 top cells"):
-        wells.check(path)
-
-
-def test_file_without_checked_layers_raises(tmp_path):
-    path = _gds(tmp_path, [("met1", (0, 0, 1000, 1000)), ("nsdm", (0, 0, 1000, 1000))])
-    with pytest.raises(wells.CheckError, match="no n-well, diffusion, tap or poly"):
-        wells.check(path)
-
-
 # COMMAND LINE
 
 def test_command_line(tmp_path, capsys):
-    good = _gds(tmp_path, _ring((0, 0, 20000, 20000), 1000) + BODY, name="good")
-    bad = _gds(tmp_path, BODY + _p_tap((0, 0, 1000, 1000)), name="bad")
+    good = write_gds(tmp_path, _ring((0, 0, 20000, 20000), 1000) + BODY, name="good")
+    bad = write_gds(tmp_path, BODY + _p_tap((0, 0, 1000, 1000)), name="bad")
 
     assert wells.main([str(good)]) == 0
     assert capsys.readouterr().out.endswith("1 closed p-tap ring, passed\n")

@@ -3,13 +3,14 @@ from dataclasses import dataclass
 
 from jambit.cells.drawing import (BIT_LINE_HALF, CONTACT_OFFSET, CUT, CUT_SPACE, CUT_TO_GATE,
                                   DIFF_OVER_CUT, DIFF_OVER_CUT_END, DIFF_PAST_GATE, DIFF_SPACE,
-                                  EQUAL_GAP, GRID, HALF_CUT, LEVEL_STEP, LI_OVER_CUT_END, LI_SPACE,
-                                  M1_OVER_MCON, MCON_SPACE, MODELS, NPC_OVER_CUT, NTAP_HEIGHT,
-                                  NWELL_OVER_PDIFF, NWELL_OVER_TAP, NWELL_TO_NDIFF, PAD_HALF,
-                                  POLY_CUT_TO_NDIFF, POLY_CUT_TO_PDIFF, POLY_OVER_CUT,
-                                  POLY_PAST_DIFF, POLY_SPACE, POLY_TO_DIFF, TAP_OVER_CUT_END, VIA,
-                                  VIA_PAD_HALF_HEIGHT, VIA_PAD_HALF_WIDTH, VT_GAPS, VT_OVER_GATE,
-                                  VT_SPACE, Canvas, LayoutError, _Fet, _down, _fet, to_layout)
+                                  EQUAL_GAP, GRID, HALF_CUT, IMPLANT_OVER_DIFF, LEVEL_STEP,
+                                  LI_OVER_CUT_END, LI_SPACE, M1_OVER_MCON, MCON_SPACE, MODELS,
+                                  NPC_OVER_CUT, NTAP_HEIGHT, NWELL_OVER_PDIFF, NWELL_OVER_TAP,
+                                  NWELL_TO_NDIFF, PAD_HALF, POLY_CUT_TO_NDIFF, POLY_CUT_TO_PDIFF,
+                                  POLY_OVER_CUT, POLY_PAST_DIFF, POLY_SPACE, POLY_TO_DIFF,
+                                  TAP_OVER_CUT_END, VIA, VIA_PAD_HALF_HEIGHT, VIA_PAD_HALF_WIDTH,
+                                  VT_GAPS, VT_OVER_GATE, VT_SPACE, Canvas, LayoutError, _Fet, _down,
+                                  _fet, to_layout)
 from jambit.core.circuit import Cell, Device, Port
 
 BIT_CELL_PORTS = (
@@ -45,8 +46,14 @@ A_PAD_REACH = HALF_CUT + LI_SPACE + CUT + POLY_OVER_CUT  # Q column to the far e
 B_PAD_REACH = A_PAD_REACH - CONTACT_OFFSET  # gate B's right edge to the far edge of its pad
 WL_PAD_EXTRA = 40  # a lone li pad is drawn taller than PAD_HALF to meet the li area rule
 EDGE_MARGIN = 280  # cell edge to the bitline licon column
-TAP_HEIGHT = 330
-TAP_CUT_BOTTOM = 100
+TAP_HEIGHT = 330  # cell edge to the top of the p-tap
+TAP_CUT_BOTTOM = 100  # cell edge to the rails' mcon rows
+# The p-tap stops short of the cell's bottom edge by the implant's enclosure and of its sides by
+# half the tap spacing, so a lone cell meets psd.5b and neighbours' taps keep difftap.3. The
+# column joins the taps of mirrored rows across their shared edge.
+PTAP_INSET = IMPLANT_OVER_DIFF
+PTAP_SIDE = DIFF_SPACE // 2
+PTAP_CUT_BOTTOM = 140
 RAIL_HEIGHT = 330
 WORD_LINE_HALF = HALF_CUT + M1_OVER_MCON
 LICON_PITCH = CUT + CUT_SPACE
@@ -317,9 +324,9 @@ def _draw_gates(canvas, bit, plan):
 
 def _draw_taps(canvas, plan):
     width = plan.width
-    canvas.box("tap", 0, 0, width, TAP_HEIGHT)
-    canvas.row_of_cuts("licon", TAP_OVER_CUT_END, width - TAP_OVER_CUT_END,
-                       TAP_CUT_BOTTOM, LICON_PITCH)
+    canvas.box("tap", PTAP_SIDE, PTAP_INSET, width - PTAP_SIDE, TAP_HEIGHT)
+    canvas.row_of_cuts("licon", PTAP_SIDE + TAP_OVER_CUT_END, width - PTAP_SIDE - TAP_OVER_CUT_END,
+                       PTAP_CUT_BOTTOM, LICON_PITCH)
     canvas.box("tap", NWELL_OVER_TAP, plan.ntap_bottom, width - NWELL_OVER_TAP, plan.ntap_top)
     canvas.row_of_cuts("licon", NWELL_OVER_TAP + TAP_OVER_CUT_END,
                        width - NWELL_OVER_TAP - TAP_OVER_CUT_END,
@@ -332,7 +339,7 @@ def _draw_local_interconnect(canvas, plan, contacts, cuts):
     vss_column, vdd_column = contacts.vss_column, contacts.vdd_column
     low, a_level, b_level = plan.low, plan.a_level, plan.b_level
     wl_cut, a_cut, b_cut = cuts
-    tap_cut_top = TAP_CUT_BOTTOM + CUT
+    tap_cut_top = PTAP_CUT_BOTTOM + CUT
     canvas.box("li", 0, 0, width, tap_cut_top)
     canvas.box("li", 0, plan.ntap_bottom + DIFF_OVER_CUT_END, width, height)
     canvas.box("li", bit_column - STRAP_HALF, contacts.bl[0],

@@ -3,10 +3,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from jambit.cells import drawing
-from jambit.cells.drawing import (CUT, HALF_CUT, LayoutError, M1_OVER_MCON_END, MODELS,
-                                  NPC_OVER_CUT, POLY_CUT_TO_NDIFF, POLY_OVER_CUT,
-                                  POLY_OVER_CUT_END, POLY_PAST_DIFF, VIA, VT_OVER_GATE, Canvas,
-                                  _nm)
+from jambit.cells.drawing import (CUT, HALF_CUT, IMPLANT_OVER_DIFF, LayoutError,
+                                  M1_OVER_MCON_END, MODELS, NPC_OVER_CUT, POLY_CUT_TO_NDIFF,
+                                  POLY_OVER_CUT, POLY_OVER_CUT_END, POLY_PAST_DIFF, VIA,
+                                  VT_OVER_GATE, Canvas, _nm)
 from jambit.core.circuit import Cell, Device, Instance, Port
 
 ROWS = 16
@@ -26,7 +26,6 @@ MCON_PITCH = 360
 GATE_CUT_GAP = 320  # diffusion edge to the gate's licon
 PRE_GAP = 140  # met1 spacing
 FOOT_TO_CELLS = 140
-IMPLANT_OVER_DIFF = 125
 STRAP_HALF = 130  # VDD and VSS met2 straps
 # The straps stop short of the column's bottom edge, because the trim neighbour's met2 comes
 # close to its top edge; the slice and the tile run them on down where the way is free.
@@ -96,21 +95,26 @@ def _rows(column, bit):
 def _bit_geometry(bit_layout):
     top = bit_layout.top_cell()
     box = top.bbox()
-    metal2 = db.Region(top.begin_shapes_rec(bit_layout.layer(*drawing.LAYERS["met2"])))
-    word = db.Region(top.begin_shapes_rec(bit_layout.layer(*drawing.LAYERS["met1"])))
-    bit_line = [p.bbox() for p in metal2.merged().each() if p.bbox().height() == box.height()]
-    lines = [p.bbox() for p in word.merged().each()
+
+    def shapes(layer):
+        return db.Region(top.begin_shapes_rec(bit_layout.layer(*drawing.LAYERS[layer]))).merged()
+
+    bit_line = [p.bbox() for p in shapes("met2").each() if p.bbox().height() == box.height()]
+    lines = [p.bbox() for p in shapes("met1").each()
              if p.bbox().width() == box.width() and 0 < p.bbox().bottom and p.bbox().top < box.top]
     if len(bit_line) != 1 or len(lines) != 1:
         raise LayoutError("the bit cell needs one full-height met2 bitline and one word line")
-    return box, bit_line[0], lines[0]
+    p_taps = [p.bbox() for p in shapes("tap").each() if p.bbox().top < box.height() // 2]
+    if len(p_taps) != 1:
+        raise LayoutError("the bit cell needs one p-tap along its bottom edge")
+    return box, bit_line[0], lines[0], p_taps[0]
 
 
 def draw_column(column, bit, bit_layout):
     """Rows of mirrored bit cells above the precharge foot; returns (Layout, ColumnPlan)."""
     device = _foot_device(column)
     rows = _rows(column, bit)
-    box, bit_line, word_line = _bit_geometry(bit_layout)
+    box, bit_line, word_line, p_tap = _bit_geometry(bit_layout)
     width, pitch = box.width(), box.height()
     canvas = Canvas()
     w, l = _nm(device.w), _nm(device.l)
@@ -197,6 +201,11 @@ def draw_column(column, bit, bit_layout):
             trans = db.Trans(db.Trans.M0, 0, foot + (row + 1) * pitch)
         canvas.place(bit_layout, trans)
     height = foot + len(rows) * pitch
+
+    # the p-taps of rows that face each other are joined across their shared edge
+    for boundary in range(2, len(rows), 2):
+        y = foot + boundary * pitch
+        canvas.box("tap", p_tap.left, y - p_tap.bottom, p_tap.right, y + p_tap.bottom)
 
     # SUPPLY STRAPS
     # VSS rails sit on even row boundaries, VDD rails on odd ones

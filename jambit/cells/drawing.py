@@ -69,6 +69,7 @@ M2_OVER_VIA = 55
 NWELL_OVER_PDIFF = 180
 NWELL_TO_NDIFF = 340
 NWELL_OVER_TAP = 180
+IMPLANT_OVER_DIFF = 125  # nsdm and psdm around diff and tap, but at a butting edge
 TAP_OVER_CUT_END = 120
 VT_OVER_GATE = 180
 VT_SPACE = 380

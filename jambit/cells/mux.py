@@ -5,11 +5,11 @@ import klayout.db as db
 
 from jambit.cells.drawing import (
     CUT, CUT_SPACE, DIFF_OVER_CUT, DIFF_OVER_CUT_END, DIFF_SPACE, EQUAL_GAP, GRID, HALF_CUT,
-    LEVEL_STEP, LI_OVER_CUT_END, LI_SPACE, M1_OVER_VIA, M1_OVER_VIA_END, M2_OVER_VIA,
-    MCON_SPACE, MODELS, NTAP_HEIGHT, NWELL_OVER_PDIFF, NWELL_OVER_TAP, NWELL_TO_NDIFF, PAD_HALF,
-    POLY_CUT_TO_NDIFF, POLY_CUT_TO_PDIFF, POLY_OVER_CUT, POLY_PAST_DIFF, POLY_SPACE, POLY_TO_DIFF,
-    TAP_OVER_CUT_END, VIA, VIA_PAD_HALF_HEIGHT, VIA_PAD_HALF_WIDTH, VT_GAPS, VT_OVER_GATE,
-    VT_SPACE, LayoutError, _fet,
+    IMPLANT_OVER_DIFF, LEVEL_STEP, LI_OVER_CUT_END, LI_SPACE, M1_OVER_VIA, M1_OVER_VIA_END,
+    M2_OVER_VIA, MCON_SPACE, MODELS, NTAP_HEIGHT, NWELL_OVER_PDIFF, NWELL_OVER_TAP, NWELL_TO_NDIFF,
+    PAD_HALF, POLY_CUT_TO_NDIFF, POLY_CUT_TO_PDIFF, POLY_OVER_CUT, POLY_PAST_DIFF, POLY_SPACE,
+    POLY_TO_DIFF, TAP_OVER_CUT_END, VIA, VIA_PAD_HALF_HEIGHT, VIA_PAD_HALF_WIDTH, VT_GAPS,
+    VT_OVER_GATE, VT_SPACE, LayoutError, _fet,
 )
 
 LEVELS = 4
@@ -18,7 +18,6 @@ INPUTS = 2 ** LEVELS
 # RULES
 M1_SPACE = 140
 M2_SPACE = 140
-IMPLANT_OVER_DIFF = 125  # nsdm and psdm around diff and tap
 POLY_CUT_TO_PSDM = 110
 NPC_OVER_CUT = 100
 
@@ -745,8 +744,10 @@ def _draw_band(band, width, canvas, origin):
     cut_pitch = CUT + CUT_SPACE
     mcon_pitch = CUT + MCON_SPACE
     cut_row = levels.tap_bottom + DIFF_OVER_CUT_END
-    pen.box("tap", 0, levels.tap_bottom, width, levels.tap_top)
-    pen.cuts_in_row("licon", TAP_OVER_CUT_END, width - TAP_OVER_CUT_END, cut_row, cut_pitch)
+    pen.box("tap", IMPLANT_OVER_DIFF, levels.tap_bottom, width - IMPLANT_OVER_DIFF,
+            levels.tap_top)
+    pen.cuts_in_row("licon", IMPLANT_OVER_DIFF + TAP_OVER_CUT_END,
+                    width - IMPLANT_OVER_DIFF - TAP_OVER_CUT_END, cut_row, cut_pitch)
     pen.box("li", 0, levels.tap_bottom, width, levels.tap_top)
     pen.cuts_in_row("mcon", MCON_SPACE // 2, width - MCON_SPACE // 2, cut_row, mcon_pitch)
     vss_rail = pen.box("met1", 0, levels.vss_rail[0], width, levels.vss_rail[1])

@@ -1,23 +1,14 @@
-"""Tap reach and resistor guard rings of a GDS file, checked with klayout.db regions."""
-
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from jambit.cells.drawing import LAYERS
+from jambit.views.gds import LAYER_NUMBERS, CheckError, read_layers, run_files
 
-LAYER_NUMBERS = LAYERS  # (number, datatype) of every layer read
 REACH_UM = 15.0  # latch-up tap distance
 SIDES = 128  # of the polygon that stands in for the reach disc
 SHORTFALL = 2  # dbu taken off the disc's radius
-
-
-class CheckError(ValueError):
-    """A GDS file that can't be checked, with the reason."""
 
 
 @dataclass(frozen=True)
@@ -59,33 +50,6 @@ def _count(number, singular, plural):
     return f"{number} {singular if number == 1 else plural}"
 
 
-# READING
-
-def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: can't be read ({error})")
-
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected exactly one")
-    top = tops[0]
-
-    regions = {}
-    for name, (number, datatype) in LAYER_NUMBERS.items():
-        index = layout.find_layer(number, datatype)
-        shapes = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        regions[name] = shapes.merged()
-    if all(regions[name].is_empty() for name in ("nwell", "diff", "tap", "poly")):
-        raise CheckError(f"{path}: no n-well, diffusion, tap or poly shapes in {top.name}")
-    return top.name, layout.dbu, regions
-
-
 # REACH
 
 def _disc(dbu):
@@ -125,7 +89,7 @@ def _findings(kind, pieces, dbu, what, reason):
 
 def check(path):
     """Report on the tap reach and the resistor guard rings of the flattened top cell of path."""
-    name, dbu, layers = _read(path)
+    name, dbu, layers = read_layers(path)
     report = Report(name)
     disc = _disc(dbu)
     wells = layers["nwell"]
@@ -167,25 +131,14 @@ def check(path):
 
 # COMMAND LINE
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jambit.views.wells")
-    parser.add_argument("files", nargs="+", metavar="FILE.gds")
-    args = parser.parse_args(argv)
+def _lines(report):
+    for finding in report.findings:
+        x, y = finding.location
+        yield f"{finding.kind} at ({x:.3f}, {y:.3f}) um: {finding.message}"
 
-    failed = False
-    for path in args.files:
-        try:
-            report = check(path)
-        except CheckError as error:
-            print(f"error: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print(report.summary())
-        for finding in report.findings:
-            x, y = finding.location
-            print(f"  {finding.kind} at ({x:.3f}, {y:.3f}) um: {finding.message}")
-        failed = failed or not report.passed
-    return 1 if failed else 0
+
+def main(argv=None):
+    return run_files("python -m jambit.views.wells", argv, check, _lines)
 
 
 if __name__ == "__main__":

@@ -18,13 +18,13 @@ The bit cell's sizes and threshold flavours come from a study over every corner,
 make          # creates the Python environment in build/venv, writes every view under build/,
               # the extracted netlists of the column, trim neighbour, slice and tile, the
               # calibration view build/calibration/sram5t_tile_trim.toml and the LEF views
-make test     # pytest, the tap and guard-ring check, the trim check of the calibration view,
-              # signoff run, then prints signoff/pending
+make test     # pytest, the tap and guard-ring check, the implant check, the trim check of the
+              # calibration view, signoff run, then prints signoff/pending
 ```
 
 `.ci/run` calls both with an empty HOME and fails when either fails. In the CI run of commit ea83105 on 2 cores it took 22.5 minutes, against the 45 budgeted, of which the pattern bench's 10 runs on the tile took 527 s of CPU (`doc/benches.md`). `make` took about half a minute in the CI run of commit a200096 (`doc/tile.md`). `make picture` draws `doc/sram5t_tile.png` from the built tile with KLayout.
 
-`make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.source.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.views.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. These commands write the committed records and are not part of `make`. Each record names the command that wrote it. Records written before the package moved into folders name the commands by their flat module names, for example `python -m jambit.calibration` for what is now `python -m jambit.benches.calibration`.
+`make` draws the cells from the committed results `designs/sram5t.sized.toml` and `designs/sram5t.source.trim.toml` and does not search again. `make test` also runs our own layout check `python -m jambit.views.wells` on every GDS: each n-well within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and a closed p-tap guard ring around every res_high_po body. It also runs `python -m jambit.views.implants` on every GDS, which holds each diffusion and tap to an enclosure of 0.125 um by its nsdm or psdm, except along an edge where a diffusion butts a tap (nsd.5a, psd.5a, nsd.5b and psd.5b of the kit's periphery rules). Neither of the kit's decks that signoff runs checks these four rules. These commands write the committed records and are not part of `make`. Each record names the command that wrote it. Records written before the package moved into folders name the commands by their flat module names, for example `python -m jambit.calibration` for what is now `python -m jambit.benches.calibration`.
 
 | command | writes | time on 8 cores |
 |---|---|---|
@@ -63,7 +63,7 @@ Sign-off needs the machine's `signoff` command, which runs the kit's DRC decks (
 | jambit/cells/ | one module per cell that builds its `Cell` object and draws it: bit, column, ladder, mux, trim (the trim neighbour), slice and tile (which draws the slice too), with drawing (the kit's rules, the canvas and the GDS writer that they share) |
 | jambit/study/ | devices (with the fits in fits/), equations, sizing, verify, vpc (the VPC source study), tracking (its one-port tables, ladder solve and the tester's trim), section (the triode section at the ladder's top), precharge, source_trim (the ladder and section sized together), standby (standby and wake decks of the extracted tile), trim_check (the drawn precharge path, standby and wake on the extracted slice, and the `[precharge]` writer), trim_view (the calibration view's reader), trim_rule (the tester's choice of code), window (the cell's read window at any word-line level), level (the word-line level generator), driver (the word-line drivers and the WE switch), assist (the read assist study) |
 | jambit/benches/ | bench (what the sign-off benches share), disturb (the read-disturb bench), hold, write and read (the other slice benches), pattern (the write-and-read pattern on the tile), calibration |
-| jambit/views/ | lef, wells (the tap and guard-ring check) |
+| jambit/views/ | lef, gds (the GDS reader and command line of the layout checks), wells (the tap and guard-ring check), implants (the nsdm and psdm enclosure check) |
 | designs/ | typed cell descriptions (TOML), the study's sized cell, the VPC source and the read assist that the studies chose |
 | signoff/ | sign-off configuration, the specification copied from the lock, pending list |
 | lef/ | committed LEF views of the bit cell and the tile, compared with the rebuilt ones by signoff |

@@ -8,7 +8,7 @@ The picture is drawn by `make picture` (`doc/tile_picture.py` in KLayout) from `
 
 ## Floorplan
 
-- Columns sit side by side from the trim neighbour's left edge, and every odd column is mirrored about its vertical axis, so neighbouring columns meet edge to same edge. The bit cell's n-well and supply rails run across the full cell width, so the wells and rails of all 16 columns join.
+- Columns sit side by side from the trim neighbour's left edge, and every odd column is mirrored about its vertical axis, so neighbouring columns meet edge to same edge. The bit cell's n-well and supply rails run across the full cell width, so the wells and rails of all 16 columns join. Its p-tap row stops 0.135 um short of each side edge and 0.125 um short of the bottom edge, inside the cell's psdm. The p-taps of neighbouring columns are therefore 0.27 um apart, the least tap spacing, and the cell meets psd.5b on its own. The column joins the p-taps of each pair of rows that face each other across their shared edge.
 - Word lines run horizontally in met1 across all 16 columns, and each word line is one piece of metal from the left edge to the right edge. Bitlines run vertically in met2, from the precharge device at the column's foot to the tile's top edge.
 - The column feet carry the VPC and PRE rails in met1 across the whole width. The VPC rail of the feet lies on the VPC rail of the mux block.
 - Each column has a VDD and a VSS strap in met2. A strap runs down into the mux block to its rail where the mux's own met2 and vias leave room, which holds for 9 VDD straps and 7 VSS straps (the vias of the tile's own top cell in the built GDS). The straps stop 0.14 um short of the column's bottom edge, so that a strap that can't go on keeps its spacing to the mux's met2 below.
@@ -36,7 +36,7 @@ The tile is 62.64 um wide and 336.96 um tall, 21,107 um2, which is 82.45 um2 per
 
 ## Sign-off
 
-`signoff run signoff/sram5t_tile.toml` holds the tile, like each of its parts, to the kit's full KLayout deck and Magic's full rules, with the density rules on the tile as a finished block, to LVS with ports and device sizes against the tile's own netlist (all 1,857 devices, 41 ports, no black box), and extracts it. `python -m jambit.views.wells` checks its taps and guard rings (258 n-taps for 10 n-wells, 13 p-taps for 292 substrate diffusions, two closed rings around the 366 resistor bodies). No fill is drawn, because the density rules pass without it. The kit's density deck allows at most 60 % of each metal over the outline. The tile's li is the densest at 58.3 %, met1 at 8.6 % and met2 at 10.8 %, as merged drawn and pin area over the outline of the built `build/gds/sram5t_tile.gds`, measured with klayout.db regions.
+`signoff run signoff/sram5t_tile.toml` holds the tile, like each of its parts, to the kit's full KLayout deck and Magic's full rules, with the density rules on the tile as a finished block, to LVS with ports and device sizes against the tile's own netlist (all 1,857 devices, 41 ports, no black box), and extracts it. `python -m jambit.views.wells` checks its taps and guard rings (258 n-taps for 10 n-wells, 148 p-taps for 292 substrate diffusions, two closed rings around the 366 resistor bodies), and `python -m jambit.views.implants` the nsdm and psdm enclosure of every diffusion and tap (`doc/trim.md`, Taps and guard rings). No fill is drawn, because the density rules pass without it. The kit's density deck allows at most 60 % of each metal over the outline. The tile's li is the densest at 58.3 %, met1 at 8.6 % and met2 at 10.8 %, as merged drawn and pin area over the outline of the built `build/gds/sram5t_tile.gds`, measured with klayout.db regions.
 
 | check | result | time on 8 cores (wall) |
 |---|---|---|

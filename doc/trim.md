@@ -98,6 +98,8 @@ The trim neighbour of the ratio ladder before it took 16,664 um2. The two-band m
 
 `python -m jambit.views.wells` checks every GDS that `make` writes: each point of an n-well lies within 15 um of an n-tap in that well, each substrate diffusion within 15 um of a p-tap, and every res_high_po body lies inside a closed p-tap ring. The reach is measured as a 128-sided polygon inside the 15 um circle, so a point past 15 um never passes and a point up to about 9 nm inside it may be reported. `make test` runs it, and two planted faults (a gap of one grid in a guard ring, the mux's n-tap row left out) must make it fail.
 
+`python -m jambit.views.implants` checks the same files for the implant rules that the kit's KLayout and Magic decks leave out. Every diffusion and tap must lie 0.125 um inside its nsdm or psdm (nsd.5a and psd.5a for diffusion, nsd.5b and psd.5b for tap), except along an edge where a diffusion butts a tap. The check reports each short edge with its rule, place and enclosure. It names the tap rules 5b as the kit's rule table does, while a deck that folds both into one rule reports a tap under psd.5a. The p-tap rows of the mux bands stop 0.125 um short of the block's sides for these rules. `make test` runs the check, and the planted fault `ptap_to_cell_edge` (the bit cell's p-tap drawn out to the cell's sides) must make it fail.
+
 ## Open points
 
 - The ladder current is large for a 256-bit tile, 105 to 190 uA while EN is high. It is the price of the 40 ns rule with a passive ladder. EN cuts it to the standby figures above, at the cost of the wake time before the next read. A relaxed settling time would cut it too, and is not part of this release.
