@@ -60,7 +60,7 @@ The session runs under the kit's `ngbehavior=hsa`, as signoff's own decks do, an
 
 ## Sign-off figures
 
-`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section, and the pattern row's on the extracted tile (the CI runs of the budget below). All six rows are met at every point. The tables were made before the bit cell's and the mux bands' p-tap rows were drawn inside their psdm (`doc/tile.md`, Floorplan). `signoff run --only spec` on 8 cores, at commit 9909215 and on the layout with the new p-taps, gave all 270 values within 0.5 ps and 0.01 mV of each other, so the tables hold for the drawn layout.
+`signoff run signoff/sram5t_tile.toml`, as `make test` runs it, gives these figures on the extracted slice with the section, and the pattern row's on the extracted tile (the CI runs of the budget below). All six rows are met at every point. The tables were made before the bit cell's and the mux bands' p-tap rows were drawn inside their psdm (`doc/tile.md`, Floorplan). `signoff run --only spec` on 8 cores, on the layouts of commits 9909215 and 2ac6773, gave all 270 values within 0.5 ps and 0.01 mV of each other, so the tables hold for the drawn layout.
 
 | row | limit | result | worst point |
 |---|---|---|---|
