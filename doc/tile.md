@@ -36,7 +36,7 @@ The tile is 62.64 um wide and 336.96 um tall, 21,107 um2, which is 82.45 um2 per
 
 ## Sign-off
 
-`signoff run signoff/sram5t_tile.toml` holds the tile, like each of its parts, to the kit's full KLayout deck and Magic's full rules, with the density rules on the tile as a finished block, to LVS with ports and device sizes against the tile's own netlist (all 1,857 devices, 41 ports, no black box), and extracts it. `python -m jambit.views.wells` checks its taps and guard rings (258 n-taps for 10 n-wells, 148 p-taps for 292 substrate diffusions, two closed rings around the 366 resistor bodies), and `python -m jambit.views.implants` the nsdm and psdm enclosure of every diffusion and tap (`doc/trim.md`, Taps and guard rings). No fill is drawn, because the density rules pass without it. The kit's density deck allows at most 60 % of each metal over the outline. The tile's li is the densest at 58.3 %, met1 at 8.6 % and met2 at 10.8 %, as merged drawn and pin area over the outline of the built `build/gds/sram5t_tile.gds`, measured with klayout.db regions.
+`signoff run signoff/sram5t_tile.toml` holds the tile, like each of its parts, to the kit's full KLayout deck and Magic's full rules, with the density rules on the tile as a finished block, to LVS with ports and device sizes against the tile's own netlist (all 1,857 devices, 41 ports, no black box), and extracts it. `python -m jambit.views.wells` checks its taps and guard rings (258 n-taps for 10 n-wells, 148 p-taps for 292 substrate diffusions, two closed rings around the 366 resistor bodies), and `python -m jambit.views.implants` the nsdm and psdm enclosure of every diffusion and tap (`doc/trim.md`, Taps and guard rings). No fill is drawn, because the density rules pass without it. The kit's density deck allows at most 60 % of each metal over the outline. The tile's li is the densest at 58.5 %, met1 at 8.6 % and met2 at 10.8 %, as merged drawn and pin area over the outline of `build/gds/sram5t_tile.gds` as built at commit 2ac6773, measured with klayout.db regions.
 
 | check | result | time on 8 cores (wall) |
 |---|---|---|
@@ -48,7 +48,7 @@ These times were taken from `signoff run --only drc`, `--only lvs` and `--only p
 
 ## Bitline coupling
 
-Mirroring puts the bitlines of each mirrored pair of columns side by side, 0.30 um apart in met2 over the whole column height: BL1 beside BL2, BL3 beside BL4, and so on up to BL13 beside BL14. BL0 and BL15 have no such neighbour. In the tile's extraction of the CI run above, each such pair is coupled by 10.77 fF, half of the bitline's 21.68 fF of wiring capacitance, where BL0 carries 15.38 fF of wiring and 0.03 fF to BL1. The kit's sidewall rule in Magic (50 aF/um over the separation plus 0.3 um) gives 8.3 fF for the 99.7 um straight run alone, which agrees with the extraction to within the foot's wiring.
+Mirroring puts the bitlines of each mirrored pair of columns side by side, 0.30 um apart in met2 over the whole column height: BL1 beside BL2, BL3 beside BL4, and so on up to BL13 beside BL14. BL0 and BL15 have no such neighbour. In the tile's extraction by `make` at commit 2ac6773, each such pair is coupled by 10.77 fF, half of the bitline's 21.69 fF of wiring capacitance, where BL0 carries 15.38 fF of wiring and 0.03 fF to BL1. The kit's sidewall rule in Magic (50 aF/um over the separation plus 0.3 um) gives 8.3 fF for the 99.7 um straight run alone, which agrees with the extraction to within the foot's wiring.
 
 The slice is the tile cut to its first column, so the sign-off benches on the slice never see this coupling. It matters when two neighbours read opposite data, because the coupling capacitance then sees twice the bitline's swing. A bitline of a mirrored pair has about 32.9 fF to other nets: the extracted column's 37.4 fF less BL0's 15.38 fF of wiring plus the pair's own 10.91 fF of wiring to nets other than its neighbour. With a constant cell current, its swing against opposite data is then 32.9 / (32.9 + 2 x 10.77) = 0.60 of its swing against equal data, and 37.4 / 54.4 = 0.69 of the slice's. That would take the slice's least swing of 419.5 mV to about 290 mV, above the 100 mV of the swing row and the 50 mV of the pattern row. This is a hand figure only. The pattern bench on the extracted tile, which reads the corner words with opposite data in neighbouring columns, measured far less (`doc/benches.md`). At tt, 1.80 V, 25 C a read 1 beside a neighbour reading 0 lost 21.5 mV of its 660.1 mV, about 3 %, because the bitline stops at its end level well before 5 ns and the cell current is not constant.
 
