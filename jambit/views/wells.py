@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from jambit.views.gds import LAYER_NUMBERS, CheckError, read_layers, run_files
+from jambit.views.gds import read_layers, run_files
 
 REACH_UM = 15.0  # latch-up tap distance
 SIDES = 128  # of the polygon that stands in for the reach disc
